@@ -1,0 +1,34 @@
+CONFIG := signoff/cupit.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
+VVP := build/rtl/cupit_cal.vvp
+BENCHES := impulse codes system detector offset
+
+.PHONY: all sim test rtl plots signoff $(BENCHES)
+
+all: sim
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s cupit_cal_cosim $(RTL)
+
+# MAIN JOB
+# The whole circuit at typical, with the logic in the loop
+sim: $(VVP)
+	signoff sim $(CONFIG) system --corner tt --samples 0
+	$(PYTHON) doc/plot_impulse.py build/signoff/cupit.sim.system/spec/system/tt/system.txt doc/impulse_tt.png
+
+# BENCHES AT ONE CORNER
+$(BENCHES): $(VVP)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# TESTS AND SIGN-OFF
+test: $(VVP)
+	$(PYTHON) -m pytest -q tests
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; \
+	done

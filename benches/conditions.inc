@@ -1,0 +1,28 @@
+* CUPIT bench conditions, the same at every corner and sample
+
+* TRIGGER TIMING
+.param tperiod=20n tstart=5n tedge=100p thigh={10n-100p}
+
+* SUPPLY AND BOND
+* VDD enters through 0.5 nH and 0.2 ohm, VSS through 0.1 nH
+Vsupply vdd_ext 0 {vdd}
+Lbond_vdd vdd_ext vdd_bond 0.5n
+Rbond_vdd vdd_bond VDD 0.2
+Lbond_vss VSS 0 0.1n
+
+* TRIGGER
+* 0 to VDD at 50 MHz, 100 ps edges, through 50 ohm
+Vtrig trig_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {thigh} {tperiod})
+Rtrig trig_src TRIG 50
+
+* ANTENNA PORT
+* 50 ohm with a 150 fF pad
+Rload OUT 0 50
+Cpad OUT 0 150f
+
+* REFERENCES
+* VTGT - VCM is the trip point that balances a 152 mV impulse at tt; see below
+.param vcm_level=1.45 target_mv=90
+Iref vdd_ext IREF 125u
+Vvcm VCM 0 {vcm_level}
+Vvtgt VTGT 0 {vcm_level + target_mv*1m}

@@ -1,0 +1,138 @@
+comparator offset and decision time from 1 pF holds
+.include $ROOT/benches/conditions.inc
+
+* DETECTOR FOR THE HOLD LEVEL
+* The replica hold settles, with WIN held open, at the level that the holds reach near the trip point.
+Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Cbias IREF VSS 2p
+Vwindow WIN 0 {vdd}
+Vreset DET_RST 0 0
+Xdetector OUT VCM VTGT WIN DET_RST IREF level_det level_rep VDD VSS cupit_detector
+
+* HOLD CAPACITORS AND THEIR SOURCES
+* Each input gets a precondition level first and then its test level, both set from .control.
+Vlevel level 0 0.8
+Vstep_det source_det level pwl(0 0 4n 0 4.1n 0 20n 0)
+Vstep_rep source_rep level pwl(0 0 4n 0 4.1n 0 20n 0)
+Vsample sample 0 pwl(0 1 7n 1 7.05n 0)
+Ssample_det source_det hold_det sample 0 sampler
+Ssample_rep source_rep hold_rep sample 0 sampler
+.model sampler sw vt=0.5 vh=0.1 ron=100 roff=1e12
+Xhold_det hold_det VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xhold_rep hold_rep VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* STROBE
+* A first strobe presets the latch, the second one decides.
+Vstrobe strobe_source 0 pwl(0 0 1.45n 0 1.55n {vdd} 3.45n {vdd} 3.55n 0 7.95n 0 8.05n {vdd} 13n {vdd} 13.1n 0)
+Xstrobe strobe_source VSS VSS VDD VDD STROBE sky130_fd_sc_hd__buf_2
+
+* COMPARATOR AND LOAD
+Xcomparator hold_det hold_rep STROBE CMP VDD VSS cupit_comparator
+Xload CMP VSS VSS VDD VDD load_out sky130_fd_sc_hd__buf_1
+Cdecouple VDD VSS 100p
+
+.control
+set num_threads=1
+save CMP STROBE hold_det hold_rep level_rep vdd_ext
+
+* hold level at this corner
+op
+let level = v(level_rep)
+let supply = v(vdd_ext)
+setplot const
+let level_hold = op1.level
+let half = op1.supply / 2
+echo "hold_level_v = $&level_hold"
+alter vlevel dc = $&level_hold
+destroy all
+
+* BISECTION
+* v(hold_det) - v(hold_rep) in volts, CMP high above the offset
+let low = -0.02
+let high = 0.02
+let preset = 0.02
+let trial = low
+let failed = 0
+let step = 0
+while step lt 14
+  if step eq 0
+    let trial = low
+  end
+  if step eq 1
+    let trial = high
+  end
+  if step gt 1
+    let trial = (low + high) / 2
+  end
+  let up = trial / 2
+  let down = -trial / 2
+  alter @vstep_det[pwl] = [ 0 0 4n 0 4.1n $&up 20n $&up ]
+  alter @vstep_rep[pwl] = [ 0 0 4n 0 4.1n $&down 20n $&down ]
+  tran 10p 12.9n 0 20p
+  meas tran decided find v(CMP) at=12.8n
+  let result = decided gt half
+  if step eq 0
+    if result
+      let failed = 1
+    end
+  end
+  if step eq 1
+    if result eq 0
+      let failed = 1
+    end
+  end
+  if step gt 1
+    if result
+      let high = trial
+    else
+      let low = trial
+    end
+  end
+  destroy all
+  let step = step + 1
+end
+let offset = 1000 * (low + high) / 2
+if failed
+  let offset = 1000
+end
+echo "offset_mv = $&offset"
+
+* DECISION TIME
+* 2 mV beyond the offset, each polarity from the opposite preset
+let slowest = 0
+let polarity = 1
+while polarity gt -2
+  let trial = (low + high) / 2 + polarity * 0.002
+  let up = trial / 2
+  let down = -trial / 2
+  let preset_up = -polarity * preset / 2
+  let preset_down = polarity * preset / 2
+  alter @vstep_det[pwl] = [ 0 $&preset_up 4n $&preset_up 4.1n $&up 20n $&up ]
+  alter @vstep_rep[pwl] = [ 0 $&preset_down 4n $&preset_down 4.1n $&down 20n $&down ]
+  tran 10p 16n 0 10p
+  meas tran start when v(STROBE)=$&half rise=2
+  meas tran early find v(CMP) at=7.9n
+  meas tran held find v(CMP) at=15.9n
+  if polarity gt 0
+    meas tran done when v(CMP)=$&half rise=1 from=8n
+    let good = (early lt half) and (held gt half)
+  else
+    meas tran done when v(CMP)=$&half fall=1 from=8n
+    let good = (early gt half) and (held lt half)
+  end
+  let delay = 1e9 * (done - start)
+  if good eq 0
+    let delay = 1000
+  end
+  if delay lt 0
+    let delay = 1000
+  end
+  if delay gt slowest
+    let slowest = delay
+  end
+  destroy all
+  let polarity = polarity - 2
+end
+echo "decision_ns = $&slowest"
+.endc
+.end
