@@ -3,7 +3,7 @@ comparator offset and decision time from 1 pF holds
 
 * DETECTOR FOR THE HOLD LEVEL
 * The replica hold settles, with WIN held open, at the level that the holds reach near the trip point.
-Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the DAC's diode unit
 Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
 Vreset DET_RST 0 0

@@ -5,8 +5,12 @@ Xin1n A1 TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd
 Xin1p A1 TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xin2n A2 A1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper near 3
 Xin2p A2 A1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xin3n A3 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xin3p A3 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xhold1n B1 A2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two stages hold the switch back, so WIN opens well ahead of the impulse
+Xhold1p B1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xhold2n B2 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhold2p B2 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xin3n A3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xin3p A3 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xin4n A4 A3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ extra stage sets the switch polarity
 Xin4p A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -22,24 +26,25 @@ Xswn GSW A4 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ GSW returns in about 1 ns, ahead of the slow GDUMP
 
 * WINDOW DELAY
-* A starved stage fed from NBIAS sets the width, so it follows IREF and hardly moves with process
-Xdly1n DLY1 A2 DT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdly1t DT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 23 uA from the 125 uA unit
-Xdly1p DLY1 A2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdly1c DLY1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF, with the gate load and 23 uA gives 0.5 ns to VDD/2
-Xdly2n DLY2 DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xdly3n DLY3 DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-Xdly3p DLY3 DLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* The window closes four slow stages after A4, the edge that drives the switch, so its end follows the impulse
+Xdly1n DLY1 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 0.25 um channels give about 75 ps a stage
+Xdly1p DLY1 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xdly2n DLY2 DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
+Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xdly3n DLY3 DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
+Xdly3p DLY3 DLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xdly4n DLY4 DLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
+Xdly4p DLY4 DLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * WINDOW GATE
-* WIN is A2 and not its delayed copy
-Xwn1 WB A2 WM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwn2 WM DLY3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp1 WB A2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp2 WB DLY3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwinn WIN WB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both window switches
-Xwinp WIN WB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* WIN is a NOR of its own inverted copy of TRIG and the delayed edge. It opens two stages after TRIG,
+* well before the impulse, because a late window makes the trip point move with the corner.
+Xwin_inn AW TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ second 4 fF load on TRIG
+Xwin_inp AW TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xwn1 WIN AW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwn2 WIN DLY4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwp1 WM AW VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair drives both window switches
+Xwp2 WIN DLY4 WM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CLOCK BUFFER
 Xclk1n CB A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
