@@ -16,7 +16,32 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout has been drawn yet) of the whole circuit or of the bench named, with `signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`. The limits are the specification's. RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/cupit.toml` on the schematic, since no block has been drawn yet. The bench that made each figure is named, and the limits are the specification's unless the row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset bench.
+
+| figure | bench | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| calibrated peak (mV) | system | 153.5 | 169.4 | 149.8 | 127.5 to 172.5 | met |
+| calibrated peak with mismatch (mV) | system | 140.3 to 162.0 | | | 127.5 to 172.5 | met |
+| final code | system | 21 | 24 | 21 | | |
+| width at half maximum (ps) | system | 223.7 | 220.2 | 226.5 | 600 (stretch 400) | met |
+| largest lobe within 2 ns (%) | system | 15.1 | 15.2 | 14.9 | 20 | met |
+| trigger to peak (ps) | system | 329.9 | 377.9 | 309.3 | | |
+| calibration (trigger periods) | system | 28 | 28 | 28 | 32 | met |
+| missed impulses after calibration | system | 0 | 0 | 0 | 0 | met |
+| supply current once calibrated (mA) | system | 5.96 | | | 12 at tt | met |
+| peak at code 16 before calibration (mV) | impulse | 130.7 | 131.6 | 127.5 | 127.5 to 172.5 (stretch) | missed at ff_hot by 0.003 mV |
+| delay spread over 32 codes (ps) | codes | 17.0 | 18.7 | 22.1 | 25 | met |
+| comparator offset, one sigma (mV) | offset | 1.43 | | | 2 | met |
+| DAC headroom at code 31 (mV) | codes | 285 | 175 | 335 | 50 (project) | met |
+| step error after a code step (% of an LSB) | impulse | 16.1 | 39.4 | 18.2 | 25 (project) | missed at ss_cold |
+| detector trip point (mV) | detector | 152.0 | 163.9 | 148.4 | 142.5 to 157.5 (project) | missed at ss_cold |
+| detector gain | detector | 0.41 | 0.32 | 0.42 | 0.75 (project) | missed |
+| hold shift at the strobe (mV) | system | 0.0007 | 0.0006 | 0.0006 | 0.5 (project) | met |
+| comparator decision for 2 mV (ns) | offset | | 1.61 | | 5 at ss_cold (project) | met |
+
+![Calibrated impulse at tt](doc/impulse_tt.png)
+
+The plot is the last impulse of `make sim`, the whole circuit on the schematic at tt after calibration.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
