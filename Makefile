@@ -6,11 +6,14 @@ RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
 
-.PHONY: all sim test rtl plots signoff $(BENCHES)
+.PHONY: all sim test rtl packages $(BENCHES)
 
 all: sim
 
 rtl: $(VVP)
+
+packages:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 $(VVP): $(RTL)
 	mkdir -p build/rtl
@@ -18,7 +21,7 @@ $(VVP): $(RTL)
 
 # MAIN JOB
 # The whole circuit at typical, with the logic in the loop
-sim: $(VVP)
+sim: packages $(VVP)
 	signoff sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) doc/plot_impulse.py build/signoff/cupit.sim.system/spec/system/tt/system.txt doc/impulse_tt.png
 
@@ -27,7 +30,7 @@ $(BENCHES): $(VVP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # TESTS AND SIGN-OFF
-test: $(VVP)
+test: packages $(VVP)
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \

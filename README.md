@@ -51,8 +51,8 @@ Two commands do all of it, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: builds the logic, runs the whole circuit at tt from reset release through calibration, prints the calibrated code and peak, and writes `doc/impulse_tt.png` |
-| `make test` | the tests: the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it after installing the Python packages |
+| `make sim` | the main job: installs the Python packages, builds the logic, runs the whole circuit at tt from reset release through calibration, prints the calibrated code and peak, and writes `doc/impulse_tt.png` |
+| `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example).
 
