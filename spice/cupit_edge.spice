@@ -17,17 +17,17 @@ Xin4p A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 * DUMP DRIVER
 * Strong pull-up turns the dump on at the edge, and a starved pull-down returns it slowly
 Xdumpn GDUMP A3 DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 uA from NBIAS ramps GDUMP at 0.2 V/ns, so the current moves back over about 1.5 ns
+Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 uA from NBIAS, so GDUMP falls at about 0.2 V/ns
 Xdumpp GDUMP A3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ sharp rise into about 80 fF
 
 * SWITCH DRIVER
 * One stage after the dump driver, so the dump is on before the switch opens
 Xswn GSW A4 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sharp fall of GSW
-Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ GSW returns in about 1 ns, ahead of the slow GDUMP
+Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ GSW returns within about 2 ns, ahead of the slow GDUMP
 
 * WINDOW DELAY
 * The window closes four slow stages after A4, the edge that drives the switch, so its end follows the impulse
-Xdly1n DLY1 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 0.25 um channels give about 75 ps a stage
+Xdly1n DLY1 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 0.25 um channels give about 55 ps a stage at tt
 Xdly1p DLY1 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xdly2n DLY2 DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
 Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18

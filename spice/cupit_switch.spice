@@ -8,7 +8,7 @@ Xcasg_dec CASG VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF local decoupling
 * SWITCH PATH
 * The switch and its cascode share the node X, so C_X stays near 0.5 pF
 Xswitch X GSW S VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ drops under 0.1 V at 5.9 mA with GSW at VDD
-Xcascode D CASG X X sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ isolated p-well, body on source; smallest width that keeps X above 0.4 V at ss_cold and 5.9 mA
+Xcascode D CASG X X sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ isolated p-well, body on source; width that keeps X near 0.45 V at ss_cold and 5.9 mA
 Cwell X VDD 140f $ isolated p-well to deep n-well, 430 um2 at 1.3 V reverse bias
 Cx X VSS 30f $ wire load
 
