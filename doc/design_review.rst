@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - CI time
      - mismatch samples at tt only; system run without a global step limit; the fault aimed at the codes bench
      - CI prints each bench's run time
-     - met: a whole signoff run took 8 minutes on 8 cores (52 CPU minutes); the system bench takes about 150 s a run
+     - met: .ci/run in a clean clone took 7 min 41 s on 8 cores (49 CPU minutes); a system run takes 150 to 180 s
    * - D1
      - ss at 1.7 V and 125 C: a window set by gate delays and a larger nVt add up, so the trip point moves out of the 15 %
      - risk to peak_calibrated outside the three sign-off corners
