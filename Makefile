@@ -26,7 +26,7 @@ sim: packages $(VVP)
 	$(PYTHON) doc/plot_impulse.py build/signoff/cupit.sim.system/spec/system/tt/system.txt doc/impulse_tt.png
 
 # BENCHES AT ONE CORNER
-$(BENCHES): $(VVP)
+$(BENCHES): packages $(VVP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # TESTS AND SIGN-OFF

@@ -28,40 +28,34 @@ Vtgt_step VTGT_DUT VTGT {target_step}
 
 .control
 set num_threads=1
-tran 100p 196n
 
-* PEAKS AND HELD LEVELS
-meas tran peak_low max v(OUT) from=85n to=87n
-meas tran peak_high max v(OUT) from=185n to=187n
-meas tran det_low find v(xdut.VDET) at=94n
-meas tran rep_low find v(xdut.VREP) at=94n
-meas tran det_high find v(xdut.VDET) at=194n
-meas tran rep_high find v(xdut.VREP) at=194n
-
-* TRIP POINT
-* The held difference is linear in the peak over this range, so the two codes give the gain and the balance point
-let gain = (det_high - det_low) / (peak_high - peak_low)
-let trip = 1e3 * (peak_low + (rep_low - det_low) / gain)
-let drift = 1e3 * (rep_high - rep_low)
-echo "trip_mv = $&trip"
-echo "detector_gain = $&gain"
-echo "replica_drift_mv = $&drift"
-set trip_nominal = "$&trip"
-
-* RAISED TARGET
-alterparam target_step=10m
-reset
-tran 100p 196n
-meas tran peak_low_raised max v(OUT) from=85n to=87n
-meas tran peak_high_raised max v(OUT) from=185n to=187n
-meas tran det_low_raised find v(xdut.VDET) at=94n
-meas tran rep_low_raised find v(xdut.VREP) at=94n
-meas tran det_high_raised find v(xdut.VDET) at=194n
-let gain_raised = (det_high_raised - det_low_raised) / (peak_high_raised - peak_low_raised)
-let trip_raised = 1e3 * (peak_low_raised + (rep_low_raised - det_low_raised) / gain_raised)
-let trip_per_target = (trip_raised - $trip_nominal) / 10
-let target_shift = (152 - $trip_nominal) / trip_per_target
-echo "trip_per_target = $&trip_per_target"
-echo "target_shift_for_152_mv = $&target_shift"
+* TWO TARGET LEVELS
+* Held levels are read 1 ns before F4 and peaks at the fourth impulse of each bit. The difference held is
+* linear in the peak over this range, so the two codes give the detector's gain and the balance point.
+foreach step 0 10m
+  alterparam target_step=$step
+  reset
+  tran 100p 196n
+  meas tran peak_low max v(OUT) from=85n to=87n
+  meas tran peak_high max v(OUT) from=185n to=187n
+  meas tran det_low find v(xdut.VDET) at=94n
+  meas tran rep_low find v(xdut.VREP) at=94n
+  meas tran det_high find v(xdut.VDET) at=194n
+  meas tran rep_high find v(xdut.VREP) at=194n
+  let gain = (det_high - det_low) / (peak_high - peak_low)
+  let trip = 1e3 * (peak_low + (rep_low - det_low) / gain)
+  let drift = 1e3 * (rep_high - rep_low)
+  if $step eq 0
+    echo "trip_mv = $&trip"
+    echo "detector_gain = $&gain"
+    echo "replica_drift_mv = $&drift"
+    set trip_nominal = "$&trip"
+  else
+    let trip_per_target = (trip - $trip_nominal) / 10
+    let target_shift = (152 - $trip_nominal) / trip_per_target
+    echo "trip_per_target = $&trip_per_target"
+    echo "target_shift_for_152_mv = $&target_shift"
+  end
+end
 .endc
 .end

@@ -20,7 +20,7 @@ Xreset_rep VREP DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 a
 
 * RESET LEVEL
 * A copy of the followers at VCM puts the reset level at the detector's resting source level,
-* which is 60 to 70 mV under the holds at the trip point.
+* a little under the holds at the trip point.
 Xfollow_rst VDD VCM level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the followers
 Xsink_rst level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 50 uA pulls both holds down within 10 ns
 
