@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - CI time
      - mismatch samples at tt only; system run without a global step limit; the fault aimed at the codes bench
      - CI prints each bench's run time
-     - met: .ci/run in a clean clone took 7 min 41 s on 8 cores (49 CPU minutes); a system run takes 150 to 180 s
+     - met: .ci/run in a clean clone took 8 min 21 s on 8 cores (53 CPU minutes); a system run takes about 155 s alone and up to 193 s with eight runs at once
    * - D1
      - ss at 1.7 V and 125 C: a window set by gate delays and a larger nVt add up, so the trip point moves out of the 15 %
      - risk to peak_calibrated outside the three sign-off corners
