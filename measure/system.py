@@ -26,10 +26,15 @@ def calibration(record):
 def impulse(record):
     time, out = record.time, record["out"]
     last = waveform.last_full_impulse(time, out, record.edges, done_time(record))
-    yield "peak_mv", last.peak * 1e3
     yield "width_ps", last.width * 1e12
     yield "lobe_pct", waveform.lobe_fraction(time, out, last) * 100
     yield "delay_ps", last.delay * 1e12
+
+
+def settled(record):
+    peak, spread = waveform.settled_peak(record.time, record["out"], record.edges, done_time(record))
+    yield "peak_spread_mv", spread * 1e3
+    yield "peak_mv", peak * 1e3
 
 
 def missed(record):
@@ -50,4 +55,4 @@ def hold(record):
 
 
 if __name__ == "__main__":
-    sys.exit(run("system", "system.txt", COLUMNS, [calibration, impulse, missed, supply, hold]))
+    sys.exit(run("system", "system.txt", COLUMNS, [calibration, impulse, settled, missed, supply, hold]))

@@ -11,6 +11,8 @@ RECHARGE_START = 2e-9   # s after the peak
 RECHARGE_STOP = 15e-9   # s after the peak
 MISSED_LEVEL = 0.075    # V at the port
 HOLD_LEAD = 1e-9        # s before F4
+SETTLED_COUNT = 5       # impulses that must agree
+SETTLED_BAND = 0.25 * 4.69e-3   # V, a quarter LSB at 37.5 ohm
 MIN_ROWS = 3
 
 
@@ -374,6 +376,19 @@ def last_full_impulse(t, out, edges, done):
         if impulse.peak_time + LOBE_WINDOW <= t[-1]:
             return impulse
     raise MeasureError("no impulse after DONE with its lobe window inside the record")
+
+
+def settled_peak(t, out, edges, done, count=SETTLED_COUNT, band=SETTLED_BAND):
+    """Peak of the last impulse after DONE, once the last count impulses agree within band."""
+    judged = [edge for edge in edges if edge > done and edge + PEAK_WINDOW <= t[-1]]
+    if len(judged) < count:
+        raise MeasureError(f"{len(judged)} impulses after DONE, and the settled peak needs {count}")
+    peaks = [measure_impulse(t, out, edge).peak for edge in judged[-count:]]
+    spread = max(peaks) - min(peaks)
+    if spread > band:
+        raise MeasureError(f"peak still moving: the last {count} impulses span {spread * 1e3:.3f} mV, "
+                           f"more than {band * 1e3:.3f} mV")
+    return peaks[-1], spread
 
 
 def supply_current(t, ivdd, edges, done):

@@ -218,15 +218,17 @@ DONE = RELEASE + 27.3 * PERIOD
 FINAL_CODE = 19
 
 
-def system_record(folder, shifts_mv, calibrated=True):
+def system_record(folder, shifts_mv, calibrated=True, settled=True):
     count = 36
     edges = [edge_time(index) for index in range(count)]
     stop = edges[-1] + 1 * NS
     after = [edge for edge in edges if edge > DONE]
     t = time_grid(stop, after, points=[edge + 280 * PS for edge in after] + [after[6] + 290 * PS])
 
-    # impulses after DONE only, two of them small and the last one cut off by the end of the record
-    impulses = [(edge, peak * MV, 280 * PS, 300 * PS) for edge, peak in zip(after, [150, 150, 50, 80, 150, 150])]
+    # impulses after DONE only, two of them small, then five that settle on 152 mV (or still climb by
+    # 2 mV), and the last one cut off by the end of the record
+    peaks = [50, 80, 151.2, 151.5, 151.7, 151.9] if settled else [50, 80, 150, 150.5, 151, 151.5]
+    impulses = [(edge, peak * MV, 280 * PS, 300 * PS) for edge, peak in zip(after, peaks)]
     impulses.append((after[7], 40 * MV, 280 * PS, 300 * PS))
     out = impulse_out(t, impulses)
     out += impulse_out(t, [(after[6], 152 * MV, 290 * PS, 320 * PS)], lobe_mv=20)
@@ -266,12 +268,19 @@ def test_system_bench(runs, name):
     assert figures["final_code"] == FINAL_CODE
     assert figures["missed_impulses"] == 1
     assert figures["peak_mv"] == pytest.approx(152, rel=0.005)
+    assert figures["peak_spread_mv"] == pytest.approx(0.8, abs=0.05)
     assert figures["width_ps"] == pytest.approx(320, rel=0.01)
     assert figures["delay_ps"] == pytest.approx(290, abs=0.1)
     assert figures["lobe_pct"] == pytest.approx(100 * expected_lobe(152 * MV, 320 * PS, 20), rel=0.02)
     assert figures["supply_ma"] == pytest.approx(6 + 0.5 * 2 * 1 * NS / PERIOD, rel=1e-3)
     assert figures["hold_shift_mv"] == pytest.approx(0.45, abs=0.002)
     assert figures["hold_shift_count"] == 5
+
+
+def test_system_bench_peak_still_moving(runs):
+    figures = failed(runs["system_unsettled"], "peak still moving")
+    assert "peak_mv" not in figures
+    assert figures["width_ps"] == pytest.approx(320, rel=0.01)
 
 
 def test_system_bench_without_done(runs):
@@ -291,8 +300,8 @@ def codes_sequence(sequence):
     return lambda folder: codes_record(folder, sequence, DELAYS)
 
 
-def system_shifts(shifts, calibrated=True):
-    return lambda folder: system_record(folder, shifts, calibrated=calibrated)
+def system_shifts(shifts, calibrated=True, settled=True):
+    return lambda folder: system_record(folder, shifts, calibrated=calibrated, settled=settled)
 
 
 RECORDS = {
@@ -305,6 +314,7 @@ RECORDS = {
     "system_worst_first": ("system", system_shifts([-0.45, 0.2, 0.1, 0.3, 0.05])),
     "system_worst_last": ("system", system_shifts([0.2, 0.1, 0.3, 0.05, 0.45])),
     "system_no_done": ("system", system_shifts([0.1] * 5, calibrated=False)),
+    "system_unsettled": ("system", system_shifts([0.1] * 5, settled=False)),
 }
 
 

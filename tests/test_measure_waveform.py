@@ -313,6 +313,34 @@ def test_missed_impulses_counts_a_small_impulse():
     assert (missed, judged) == (2, 5)
 
 
+def settling_record(peaks_mv):
+    edges = 5.05 * NS + 20 * NS * np.arange(len(peaks_mv))
+    t = uneven_grid(0, edges[-1] + 3 * NS, 5 * PS)
+    out = sum(gaussian(t, peak * MV, 300 * PS, edge + 300 * PS) for edge, peak in zip(edges, peaks_mv))
+    return t, out, edges
+
+
+@pytest.mark.parametrize("peaks", [[120, 148, 151, 150.4, 151, 150.2, 150.5], [180, 152, 150.2, 151, 150.4, 151, 150.5]])
+def test_settled_peak_takes_the_last_five(peaks):
+    t, out, edges = settling_record(peaks)
+    peak, spread = waveform.settled_peak(t, out, edges, 1 * NS)
+    assert peak == pytest.approx(150.5 * MV, rel=1e-3)
+    assert spread == pytest.approx(0.8 * MV, abs=0.02 * MV)
+
+
+@pytest.mark.parametrize("peaks", [[150, 150.2, 150.4, 151.0, 151.6], [151.6, 151.0, 150.4, 150.2, 150]])
+def test_moving_peak_fails_in_either_direction(peaks):
+    t, out, edges = settling_record(peaks)
+    with pytest.raises(MeasureError, match="still moving"):
+        waveform.settled_peak(t, out, edges, 1 * NS)
+
+
+def test_settled_peak_needs_five_impulses_after_done():
+    t, out, edges = settling_record([150] * 6)
+    with pytest.raises(MeasureError, match="4 impulses after DONE"):
+        waveform.settled_peak(t, out, edges, 30 * NS)
+
+
 def test_supply_over_whole_periods():
     edges = 5.05 * NS + 20 * NS * np.arange(6)
     t = uneven_grid(0, 110 * NS, 50 * PS)
