@@ -5,8 +5,9 @@ PYTHON ?= python3
 RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
+SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref
 
-.PHONY: all sim test rtl packages $(BENCHES)
+.PHONY: all sim test rtl packages $(BENCHES) mismatch-corners sweeps $(SWEEPS)
 
 all: sim
 
@@ -35,3 +36,26 @@ test: packages $(VVP)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# RECORDED RUNS
+# Longer than CI allows. A failing run is kept and shown in its table, so make goes on past it.
+mismatch-corners: packages $(VVP)
+	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --out build/mismatch_corners
+	cat build/mismatch_corners/spec/table.md
+
+sweeps: $(SWEEPS)
+	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done
+
+sweep-supply: packages $(VVP)
+	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 -j 4 --out build/$@
+
+# 20 % duty: high for 4 ns of the 20 ns period
+sweep-duty: packages $(VVP)
+	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --out build/$@
+
+# 5 us without a trigger after R2 of bit 1, the twentieth rising edge
+sweep-gap: packages $(VVP)
+	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --out build/$@
+
+sweep-iref: packages $(VVP)
+	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 -j 2 --out build/$@

@@ -11,8 +11,11 @@ Rbond_vdd vdd_bond VDD 0.2
 Lbond_vss VSS 0 0.1n
 
 * TRIGGER
-* 0 to VDD at 50 MHz, 100 ps edges, through 50 ohm
-Vtrig trig_src 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {thigh} {tperiod})
+* 0 to VDD at 50 MHz, 100 ps edges, through 50 ohm. The second source carries on after the first
+* one's gap_edge pulses, gap_length later, so a gap in the trigger is a parameter (none by default).
+.param gap_edge=1e6 gap_length=0
+Vtrig trig_head 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {thigh} {tperiod} {gap_edge})
+Vtrig_tail trig_src trig_head pulse(0 {vdd} {tstart + gap_edge*tperiod + gap_length} {tedge} {tedge} {thigh} {tperiod})
 Rtrig trig_src TRIG 50
 
 * ANTENNA PORT
@@ -25,6 +28,7 @@ Cpad OUT 0 150f
 * level at which the replica balances a 152 mV impulse at tt (detector bench, with target_shift_for_152_mv applied).
 * It holds at every corner and sample, and 152 mV is 150 mV plus half an LSB.
 .param vcm_level=1.45 target_mv=92
-Iref vdd_ext IREF 125u
+.param iref=125u
+Iref vdd_ext IREF {iref}
 Vvcm VCM 0 {vcm_level}
 Vvtgt VTGT 0 {vcm_level + target_mv*1m}

@@ -12,6 +12,10 @@ Xdut VDD VSS TRIG RST_N OUT IREF VCM VTGT DONE CLIP CODE4 CODE3 CODE2 CODE1 CODE
 Vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd})
 Rrst rst_src RST_N 50
 
+* RUN LENGTH
+* 34 periods after the release, and longer by any trigger gap
+.csparam run_stop={695n + gap_length} gap={gap_length}
+
 * OUTPUT LOADS
 Cdone DONE 0 5f
 Cclip CLIP 0 5f
@@ -26,7 +30,13 @@ Ccode0 CODE0 0 5f
 
 .control
 set num_threads=1
-tran 100p 695n
+* A gap runs with a 2 ns step limit, because the steps that grow over the quiet microseconds
+* end in a time step too small.
+if gap gt 0
+  tran 100p $&run_stop 0 2n
+else
+  tran 100p $&run_stop
+end
 let trig = v(TRIG)
 let out = v(OUT)
 let rst_n = v(RST_N)
