@@ -1,9 +1,42 @@
 .subckt cupit_dac IREF B4 B3 B2 B1 B0 BN4 BN3 BN2 BN1 BN0 S NBIAS VDD VSS
 
 * REFERENCE
+* IREF sets one diode unit, and a mirror of eight units through a PMOS pair feeds eight diode units on NBIAS.
+* NBIAS then sits on about 60 ohm, so a kick from the units' drains is gone within a few ns.
 Xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ diode unit, 125 uA at 0.12 V overdrive
-Xrnbias IREF NBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ about 9 kohm, filters NBIAS with its 2 pF
-Xnbias_dec NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds NBIAS through code steps
+Xcopy0 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ 1 mA into the PMOS diode
+Xcopy1 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy2 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy3 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy4 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy5 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy6 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xcopy7 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xpdiode0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36 $ 125 uA a unit near 0.3 V overdrive, leaves NBIAS 0.8 V of drop
+Xpdiode1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode4 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode5 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode6 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpdiode7 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror0 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror1 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror2 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror3 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror4 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror5 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror6 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xpmirror7 NBIAS PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
+Xdiode0 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ eight diode units hold NBIAS at the reference's level
+Xdiode1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode2 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode4 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode5 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode6 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xdiode7 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Xnbias_dec NBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * FIXED BLOCK
 * Sixteen units always steered to S give the 2 mA floor

@@ -12,6 +12,12 @@ Xcascode D CASG X X sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd
 Cwell X VDD 140f $ isolated p-well to deep n-well, 430 um2 at 1.3 V reverse bias
 Cx X VSS 30f $ wire load
 
+* X LIFT
+* GSW's fall lifts X to VDD, so the cascode stops at once instead of draining the stored current into X.
+* This raises the gain from about 34 to 38 ohm. The lift is still on while GSW passes the switch's threshold
+* on the way up, and the little current that it feeds the switch then is part of the recharge swing.
+Xlift X GSW VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+
 * DUMP PATH
 * Mirror image of the switch path, so the DAC sees the same S level in either state
 Xdump XD GDUMP S VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ twin of the switch
