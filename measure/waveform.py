@@ -8,7 +8,8 @@ import numpy as np
 PEAK_WINDOW = 2e-9      # s after the trigger crossing
 LOBE_WINDOW = 2e-9      # s after the peak
 RECHARGE_START = 2e-9   # s after the peak
-RECHARGE_STOP = 15e-9   # s after the peak
+DIP_LEAD = 1e-9         # s before the falling edge
+DRIFT_PERIODS = 30
 MISSED_LEVEL = 0.075    # V at the port
 HOLD_LEAD = 1e-9        # s before F4
 MIN_ROWS = 3
@@ -258,13 +259,24 @@ def lobe_fraction(t, out, impulse):
     return float(np.max(np.abs(values)) / impulse.peak)
 
 
-def recharge_swing(t, out, impulse):
-    """Largest negative swing 2 to 15 ns after the peak, as a positive magnitude in V."""
+def recharge_swing(t, out, impulse, next_edge):
+    """Largest magnitude of OUT from 2 ns after the peak to the next rising edge, in V."""
     start = impulse.peak_time + RECHARGE_START
-    stop = impulse.peak_time + RECHARGE_STOP
-    check_inside(t, start, stop, "recharge window")
-    lowest, _ = window_min(t, out, start, stop)
-    return max(0.0, -lowest)
+    if next_edge <= start:
+        raise MeasureError(f"impulse at {impulse.edge * 1e9:.3f} ns: next edge comes before the recharge window")
+    check_inside(t, start, next_edge, "recharge window")
+    _, values = window(t, out, start, next_edge)
+    return float(np.max(np.abs(values)))
+
+
+def source_dip(t, s, trig, vdd, edge, next_edge):
+    """Fall of S below its level 1 ns before the trigger's falling edge, up to the next rising edge, in V."""
+    fall = first_crossing(t, trig, vdd / 2, "falling", edge, next_edge)
+    if fall is None:
+        raise MeasureError(f"no falling trigger edge between {edge * 1e9:.3f} and {next_edge * 1e9:.3f} ns")
+    check_inside(t, fall - DIP_LEAD, next_edge, "return window")
+    lowest, _ = window_min(t, s, fall, next_edge)
+    return max(0.0, value_at(t, s, fall - DIP_LEAD) - lowest)
 
 
 # SEQUENCES
@@ -319,6 +331,17 @@ def worst_step_error(steps, lsb):
 def last_impulse_by_code(edges, codes):
     """Trigger edge of the last impulse at each code."""
     return {code: edge for edge, code in zip(edges, codes)}
+
+
+def constant_run(codes, length):
+    """Index of the first impulse of the first run of at least length + 1 impulses at one code."""
+    start = 0
+    for index in range(1, len(codes) + 1):
+        if index == len(codes) or codes[index] != codes[start]:
+            if index - start > length:
+                return start
+            start = index
+    raise MeasureError(f"no run of {length + 1} impulses at one code")
 
 
 def spread(values):

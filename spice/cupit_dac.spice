@@ -60,20 +60,20 @@ Xfix15 S NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74
 * BINARY ARRAY
 * Each unit of bit n drains into the steering node PN, and the pair sends it to S or to the dump node SD
 Xbit0_00 P0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xon0 P0 B0 S VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=6.3 ps=6.3 $ 4 um for every unit, about 30 mV at 125 uA
-Xoff0 P0 BN0 SD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=6.3 ps=6.3
+Xon0 P0 B0 S VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ 8 um for every unit, about 20 mV at 125 uA, for headroom at ss_hot
+Xoff0 P0 BN0 SD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=10.3 ps=10.3
 
 Xbit1_00 P1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit1_01 P1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xon1 P1 B1 S VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=10.3 ps=10.3
-Xoff1 P1 BN1 SD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=1.16 pd=10.3 ps=10.3
+Xon1 P1 B1 S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=18.3 ps=18.3
+Xoff1 P1 BN1 SD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
 Xbit2_00 P2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit2_01 P2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit2_02 P2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit2_03 P2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xon2 P2 B2 S VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=18.3 ps=18.3
-Xoff2 P2 BN2 SD VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=2.32 as=2.32 pd=18.3 ps=18.3
+Xon2 P2 B2 S VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=34.3 ps=34.3
+Xoff2 P2 BN2 SD VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=34.3 ps=34.3
 
 Xbit3_00 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit3_01 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
@@ -83,8 +83,8 @@ Xbit3_04 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd
 Xbit3_05 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit3_06 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit3_07 P3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xon3 P3 B3 S VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=34.3 ps=34.3
-Xoff3 P3 BN3 SD VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4.64 as=4.64 pd=34.3 ps=34.3
+Xon3 P3 B3 S VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=66.3
+Xoff3 P3 BN3 SD VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 Xbit4_00 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit4_01 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
@@ -102,8 +102,8 @@ Xbit4_12 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd
 Xbit4_13 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit4_14 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xbit4_15 P4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xon4 P4 B4 S VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=66.3
-Xoff4 P4 BN4 SD VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=66.3
+Xon4 P4 B4 S VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=18.56 as=18.56 pd=130.3 ps=130.3
+Xoff4 P4 BN4 SD VSS sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=18.56 as=18.56 pd=130.3 ps=130.3
 
 * DUMMIES
 Xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ array ends

@@ -20,7 +20,8 @@ Xin4p A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 Xdumpp GDUMP A3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ sharp rise into about 80 fF
 Xdumpn GDUMP A3 DS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdumpe DS1 EN DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=19.58 ps=19.58 $ 18 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
+Xdumpk GDUMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.2 as=2.2 pd=16 ps=16 $ 18 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
 
 * MAKE BEFORE BREAK
 * EN rises about 2 ns after GSW passes a threshold, because a starved pull-down discharges ENB.
@@ -37,8 +38,8 @@ Xenn EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * a threshold under VDD at once, and a long PMOS takes it the rest of the way over a few ns, which is
 * where the switch takes over the current.
 Xswn GSW A4 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sharp fall of GSW
-Xswf VDD A3 GSW VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow final rise of GSW
+Xswf VDD A3 GSW VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow final rise of GSW
 
 * WINDOW DELAY
 * The window closes four slow stages after A4, the edge that drives the switch, so its end follows the impulse

@@ -109,26 +109,42 @@ def failed(run, message):
 
 # IMPULSE BENCH
 
-SCHEDULE = [(0, 2), (16, 4), (31, 2), (15, 4), (16, 2), (8, 4)]
+DRIFT_RUN = 32
+SCHEDULE = [(16, DRIFT_RUN), (0, 2), (16, 4), (31, 2), (15, 4), (16, 2), (8, 4)]
 
 
 def peak_of(code):
     return (100 + 2.5 * code) * MV
 
 
-def impulse_record(folder, first_offsets_mv):
-    """Impulse bench record, each code run settling from the given offset at R1 to none at R4."""
+def source_level(t, edges, dips_mv):
+    """S at 0.5 V, dipping after each trigger fall by the given depth, recovering before the next rise."""
+    s = np.full_like(t, 0.5)
+    for edge, dip in zip(edges, dips_mv):
+        s -= gaussian(t, dip * MV, 2 * NS, edge + 14 * NS)
+    return s
+
+
+def impulse_record(folder, first_offsets_mv, drift_mv=0.0, recharge_mv=(), dips_mv=()):
+    """Impulse bench record: a run at code 16 that creeps by drift_mv over 30 periods, then code steps,
+    each settling from the given offset at R1 to none at R4."""
     codes, peaks = [], []
-    for (code, count), offset in zip(SCHEDULE, first_offsets_mv):
+    for (code, count), offset in zip(SCHEDULE, [0] + list(first_offsets_mv)):
         for index in range(count):
             codes.append(code)
             peaks.append(peak_of(code) + offset * MV * [1, 0.5, 0.25, 0, 0][min(index, 4)])
+    peaks[0] -= 5 * MV
+    for index in range(1, DRIFT_RUN):
+        peaks[index] += drift_mv * MV * (index - 1) / (DRIFT_RUN - 2)
     edges = [edge_time(index) for index in range(len(codes))]
     stop = edges[-1] + 15 * NS
-    impulses = [(edge, peak, 280 * PS, 300 * PS) for edge, peak in zip(edges, peaks)]
     t = time_grid(stop, edges, points=[edge + 280 * PS for edge in edges])
-    columns = {"time": t, "trig": trigger(t),
-               "out": impulse_out(t, impulses, lobe_mv=15, recharge_mv=12)}
+    out = np.zeros_like(t)
+    recharge = list(recharge_mv) + [12.0] * len(edges)
+    for edge, peak, swing in zip(edges, peaks, recharge):
+        out += impulse_out(t, [(edge, peak, 280 * PS, 300 * PS)], lobe_mv=15, recharge_mv=swing)
+    columns = {"time": t, "trig": trigger(t), "out": out,
+               "s": source_level(t, edges, list(dips_mv) + [10.0] * len(edges))}
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, codes, bit)
     write_record(folder / "impulse.txt", columns)
@@ -136,7 +152,7 @@ def impulse_record(folder, first_offsets_mv):
 
 def no_step_record(folder):
     t = time_grid(100 * NS, [])
-    columns = {"time": t, "trig": trigger(t), "out": np.zeros_like(t)}
+    columns = {"time": t, "trig": trigger(t), "out": np.zeros_like(t), "s": np.full_like(t, 0.5)}
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, [16] * 5, bit)
     write_record(folder / "impulse.txt", columns)
@@ -158,14 +174,42 @@ def test_impulse_bench(runs, name, steps):
     assert figures["width_ps"] == pytest.approx(300, rel=0.01)
     assert figures["delay_ps"] == pytest.approx(280, abs=0.1)
     assert figures["lobe_pct"] == pytest.approx(100 * expected_lobe(peak_of(16), 300 * PS, 15), rel=0.02)
-    assert figures["recharge_mv"] == pytest.approx(12, rel=0.01)
     assert figures["lsb_mv"] == pytest.approx(2.5, rel=0.01)
     assert {name: value for name, value in figures.items() if name.startswith("step_")} \
         == pytest.approx(dict(steps, step_error_pct=20), abs=0.5)
 
 
+@pytest.mark.parametrize("name, drift_mv", [("impulse_worst_first", 0.5), ("impulse_worst_last", -0.75)])
+def test_impulse_drift(runs, name, drift_mv):
+    figures = succeeded(runs[name])
+    assert figures["drift_mv"] == pytest.approx(drift_mv, abs=0.02)
+    assert figures["drift_pct"] == pytest.approx(abs(drift_mv) / 2.5 * 100, abs=1)
+
+
+@pytest.mark.parametrize("name, worst_mv, peak_mv", [
+    ("impulse_worst_first", 21, 140 + 0.5 * 2 / 30), ("impulse_worst_last", 18, 140 - 0.75 * 29 / 30)])
+def test_impulse_recharge_and_dip(runs, name, worst_mv, peak_mv):
+    figures = succeeded(runs[name])
+    assert figures["recharge_mv"] == pytest.approx(worst_mv, rel=0.01)
+    assert figures["recharge_pct"] == pytest.approx(100 * figures["recharge_mv"] / peak_mv, rel=0.001)
+    assert figures["s_dip_mv"] == pytest.approx(35, rel=0.01)
+
+
 def test_impulse_bench_needs_a_judged_step(runs):
     assert failed(runs["impulse_no_step"], "no code step") == {}
+
+
+def test_impulse_bench_needs_a_long_run(tmp_path):
+    impulse_record(tmp_path, [0, 0.5, 3.0, -0.25, 3.0, 0.125])
+    path = tmp_path / "impulse.txt"
+    lines = path.read_text().splitlines()
+    cut = edge_time(DRIFT_RUN - 2) + 12 * NS
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 2 * NS or float(line.split()[0]) > cut]
+    path.write_text("\n".join([lines[0]] + kept) + "\n")
+    code, stderr, figures = run_script("impulse", tmp_path)
+    assert code != 0
+    assert "no run of 32 impulses" in stderr
+    assert "step_error_pct" in figures and "drift_pct" not in figures
 
 
 # CODES BENCH
@@ -283,8 +327,8 @@ def test_system_bench_without_done(runs):
 # WHOLE RECORDS
 # Every record is built and its script started before any result is read, so the runs overlap.
 
-def impulse_steps(offsets):
-    return lambda folder: impulse_record(folder, offsets)
+def impulse_steps(offsets, drift_mv, recharge_mv, dips_mv):
+    return lambda folder: impulse_record(folder, offsets, drift_mv, recharge_mv, dips_mv)
 
 
 def codes_sequence(sequence):
@@ -296,8 +340,10 @@ def system_shifts(shifts, calibrated=True):
 
 
 RECORDS = {
-    "impulse_worst_first": ("impulse", impulse_steps([0, 0.5, 3.0, -0.25, 3.0, 0.125])),
-    "impulse_worst_last": ("impulse", impulse_steps([0, 0.125, -3.0, -0.25, -3.0, -0.5])),
+    "impulse_worst_first": ("impulse", impulse_steps([0, 0.5, 3.0, -0.25, 3.0, 0.125], 0.5,
+                                                     [30, 12, 12, 21, 16], [50, 20, 35, 12])),
+    "impulse_worst_last": ("impulse", impulse_steps([0, 0.125, -3.0, -0.25, -3.0, -0.5], -0.75,
+                                                    [30] + [12] * 29 + [18], [50] + [10] * 28 + [20, 35])),
     "impulse_no_step": ("impulse", no_step_record),
     "codes_rising": ("codes", codes_sequence(list(range(32)))),
     "codes_falling": ("codes", codes_sequence(list(range(31, -1, -1)))),
@@ -330,7 +376,7 @@ def runs(tmp_path_factory):
 
 def small_record(folder, bench):
     columns = {
-        "impulse": ["trig", "out", "b4", "b3", "b2", "b1", "b0"],
+        "impulse": ["trig", "out", "s", "b4", "b3", "b2", "b1", "b0"],
         "codes": ["trig", "out", "b4", "b3", "b2", "b1", "b0"],
         "system": ["trig", "out", "rst_n", "done", "strobe", "vdet", "vrep", "ivdd",
                    "code4", "code3", "code2", "code1", "code0"],
@@ -397,7 +443,7 @@ def test_broken_record_fails(tmp_path, change, message):
 def test_flat_output_has_no_peak(tmp_path):
     codes = [code for code, count in SCHEDULE for _ in range(count)]
     t = time_grid(edge_time(len(codes)), [])
-    columns = {"time": t, "trig": trigger(t), "out": np.full_like(t, -1 * MV)}
+    columns = {"time": t, "trig": trigger(t), "out": np.full_like(t, -1 * MV), "s": np.full_like(t, 0.5)}
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, codes, bit)
     write_record(tmp_path / "impulse.txt", columns)

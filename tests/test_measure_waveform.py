@@ -235,15 +235,57 @@ def test_lobe_window_past_the_record_fails():
 
 # RECHARGE
 
-def test_recharge_takes_the_window_two_to_fifteen_ns():
+def recharge_record():
     edge, centre = 5.05 * NS, 5.35 * NS
-    t = uneven_grid(0, 25 * NS, 5 * PS)
+    t = uneven_grid(0, 30 * NS, 5 * PS)
     out = (gaussian(t, 150 * MV, 300 * PS, centre)
            - gaussian(t, 40 * MV, 200 * PS, centre + 1.2 * NS)
-           - gaussian(t, 20 * MV, 1.5 * NS, centre + 6 * NS)
-           - gaussian(t, 50 * MV, 200 * PS, centre + 16 * NS))
-    impulse = waveform.measure_impulse(t, out, edge)
-    assert waveform.recharge_swing(t, out, impulse) == pytest.approx(20 * MV, rel=0.005)
+           + gaussian(t, 20 * MV, 1.5 * NS, centre + 6 * NS)
+           - gaussian(t, 50 * MV, 200 * PS, centre + 20.2 * NS))
+    return t, out, waveform.measure_impulse(t, out, edge)
+
+
+def test_recharge_runs_from_two_ns_after_the_peak_to_the_next_edge():
+    t, out, impulse = recharge_record()
+    assert waveform.recharge_swing(t, out, impulse, 25.05 * NS) == pytest.approx(20 * MV, rel=0.005)
+    assert waveform.recharge_swing(t, out, impulse, 23.05 * NS) == pytest.approx(20 * MV, rel=0.005)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recharge_takes_either_sign(sign):
+    t = uneven_grid(0, 30 * NS, 5 * PS)
+    out = gaussian(t, 150 * MV, 300 * PS, 5.35 * NS) + sign * gaussian(t, 18 * MV, 1.5 * NS, 16 * NS) \
+        - sign * gaussian(t, 9 * MV, 1.5 * NS, 20 * NS)
+    impulse = waveform.measure_impulse(t, out, 5.05 * NS)
+    assert waveform.recharge_swing(t, out, impulse, 25.05 * NS) == pytest.approx(18 * MV, rel=0.005)
+
+
+def test_recharge_window_past_the_record_fails():
+    t, out, impulse = recharge_record()
+    with pytest.raises(MeasureError, match="recharge window"):
+        waveform.recharge_swing(t, out, impulse, 31 * NS)
+    with pytest.raises(MeasureError, match="before the recharge window"):
+        waveform.recharge_swing(t, out, impulse, 7 * NS)
+
+
+def test_source_dip_after_the_falling_edge():
+    t = uneven_grid(0, 40 * NS, 10 * PS)
+    trig = VDD * (((t - 5 * NS) % (20 * NS)) < 10 * NS) * (t > 5 * NS)
+    s = 0.5 + 0.02 * (t > 12 * NS) - gaussian(t, 60 * MV, 1 * NS, 18 * NS) - gaussian(t, 90 * MV, 1 * NS, 37 * NS)
+    assert waveform.source_dip(t, s, trig, VDD, 5.05 * NS, 25.05 * NS) == pytest.approx(60 * MV, rel=0.01)
+    with pytest.raises(MeasureError, match="no falling trigger edge"):
+        waveform.source_dip(t, s, trig, VDD, 15.5 * NS, 24 * NS)
+
+
+@pytest.mark.parametrize("codes, start", [
+    ([0] + [16] * 32 + [8], 1), ([16] * 32 + [5, 5], 0), ([3, 3] + [9] * 5 + [4] * 40, 7)])
+def test_constant_run(codes, start):
+    assert waveform.constant_run(codes, 31) == start
+
+
+def test_short_runs_fail():
+    with pytest.raises(MeasureError, match="no run of 32"):
+        waveform.constant_run([16] * 31 + [15] * 31, 31)
 
 
 # STEPS AND SPREAD
