@@ -12,7 +12,7 @@ Xcopy4 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74
 Xcopy5 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xcopy6 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 Xcopy7 PB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
-Xpdiode0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36 $ 125 uA a unit near 0.3 V overdrive, leaves NBIAS 0.8 V of drop
+Xpdiode0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36 $ 125 uA a unit
 Xpdiode1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
 Xpdiode2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
 Xpdiode3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=2 ad=4.8 as=4.8 pd=36 ps=36
@@ -110,7 +110,8 @@ Xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=7
 Xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 
 * DUMP NODE
-* SD copies the on-state switch and cascode of the impulse path, so it sits near S's level
+* SD copies the on-state switch and cascode of the impulse path. It meets S's level only near code 8 (0.69 V
+* against 0.55 V at code 16 at tt) and floats up at code 31, where no bit is off.
 Xsd_switch SDX VDD SD VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ same drop as the switch
 Xsd_cascode VDD VDD SDX SDX sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ same level as X
 Csd_well SDX VDD 140f

@@ -15,17 +15,17 @@ Xin4n A4 A3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 Xin4p A4 A3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * DUMP DRIVER
-* Strong pull-up turns the dump on at the rising edge. On the falling edge GDUMP is held until GSW is within
-* about a threshold of VDD, then falls at a starved rate, so the switch already carries current when the dump lets go.
+* Strong pull-up turns the dump on at the rising edge. On the falling edge a keeper holds GDUMP at VDD until EN
+* rises, then GDUMP falls at a starved rate, so the switch already carries part of the current when the dump lets go.
 Xdumpp GDUMP A3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ sharp rise into about 80 fF
 Xdumpn GDUMP A3 DS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdumpe DS1 EN DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdumpk GDUMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.2 as=2.2 pd=16 ps=16 $ 18 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
+Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.2 as=2.2 pd=16 ps=16 $ 15 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
 
 * MAKE BEFORE BREAK
-* EN rises about 2 ns after GSW passes a threshold, because a starved pull-down discharges ENB.
-* GSW is then near VDD, so the switch carries half the current before the dump starts to let go.
+* EN rises about 2 ns after GSW passes an NMOS threshold, because a starved pull-down discharges ENB.
+* GSW is then within about 0.3 V of VDD, so S stays up while the dump lets go.
 Xsensep ENB GSW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsensen ENB GSW ENS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsenset ENS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA from NBIAS
@@ -34,9 +34,9 @@ Xenp EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xenn EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SWITCH DRIVER
-* GSW falls sharply one stage after the dump turns on. On the falling edge a follower lifts GSW to about
-* a threshold under VDD at once, and a long PMOS takes it the rest of the way over a few ns, which is
-* where the switch takes over the current.
+* GSW falls sharply one stage after the dump turns on. On the falling edge a low-threshold follower lifts GSW
+* to about 1.25 V at once, and a long PMOS takes it the rest of the way over a few ns, while the switch takes
+* part of the current from the held dump.
 Xswn GSW A4 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sharp fall of GSW
 Xswf VDD A3 GSW VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow final rise of GSW
