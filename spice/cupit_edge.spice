@@ -21,7 +21,7 @@ Xdumpp GDUMP A3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.
 Xdumpn GDUMP A3 DS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdumpe DS1 EN DS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdumpk GDUMP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.2 as=2.2 pd=16 ps=16 $ 15 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
+Xdumpt DS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6.75 l=1 ad=1.96 as=1.96 pd=14.3 ps=14.3 $ 13.5 uA from NBIAS, so GDUMP falls at about 0.15 V/ns
 
 * MAKE BEFORE BREAK
 * EN rises about 2 ns after GSW passes an NMOS threshold, because a starved pull-down discharges ENB.

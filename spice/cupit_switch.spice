@@ -14,9 +14,20 @@ Cx X VSS 30f $ wire load
 
 * X LIFT
 * GSW's fall lifts X to VDD, so the cascode stops at once instead of draining the stored current into X.
-* This raises the gain from about 34 to 38 ohm. The lift is still on while GSW passes the switch's threshold
-* on the way up, and the little current that it feeds the switch then is part of the recharge swing.
-Xlift X GSW VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
+* This raises the gain from about 34 to 38 ohm. LEND ends the lift about 1 ns later, and a bleed then lets X
+* down to where the cascode carries about 0.14 mA. The switch so finds X ready at the return and takes its
+* current from the inductor without a step.
+Xlift X GSW LX VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81 ps=81 $ two 40 um in series act as one 20 um
+Xlift_end LX LEND VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=81 ps=81
+Xend1n N1 GSW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xend1p N1 GSW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xend2n N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow stage sets the lift's length
+Xend2p N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xend2_cap N2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xend3n LEND N2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xend3p LEND N2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbleed X N1 XB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while GSW is low
+Xbleed_res XB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=13 $ about 6 kohm
 
 * DUMP PATH
 * Mirror image of the switch path, so the DAC sees the same S level in either state
