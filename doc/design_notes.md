@@ -9,40 +9,42 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 - **Window 0.85 ns wide.** The delay stage was sized against a 0.75 V bias, and NBIAS sits at 0.695 V in the DAC. The starved device went from 8 to 12 um and the delay capacitor from 2.5 to 2 um square, which gives about 0.5 ns.
 - **Window width moved by 2.5 times over corners.** The starved ramp itself held within 10 %, but the inverter that reads it switched at a threshold that moved by about 0.3 V between ss_cold and ff_hot, so the width ran from 0.31 to 0.76 ns, and the detector's trip point from 141 to 266 mV. The window now closes four 0.25 um stages after A4, the edge that drives the switch, so its end follows the impulse, and it opens two stages after TRIG. The trip point then spread over 23 mV.
 - **Window opening too close to the peak at ss_cold.** Two inverters ahead of the switch drivers hold the impulse back by about 40 ps, so the window opens 100 to 130 ps ahead of the peak. That brought the spread of the trip point to 16 mV (148 to 164 mV with the target level of 92 mV). Four inverters made it worse again (22 mV).
-- **Step error of 39 % of an LSB at ss_cold, and a creeping peak at ss_hot.** When a bit is steered, its units' drain node jumps between the levels of S and of the dump node SD, and the units' gate-drain overlap couples that jump into NBIAS. NBIAS carried about 27 pF of unit gates on one 125 uA diode behind 9 kohm, so a kick took 250 ns to leave, and at ss_hot the release kicks added up to a creep of about 0.5 mV a period. Taking out the filter alone made the step error worse (95 %), because the recovery is set by the single diode. IREF now sets one diode unit, eight copies of it feed a PMOS diode, and eight PMOS mirror units feed eight diode units on NBIAS, so NBIAS sits on about 60 ohm and a kick is gone within a few ns. The filter resistor is gone and 1.8 pF of MIM stays on NBIAS. The impulse bench now gives 3 to 20 % of an LSB for the step error and under 2 % for the drift over 30 periods at every corner (table below). SD is still not at S's level (0.69 V against 0.55 V at code 16 at tt, and it floats near 1.15 V at code 31, where no bit is off), so a code step still kicks NBIAS, but the kick no longer lasts to the next impulse.
+- **Step error of 39 % of an LSB at ss_cold, and a creeping peak at ss_hot.** When a bit is steered, its units' drain node jumps between the levels of S and of the dump node SD, and the units' gate-drain overlap couples that jump into NBIAS. NBIAS carried about 27 pF of unit gates on one 125 uA diode behind 9 kohm, so a kick took 250 ns to leave, and at ss_hot the release kicks added up to a creep of about 0.5 mV a period. Taking out the filter alone made the step error worse (95 %), because the recovery is set by the single diode. IREF now sets one diode unit, eight copies of it feed a PMOS diode, and eight PMOS mirror units feed eight diode units on NBIAS, so NBIAS sits on about 60 ohm and a kick is gone within a few ns. The filter resistor is gone and 1.8 pF of MIM stays on NBIAS. The impulse bench now gives 4 to 20 % of an LSB for the step error and at most 2.2 % for the drift over 30 periods at every corner (table below). SD is still not at S's level (0.69 V against 0.55 V at code 16 at tt, and it floats near 1.15 V at code 31, where no bit is off), so a code step still kicks NBIAS, but the kick no longer lasts to the next impulse.
 - **The first impulse after the operating point is 4 mV low at tt.** It follows the operating point rather than a return, and nodes such as GDUMP start from other levels than a period leaves them at. The cause was not confirmed. The drift is taken from the second impulse of the run at code 16 to the 32nd, so it measures the creep and not the start.
-- **Code 16 gave 130.7 mV, 150 mV fell at code 21.** After GSW falls the cascode goes on conducting while the stored current charges X through it. At tt X rose from 0.71 to 0.95 V over 0.5 ns and the cascode still carried 0.3 mA of the 3.9 mA at the peak, so the gain from DAC current to peak was 34 ohm. Larger storage inductors lifted the gain only with the lobe (14 nH gave 137.5 mV with an 18.3 % lobe, 18 nH gave 143.8 mV with 19.1 %), and a series section of 1 to 3 nH after the DC block gave 129 to 145 mV with lobes of 18 to 52 %. A narrower cascode (160 um) gave the same gain. A 20 um PMOS with its gate on GSW now lifts X to VDD at the release, so the cascode stops at once. With a 12 nH storage inductor (4.8 ohm, 2.26 kohm for Q 10 at 3 GHz) code 16 gives 149.8 mV at tt, with a lobe of 16 % and a width of 228 ps. Two gentler lifts lost the gain: X lifted from a 1 pF reservoir at VDD less a threshold gave 136 mV, and the reservoir's level moved with the history (step error 109 % on the first step), and a lift gate buffered from GSW acted too late and gave 133 mV.
-- **Headroom of 41 mV at ss_hot after the range change.** The DAC now delivers more of its nominal current (5.64 mA at code 31 at tt against 5.50 before), so S sits lower at code 31. The bit units lost another 38 mV across their steering switches at 4 um a unit. The steering switches are now 8 um a unit (about 20 mV at 125 uA), which brings the headroom to 58 mV at ss_hot. With this change the step error at ss_cold rose from 6.8 to 19.4 % of an LSB, still inside the 25 %. Its cause was not run down. The steering switches sit in triode by design and are counted through their units' drain level, not probed themselves.
-- **Recharge swing of 21 to 23 % of the peak, S collapsing at ss_cold.** The current moved from the dump back to the switch in about 0.5 ns, because GSW rose faster than GDUMP fell, and GDUMP fell while GSW was still under its threshold. The return is now in two phases. A low-threshold follower lifts GSW to about 1.25 V at once and a 1/1.2 um PMOS takes it the rest of the way, so the switch takes up to half the current while GDUMP is held at VDD by a keeper. GDUMP starts to fall only when EN rises, about 2 ns after GSW passes the threshold of a sense stage whose pull-down is starved from NBIAS, and then falls at 15 uA from NBIAS. These attempts came first:
+- **Code 16 gave 130.7 mV, 150 mV fell at code 21.** After GSW falls the cascode goes on conducting while the stored current charges X through it. At tt X rose from 0.71 to 0.95 V over 0.5 ns and the cascode still carried 0.3 mA of the 3.9 mA at the peak, so the gain from DAC current to peak was 34 ohm. Larger storage inductors lifted the gain only with the lobe (14 nH gave 137.5 mV with an 18.3 % lobe, 18 nH gave 143.8 mV with 19.1 %), and a series section of 1 to 3 nH after the DC block gave 129 to 145 mV with lobes of 18 to 52 %. A narrower cascode (160 um) gave the same gain. A PMOS with its gate on GSW now lifts X to VDD at the release, so the cascode stops at once (the return below explains why the lift ends after about 1 ns). With a 12 nH storage inductor (4.8 ohm, 2.26 kohm for Q 10 at 3 GHz) code 16 gives 149.2 mV at tt, with a lobe of 16 % and a width of 228 ps. Two gentler lifts lost the gain: X lifted from a 1 pF reservoir at VDD less a threshold gave 136 mV, and the reservoir's level moved with the history (step error 109 % on the first step), and a lift gate buffered from GSW acted too late and gave 133 mV.
+- **Headroom of 41 mV at ss_hot after the range change.** The DAC now delivers more of its nominal current (5.64 mA at code 31 at tt against 5.50 before), so S sits lower at code 31. The bit units lost another 38 mV across their steering switches at 4 um a unit. The steering switches are now 8 um a unit (about 20 mV at 125 uA), which brought the headroom to 58 mV at ss_hot (67 mV with the final return). With this change the step error at ss_cold rose from 6.8 to 19.4 % of an LSB, still inside the 25 %. Its cause was not run down. The steering switches sit in triode by design and are counted through their units' drain level, not probed themselves.
+- **Recharge swing of 21 to 23 % of the peak, S collapsing at ss_cold.** The current moved from the dump back to the switch in about 0.5 ns, because GSW rose faster than GDUMP fell, and GDUMP fell while GSW was still under its threshold. The return is now in two phases. A low-threshold follower lifts GSW to about 1.25 V at once and a 1/1.2 um PMOS takes it the rest of the way, so the switch takes part of the current while GDUMP is held at VDD by a keeper. GDUMP starts to fall only when EN rises, about 2 ns after GSW passes the threshold of a sense stage whose pull-down is starved from NBIAS, and then falls at 13.5 uA from NBIAS. These attempts came first:
   - GDUMP released as soon as GSW passed about 1.1 V, with 24 uA: the swing stayed at 20 % at tt and S fell to 0.26 V.
   - A 32 uA current source from NBIAS for GSW's final rise: the switch's half of the transfer became faster, 14.3 % at tt.
   - A 50 % wider cascode pair: S rose by 35 mV at ss_hot, but the swing reached 15 % at ff_cold.
-  - A second pull-down that speeds GDUMP below about 1.2 V, a 12 uA main pull-down and a pull-down with its current-limiting device next to GDUMP: 10.9 to 11.0 % at ff_cold.
+  - A second pull-down that speeds GDUMP below about 1.2 V, and a pull-down with its current-limiting device next to GDUMP: 10.9 to 11.0 % at ff_cold, and the second left the return unfinished at ss_hot.
   - A 10 um lift: 12.0 % at ff_cold.
   - A 12 uA pull-down alone: still 11.0 % at ff_cold.
   - A lift through an NMOS diode, so X stops near VDD less a threshold: 10.7 % at ff_cold, but code 16 fell to 136 mV at tt.
 
-  The swing now meets 10 % at four corners and is 11.0 % at ff_cold. Two causes remain there. X, lifted to VDD, must first be discharged through the switch, so the cascode starts with about 0.45 mA at once. The dump's transfer region is also narrow when S is high (GDUMP 1.89 to 1.47 V), so a fall rate that finishes at ss_hot is too fast at ff_cold. At ss_hot the return is not quite finished at the next rising edge (about 96 % of the code-31 current in a shorter run), which the headroom and the code-31 peak there include. S now dips by 56 to 72 mV during the return.
+  With the lift held for the whole high phase, 11.0 % at ff_cold remained. X sat at VDD until the return, so the switch first discharged X and the cascode then started with about 0.45 mA at once. The lift now ends about 1 ns after the release, and a 6 kohm bleed, switched on while GSW is low, lets X down to where the cascode carries about 0.14 mA, so the return starts from a conducting cascode. The first version of the lift's end used a stage of 2 um channels and a 4 um MIM square, which did not recover within the low phase at ss_hot, so the lift stayed off and code 16 gave 125 mV there. A 12 uA pull-down for GDUMP with the bleed left GDUMP at 0.9 V at the next rising edge at ss_hot. The stage now has 1 um channels and a 3 um square, and GDUMP falls at 13.5 uA.
+
+  The swing is now 6.1 to 8.6 % of the peak over the five corners, and S dips by 24 to 35 mV during the return. At ss_hot the return is not quite finished at the next rising edge (about 96 % of the code-31 current in a shorter run), which the headroom and the code-31 peak there include.
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
 Figures from the impulse and codes benches on the schematic, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`):
 
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| peak at code 16 (mV) | impulse | 149.9 | 139.2 | 157.8 | 147.3 | 152.8 | 127.5 to 172.5 (stretch) |
-| width (ps) | impulse | 228 | 242 | 223 | 238 | 218 | 600 |
-| lobe within 2 ns (%) | impulse | 16.1 | 14.5 | 17.5 | 15.9 | 17.1 | 20 |
-| step error (% of an LSB) | impulse | 5.4 | 19.4 | 3.0 | 5.5 | 4.2 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 0.05 | 1.47 | 0.26 | 1.96 | 0.34 | 25 (project) |
-| recharge (% of the peak) | impulse | 8.5 | 9.3 | 6.7 | 6.8 | 11.0 | 10 (project) |
-| recharge (mV) | impulse | 12.8 | 12.9 | 10.5 | 10.0 | 16.9 |  |
-| dip of S during the return (mV) | impulse | 71 | 72 | 44 | 67 | 56 |  |
-| peak at code 0 (mV) | codes | 74.7 | 69.0 | 77.9 | 74.6 | 76.9 | 110 (project) |
-| peak at code 16 (mV) | codes | 149.8 | 139.8 | 157.8 | 147.6 | 152.8 | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 219.4 | 201.5 | 230.1 | 206.0 | 224.4 | 190 (project) |
-| delay spread over 32 codes (ps) | codes | 16.8 | 15.5 | 10.8 | 9.7 | 21.3 | 25 |
-| headroom at code 31 (mV) | codes | 268 | 159 | 304 | 58 | 482 | 50 (project) |
-| code-31 current (mA) | codes | 5.65 | 4.98 | 5.94 | 5.18 | 5.75 |  |
+| peak at code 16 (mV) | impulse | 149.3 | 137.9 | 156.9 | 146.1 | 151.8 | 127.5 to 172.5 (stretch) |
+| width (ps) | impulse | 228 | 243 | 223 | 239 | 219 | 600 |
+| lobe within 2 ns (%) | impulse | 16.1 | 14.5 | 17.5 | 16.0 | 17.0 | 20 |
+| step error (% of an LSB) | impulse | 5.9 | 20.2 | 3.8 | 7.0 | 4.5 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 0.29 | 2.16 | 0.22 | 2.05 | 0.39 | 25 (project) |
+| recharge (% of the peak) | impulse | 7.4 | 6.9 | 6.1 | 6.1 | 8.6 | 10 (project) |
+| recharge (mV) | impulse | 11.0 | 9.4 | 9.5 | 9.0 | 13.1 |  |
+| dip of S during the return (mV) | impulse | 35 | 25 | 27 | 35 | 24 |  |
+| peak at code 0 (mV) | codes | 74.1 | 68.5 | 77.2 | 73.9 | 75.8 | 110 (project) |
+| peak at code 16 (mV) | codes | 149.2 | 138.6 | 157.0 | 146.3 | 151.9 | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 218.3 | 198.9 | 229.0 | 203.5 | 223.6 | 190 (project) |
+| delay spread over 32 codes (ps) | codes | 14.9 | 14.2 | 10.6 | 9.1 | 20.7 | 25 |
+| headroom at code 31 (mV) | codes | 275 | 177 | 306 | 67 | 483 | 50 (project) |
+| code-31 current (mA) | codes | 5.63 | 4.88 | 5.92 | 5.11 | 5.74 |  |
 
 ## Detector and comparator
 
