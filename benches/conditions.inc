@@ -24,7 +24,7 @@ Cpad OUT 0 150f
 * The followers settle well below an impulse's top, so the target level is not the wanted peak. 92 mV is the
 * level at which the replica balances a 152 mV impulse at tt (detector bench, with target_shift_for_152_mv applied).
 * It holds at every corner and sample, and 152 mV is 150 mV plus half an LSB.
-.param vcm_level=1.45 target_mv=92
+.param vcm_level=1.45 target_mv=125.6
 Iref vdd_ext IREF 125u
 Vvcm VCM 0 {vcm_level}
 Vvtgt VTGT 0 {vcm_level + target_mv*1m}

@@ -1,17 +1,19 @@
-CUPIT detector trip point against the target level
+CUPIT detector trip point, gain and settling in the logic's own sequence
 .include $ROOT/benches/conditions.inc
 .include $ROOT/benches/time_grid.inc
 .include $ROOT/spice/cupit_ladder.spice
 .include $ROOT/spice/cupit_analog.spice
 
-Xdut VDD VSS TRIG OUT IREF VCM VTGT_DUT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP cupit_analog
+Xdut VDD VSS TRIG OUT IREF VCM VTGT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP cupit_analog
 
-* TWO BITS
-* Each bit is the logic's own sequence: reset from R0 to F0, then four impulses, held levels read 1 ns before F4.
-* Code 16, then code 24.
-Vrst DET_RST 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0)
+* THREE BITS
+* Each bit is the logic's own sequence: reset from R0 to F0, code applied at F0, four impulses,
+* held levels read 1 ns before F4. The first bit at code 16 only settles the DAC and the holds,
+* the second holds code 16 and the third steps to code 24 at its F0.
+Vrst DET_RST 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0
++ 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0)
 Vb4 B4 0 {vdd}
-Vb3 B3 0 pwl(0 0 115n 0 115.1n {vdd})
+Vb3 B3 0 pwl(0 0 215n 0 215.1n {vdd})
 Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
@@ -19,43 +21,71 @@ Vstrobe STROBE 0 0
 Cclk CLK 0 5f
 Ccmp CMP 0 5f
 
-* TARGET STEP
-* The second run raises VTGT by 10 mV to find how far the trip point moves with the target level
-.param target_step=0
-Vtgt_step VTGT_DUT VTGT {target_step}
-
-.save v(OUT) v(xdut.VDET) v(xdut.VREP)
+.save v(OUT) v(xdut.VDET) v(xdut.VREP) v(xdut.WIN)
+.save @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth]
 
 .control
 set num_threads=1
+tran 100p 296n
 
-* TWO TARGET LEVELS
-* Held levels are read 1 ns before F4 and peaks at the fourth impulse of each bit. The difference held is
-* linear in the peak over this range, so the two codes give the detector's gain and the balance point.
-foreach step 0 10m
-  alterparam target_step=$step
-  reset
-  tran 100p 196n
-  meas tran peak_low max v(OUT) from=85n to=87n
-  meas tran peak_high max v(OUT) from=185n to=187n
-  meas tran det_low find v(xdut.VDET) at=94n
-  meas tran rep_low find v(xdut.VREP) at=94n
-  meas tran det_high find v(xdut.VDET) at=194n
-  meas tran rep_high find v(xdut.VREP) at=194n
-  let gain = (det_high - det_low) / (peak_high - peak_low)
-  let trip = 1e3 * (peak_low + (rep_low - det_low) / gain)
-  let drift = 1e3 * (rep_high - rep_low)
-  if $step eq 0
-    echo "trip_mv = $&trip"
-    echo "detector_gain = $&gain"
-    echo "replica_drift_mv = $&drift"
-    set trip_nominal = "$&trip"
-  else
-    let trip_per_target = (trip - $trip_nominal) / 10
-    let target_shift = (152 - $trip_nominal) / trip_per_target
-    echo "trip_per_target = $&trip_per_target"
-    echo "target_shift_for_152_mv = $&target_shift"
-  end
+* HELD LEVELS AND PEAKS
+* A failed measure voids the run, because every one of them is used below.
+meas tran peak_low max v(OUT) from=185n to=187n
+meas tran peak_high max v(OUT) from=285n to=287n
+meas tran det_low find v(xdut.VDET) at=194n
+meas tran rep_low find v(xdut.VREP) at=194n
+meas tran det_high find v(xdut.VDET) at=294n
+meas tran rep_high find v(xdut.VREP) at=294n
+meas tran det_low_before find v(xdut.VDET) at=184n
+meas tran rep_low_before find v(xdut.VREP) at=184n
+meas tran det_high_before find v(xdut.VDET) at=284n
+meas tran rep_high_before find v(xdut.VREP) at=284n
+
+* TRIP POINT AND GAIN
+* The held difference is linear in the peak between the two codes, so the trip point is
+* interpolated. Neither code has to give 150 mV.
+let diff_low = det_low - rep_low
+let diff_high = det_high - rep_high
+let gain = (diff_high - diff_low) / (peak_high - peak_low)
+let trip = 1e3 * (peak_low - diff_low / gain)
+echo "trip_mv = $&trip"
+echo "detector_gain = $&gain"
+let peak_low_mv = 1e3 * peak_low
+let peak_high_mv = 1e3 * peak_high
+echo "peak_low_mv = $&peak_low_mv"
+echo "peak_high_mv = $&peak_high_mv"
+
+* SETTLING
+* Each hold's change over the fourth window of a bit, the larger of the four
+let settle = abs(det_low - det_low_before)
+let change = abs(rep_low - rep_low_before)
+if change gt settle
+  let settle = change
 end
+let change = abs(det_high - det_high_before)
+if change gt settle
+  let settle = change
+end
+let change = abs(rep_high - rep_high_before)
+if change gt settle
+  let settle = change
+end
+let settle_mv = 1e3 * settle
+echo "hold_settle_mv = $&settle_mv"
+
+* WINDOW OVERDRIVE
+* Top of WIN in the fourth window, less the held level and the switch's threshold. The body sits
+* on the follower's side, so the threshold read with the switch open has no body effect either.
+meas tran win_top max v(xdut.WIN) from=285n to=287n
+meas tran vth_det find @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth] at=294n
+meas tran vth_rep find @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth] at=294n
+let drive_det = win_top - det_high - vth_det
+let drive_rep = win_top - rep_high - vth_rep
+let overdrive = drive_det
+if drive_rep lt overdrive
+  let overdrive = drive_rep
+end
+echo "window_overdrive_v = $&overdrive"
 .endc
 .end
