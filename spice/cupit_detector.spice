@@ -37,7 +37,7 @@ Xsink_rep7 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=
 
 * RESET LEVEL
 * A DC copy of the replica puts both holds near the level that they settle to at the trip point.
-* One unit more than the replica keeps it a little under, because a hold charges faster than it discharges.
+* Two units more than the replica keep it a little under, because a hold charges faster than it discharges.
 Xfollow_rst VDD VTGT level_reset level_reset sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the followers
 Cwell_rst level_reset VDD 15f $ as the detector
 Xsink_rst0 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ as the detector's units
@@ -49,5 +49,6 @@ Xsink_rst5 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as
 Xsink_rst6 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst7 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst8 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+Xsink_rst9 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 .ends
