@@ -6,7 +6,7 @@ RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
 
-.PHONY: all sim test rtl packages $(BENCHES)
+.PHONY: all sim test rtl packages detector-budget $(BENCHES)
 
 all: sim
 
@@ -28,6 +28,14 @@ sim: packages $(VVP)
 # BENCHES AT ONE CORNER
 $(BENCHES): packages $(VVP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# DETECTOR BUDGET
+# Trip-point shift for a 1 mV threshold step of each device group, at tt and ss_hot
+detector-budget: packages $(VVP)
+	signoff sim benches/detector_budget.toml detector_budget --corner tt --samples 0 --out build/budget_tt
+	signoff sim benches/detector_budget.toml detector_budget --corner ss_hot --samples 0 --out build/budget_ss_hot
+	signoff sim benches/detector_budget.toml hold_noise --corner tt --samples 0 --out build/noise_tt
+	signoff sim benches/detector_budget.toml hold_noise --corner ss_hot --samples 0 --out build/noise_ss_hot
 
 # TESTS AND SIGN-OFF
 test: packages $(VVP)

@@ -14,14 +14,72 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 
 ## Detector and comparator
 
-- **Window switch too weak.** A regular switch of 1 to 4 um had about 1 kohm on, and a hold gained only 15 mV a window. A low-threshold switch of 8 um is used. Larger switches coupled more of WIN's edge into the source node.
-- **Holds too low for the comparator.** Regular followers left the holds at 0.6 to 0.65 V at tt. Low-threshold followers put them at 0.79 to 0.93 V over corners.
-- **Source node dumping charge.** With a 2 uA sink the source rested about 0.1 V above the hold and dumped charge into it at every window. The sink is 50 uA, with a matching follower for the reset level.
-- **Sinks at half their current.** The sinks were sized as 13/32 of a 32 um DAC unit, but the unit is 64 um, so they carried 25 uA. At 26 um they carry 50 uA, and the replica's drift between two bits with the same target fell from 2.6 to 0.9 mV at tt.
+Each of the three followers (detector, replica and reset level) is an nfet_01v8 of 40/0.5 um whose body is tied to its source, in an isolated p-well over a deep n-well at VDD. The detector's and the replica's window switches (low threshold, 12/0.15 um) sit in the same p-well as their follower, so neither device has body effect. In the schematic the bulk terminal goes to the source, and the p-well's junction to the deep n-well is a 15 fF capacitor from each source node to VDD. That value is an estimate for about 50 um2 of well at 0.8 V of reverse bias, scaled from the 140 fF that the kit diode gives for 430 um2 at 1.3 V.
+
+The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instance so that they mismatch as drawn: six on the detector, eight on the replica and ten on the reset level. The two extra replica units lower the replica by nVt ln(4/3). The fixed target level cannot follow a term that grows with temperature, and these units cancel most of it. The reset level is a DC copy of the replica two units under it, so both holds start a few mV under the level that they settle to near the trip point. Each hold is a 6 by 6 um MIM capacitor (about 80 fF), and the comparator's input adds roughly as much.
+
+The window opens three inverter stages after TRIG and closes two 0.25 um stages after A4, the edge that drives the switch. The first cut closed it four stages after A4, which left the holds following the window's average more than its top. A window that is narrow around the top raises the gain, and its width moves less in absolute terms between the slow and fast corners.
+
+The target level is 125.6 mV above VCM. It is the level at which the detector bench puts the trip point at 152 mV at tt (150 mV plus half an LSB), and it is the same at every corner and sample.
+
+Figures from the detector bench on the schematic (`signoff sim signoff/cupit.toml detector --corner CORNER --samples 0`, one corner a run):
+
+| corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) |
+|---|---|---|---|---|
+| tt | 152.02 | 0.687 | 0.337 | 0.415 |
+| ss_cold | 151.94 | 0.708 | 0.234 | 0.230 |
+| ff_hot | 155.68 | 0.639 | 0.242 | 0.623 |
+| ss_hot | 154.45 | 0.624 | 0.366 | 0.372 |
+| ff_cold | 152.53 | 0.716 | 0.190 | 0.464 |
+| limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 at ss_cold and ss_hot |
+
+The bench runs the logic's sequence for three bits. The first bit at code 16 only lets the DAC and the holds settle. The second bit holds code 16 and the third steps to code 24 at its F0. Held levels are read 1 ns before F4, and the peak is that of the fourth impulse. The trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes about 40 s of CPU, 10 s over the 30 s planned. These figures were made with the ladder of the first cut (132 mV at code 16 at tt), so both codes of the bench lie under and over the trip point by some 20 mV. With the ladder at 150 mV for code 16 the lower code sits near the trip point, and the figures need a new run.
+
+### Gain
+
+The gain stays at 0.62 to 0.72 against 0.75. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried:
+
+1. The first cut (low-threshold followers with their body at VSS, 8 um switches, 1 pF holds): 0.32 to 0.42.
+2. Followers with their body on their source, and a replica fed a tenth of the impulse through a MIM divider (k of 0.05 and 0.12): 0.42 to 0.57. The divider cost gain and also widened the spread of the trip point, from 30 to 57 mV, because with the holds partly averaging the replica's copy scales with the same window average as the detector.
+3. The narrow window, small holds and 150 uA of sink on the detector (this design): 0.62 to 0.72.
+
+A switch wide enough for the blend to lean on the top (32 um) coupled so much of WIN into the source nodes that the gain fell to 0.24. Moving the window switch into the follower's drain, with the sink switched at its source, removed the series resistance but let the drain node's charge and the sink's source node leak into the hold between windows, and the holds did not settle. The next step is a complementary window switch of small gate area driven by WIN and its inverse, so that the feedthrough cancels and the resistance can fall.
+
+### Mismatch budget
+
+The trip point's mismatch sigma at the port, by device group, on the schematic:
+
+| group | tt (mV) | ss_hot (mV) |
+|---|---|---|
+| followers, detector and replica | 1.58 | 1.72 |
+| sinks, six and eight units | 0.85 | 0.93 |
+| window switches | 0.32 | 0.34 |
+| reset switches and reset level | under 0.01 | under 0.01 |
+| detector and replica together | 1.82 | 1.98 |
+| detector bench, 30 samples | 1.88 | 2.04 |
+| comparator, 1.43 mV divided by the gain | 2.08 | 2.29 |
+| all, root sum of squares | 2.77 | 3.03 |
+
+The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
+
+The followers are the largest detector term. At 20 um2 each they give 0.75 mV of threshold sigma, and the trip point moves by 1/gain times that. A gain of 0.75 would bring the total at ss_hot to 2.7 mV.
+
+The noise of the held difference is an estimate from .noise, because ngspice has no periodic noise analysis. The `hold_noise` bench of the same make target holds the window open and integrates the noise of VDET - VREP from 1 kHz to 100 GHz. It gives 0.44 mV rms at tt and 0.49 mV at ss_hot. Each window samples about that much, and the comparator decides once after the fourth, so at the port it is 0.64 mV at tt and 0.78 mV at ss_hot, or 1.9 and 2.3 mV at three sigma. That is over the 0.8 mV allowed for holds and comparator together in the architecture's error budget. The 80 fF holds set it (kT/C is 0.23 mV for each), and the first cut's 1 pF holds gave a third of it but did not settle. The comparator's own sampled noise was not simulated, since .noise has no meaning for a regenerating latch.
+
+### Failures and fixes
+
+- **Window switch too weak.** A regular switch of 1 to 4 um had about 1 kohm on, and a hold gained only 15 mV a window. A low-threshold switch is used. Larger switches coupled more of WIN's edge into the source node.
+- **Source node dumping charge.** With a 2 uA sink the source rested about 0.1 V above the hold and dumped charge into it at every window. The sinks now carry 150 to 250 uA.
+- **Sinks at half their current.** The sinks were sized as 13/32 of a 32 um DAC unit, but the unit is 64 um, so they carried 25 uA. The 13 um units now carry 25 uA each by design.
 - **Reset unfinished at ss_cold.** Regular reset switches had under 1 V of gate drive against a threshold near 0.9 V. Low-threshold reset switches finish within 10 ns.
+- **Holds not settled within four impulses.** With 1 pF holds and 50 uA sinks a hold moved by 7 to 9 mV over the fourth window, and the holds started from the resting level of a follower at VCM, about 100 mV under the trip level. The holds are now about 80 fF, the sinks 150 and 200 uA, and the reset level is a copy of the replica.
+- **Trip point spread of 22 to 30 mV with the first cut's window.** The window's width followed gate delays and moved from 0.32 ns at ff_cold to 0.53 ns at ss_hot, and the trip point rose with it. With an ideal window of fixed width in a trial bench the spread fell to 10 mV, and the narrow window brought it to 3.7 mV over the five corners.
+- **Trip point rising at the hot corners.** With equal sinks the trip point was about 20 mV higher at ss_hot than at ss_cold after the window change. Eight replica units against six detector units brought ss_hot to 154.5 mV, against 151.9 at ss_cold.
+- **Window overdrive of 0.12 V at ss_cold.** Low-threshold followers left the holds near 0.88 V at ss_cold, and the switch's threshold is 0.69 V there. Regular followers put the holds at 0.74 to 0.84 V over the corners and the overdrive at 0.23 V or more. The comparator still decides 2 mV in 1.70 ns at ss_cold from that level (offset bench).
+- **Longer window switches.** A switch of 0.25 or 0.35 um length has a threshold 34 to 74 mV lower, but its larger gate area and slower WIN edges left the holds nearly unmoved by the impulse.
+- **Hold settling of 0.59 mV at ss_hot.** At the lower code the detector's hold had to fall about 18 mV from the reset level. One more unit on the reset level brought it to 0.37 mV.
 - **Comparator offset of 2.6 mV with no mismatch.** An SR latch hung on the StrongARM outputs loads them by its state. Two equal inverters now sit between them and a NOR latch.
 - **Input pair sigma of 1.91 mV.** W=20 L=1 became W=20 L=2, for 1.43 mV over 30 samples. The latch devices stay at L=0.5, because L=1 slowed the decision to 2.9 ns.
-- **Detector gain of 0.41, not 0.75.** Even an ideal window switch gave only 0.47. The follower with its body effect has 0.75 on its own, the top of a 230 ps impulse in the window counts for about 0.8 of its height, and the source node shares its charge with the hold at each opening. The comparator's 1.43 mV therefore refers to about 3.5 mV at the port, and the mismatch row carries that.
 
 ## Benches
 
