@@ -37,7 +37,7 @@ The bench runs the logic's sequence for three bits. The first bit at code 16 onl
 
 ### Gain
 
-The gain stays at 0.62 to 0.72 against 0.75. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried:
+The gain stays at 0.62 to 0.72 against 0.75. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
 
 1. The first cut (low-threshold followers with their body at VSS, 8 um switches, 1 pF holds): 0.32 to 0.42.
 2. Followers with their body on their source, and a replica fed a tenth of the impulse through a MIM divider (k of 0.05 and 0.12): 0.42 to 0.57. The divider cost gain and also widened the spread of the trip point, from 30 to 57 mV, because with the holds partly averaging the replica's copy scales with the same window average as the detector.
@@ -62,7 +62,7 @@ The trip point's mismatch sigma at the port, by device group, on the schematic:
 
 The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
 
-The followers are the largest detector term. At 20 um2 each they give 0.75 mV of threshold sigma, and the trip point moves by 1/gain times that. A gain of 0.75 would bring the total at ss_hot to 2.7 mV.
+The followers are the largest detector term. At 20 um2 each they give 0.75 mV of threshold sigma, and the trip point moves by 1/gain times that. A gain of 0.75 would bring the total at ss_hot to 2.5 mV.
 
 The noise of the held difference is an estimate from .noise, because ngspice has no periodic noise analysis. The `hold_noise` bench of the same make target holds the window open and integrates the noise of VDET - VREP from 1 kHz to 100 GHz. It gives 0.44 mV rms at tt and 0.49 mV at ss_hot. Each window samples about that much, and the comparator decides once after the fourth, so at the port it is 0.64 mV at tt and 0.78 mV at ss_hot, or 1.9 and 2.3 mV at three sigma. That is over the 0.8 mV allowed for holds and comparator together in the architecture's error budget. The 80 fF holds set it (kT/C is 0.23 mV for each), and the first cut's 1 pF holds gave a third of it but did not settle. The comparator's own sampled noise was not simulated, since .noise has no meaning for a regenerating latch.
 
@@ -73,10 +73,10 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 - **Sinks at half their current.** The sinks were sized as 13/32 of a 32 um DAC unit, but the unit is 64 um, so they carried 25 uA. The 13 um units now carry 25 uA each by design.
 - **Reset unfinished at ss_cold.** Regular reset switches had under 1 V of gate drive against a threshold near 0.9 V. Low-threshold reset switches finish within 10 ns.
 - **Holds not settled within four impulses.** With 1 pF holds and 50 uA sinks a hold moved by 7 to 9 mV over the fourth window, and the holds started from the resting level of a follower at VCM, about 100 mV under the trip level. The holds are now about 80 fF, the sinks 150 and 200 uA, and the reset level is a copy of the replica.
-- **Trip point spread of 22 to 30 mV with the first cut's window.** The window's width followed gate delays and moved from 0.32 ns at ff_cold to 0.53 ns at ss_hot, and the trip point rose with it. With an ideal window of fixed width in a trial bench the spread fell to 10 mV, and the narrow window brought it to 3.7 mV over the five corners.
-- **Trip point rising at the hot corners.** With equal sinks the trip point was about 20 mV higher at ss_hot than at ss_cold after the window change. Eight replica units against six detector units brought ss_hot to 154.5 mV, against 151.9 at ss_cold.
+- **Trip point spread of 22 to 30 mV with the first cut's window (trial bench).** The window's width followed gate delays and moved from 0.32 ns at ff_cold to 0.53 ns at ss_hot, and the trip point rose with it. With an ideal window of fixed width the spread fell to 10 mV. The narrow window brought it to 3.7 mV over the five corners in the detector bench.
+- **Trip point rising at the hot corners.** With equal sinks and the narrow window the trip point was about 10 mV higher at ss_hot and ff_hot than at the cold corners (trial bench). Eight replica units against six detector units brought ss_hot to 154.5 mV and ff_hot to 155.7 mV, against 151.9 at ss_cold (detector bench).
 - **Window overdrive of 0.12 V at ss_cold.** Low-threshold followers left the holds near 0.88 V at ss_cold, and the switch's threshold is 0.69 V there. Regular followers put the holds at 0.74 to 0.84 V over the corners and the overdrive at 0.23 V or more. The comparator still decides 2 mV in 1.70 ns at ss_cold from that level (offset bench).
-- **Longer window switches.** A switch of 0.25 or 0.35 um length has a threshold 34 to 74 mV lower, but its larger gate area and slower WIN edges left the holds nearly unmoved by the impulse.
+- **Longer window switches (trial bench).** A switch of 0.25 or 0.35 um length has a threshold 34 to 74 mV lower, but its larger gate area and slower WIN edges left the holds nearly unmoved by the impulse.
 - **Hold settling of 0.59 mV at ss_hot.** At the lower code the detector's hold had to fall about 18 mV from the reset level. One more unit on the reset level brought it to 0.37 mV.
 - **Comparator offset of 2.6 mV with no mismatch.** An SR latch hung on the StrongARM outputs loads them by its state. Two equal inverters now sit between them and a NOR latch.
 - **Input pair sigma of 1.91 mV.** W=20 L=1 became W=20 L=2, for 1.43 mV over 30 samples. The latch devices stay at L=0.5, because L=1 slowed the decision to 2.9 ns.
