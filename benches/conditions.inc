@@ -21,9 +21,9 @@ Rload OUT 0 50
 Cpad OUT 0 150f
 
 * REFERENCES
-* The followers settle well below an impulse's top, so the target level is not the wanted peak. 92 mV is the
-* level at which the replica balances a 152 mV impulse at tt (detector bench, with target_shift_for_152_mv applied).
-* It holds at every corner and sample, and 152 mV is 150 mV plus half an LSB.
+* The followers settle below an impulse's top, so the target level is not the wanted peak. 125.6 mV puts the
+* detector bench's trip point at 152 mV at tt (150 mV plus half an LSB), with the first cut's ladder.
+* It holds at every corner and sample.
 .param vcm_level=1.45 target_mv=125.6
 Iref vdd_ext IREF 125u
 Vvcm VCM 0 {vcm_level}
