@@ -35,6 +35,16 @@ Figures from the detector bench on the schematic (`signoff sim signoff/cupit.tom
 
 The bench runs the logic's sequence for three bits. The first bit at code 16 only lets the DAC and the holds settle. The second bit holds code 16 and the third steps to code 24 at its F0. Held levels are read 1 ns before F4, and the peak is that of the fourth impulse. The trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes about 40 s of CPU, 10 s over the 30 s planned. These figures were made with the ladder of the first cut (132 mV at code 16 at tt), so both codes of the bench lie under and over the trip point by some 20 mV. With the ladder at 150 mV for code 16 the lower code sits near the trip point, and the figures need a new run.
 
+The system bench (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`) was run with this detector at three corners, against the detector bench:
+
+| corner | detector bench trip point (mV) | system calibrated peak (mV) | final code |
+|---|---|---|---|
+| tt | 152.02 | 149.82 | 20 |
+| ss_hot | 154.45 | 158.35 | 24 |
+| ff_cold | 152.53 | 151.05 | 19 |
+
+At tt and ff_cold the calibrated peak lies within one LSB under the trip point, as the search intends. At ss_hot it lies 3.9 mV over it, just over one LSB (3.6 mV there). The detector bench reads 153.86 mV for code 24 at the fourth impulse after the code step, under the trip point, so the search kept the right code, and the peak then crept up by 4.5 mV at a fixed code after DONE (the DAC drift of the design review's finding 14). The system bench was not run at ss_cold and ff_hot.
+
 ### Gain
 
 The gain stays at 0.62 to 0.72 against 0.75. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
