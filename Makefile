@@ -7,7 +7,7 @@ VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
 SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref
 
-.PHONY: all sim test rtl packages $(BENCHES) mismatch-corners sweeps $(SWEEPS)
+.PHONY: all sim test rtl packages detector-budget $(BENCHES) mismatch-corners sweeps $(SWEEPS)
 
 all: sim
 
@@ -29,6 +29,14 @@ sim: packages $(VVP)
 # BENCHES AT ONE CORNER
 $(BENCHES): packages $(VVP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# DETECTOR BUDGET
+# Trip-point shift for a 1 mV threshold step of each device group, at tt and ss_hot
+detector-budget: packages $(VVP)
+	signoff sim benches/detector_budget.toml detector_budget --corner tt --samples 0 --out build/budget_tt
+	signoff sim benches/detector_budget.toml detector_budget --corner ss_hot --samples 0 --out build/budget_ss_hot
+	signoff sim benches/detector_budget.toml hold_noise --corner tt --samples 0 --out build/noise_tt
+	signoff sim benches/detector_budget.toml hold_noise --corner ss_hot --samples 0 --out build/noise_ss_hot
 
 # TESTS AND SIGN-OFF
 test: packages $(VVP)
