@@ -24,10 +24,10 @@ Rload OUT 0 50
 Cpad OUT 0 150f
 
 * REFERENCES
-* The followers settle below an impulse's top, so the target level is not the wanted peak. 125.6 mV puts the
-* detector bench's trip point at 152 mV at tt (150 mV plus half an LSB), with the first cut's ladder.
+* The followers settle below an impulse's top, so the target level is not the wanted peak. 124.7 mV puts the
+* detector bench's trip point at 152 mV at tt (150 mV plus half an LSB).
 * It holds at every corner and sample.
-.param vcm_level=1.45 target_mv=125.6
+.param vcm_level=1.45 target_mv=124.7
 .param iref=125u
 Iref vdd_ext IREF {iref}
 Vvcm VCM 0 {vcm_level}
