@@ -2,27 +2,17 @@
 
 * CASCODE GATE
 * The cascode gates sit at VDD behind an RC, so the kick on D does not ride on the supply bond
-Xrcasg VDD CASG VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ about 2 kohm, with 2 pF gives 4 ns
-Xcasg_dec CASG VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF local decoupling
+Xrcasg VDD CASG VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ about 2 kohm, with 1.8 pF gives 3.6 ns
+Xcasg_dec CASG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF local decoupling, the largest unit the kit's generator draws
 
 * SWITCH PATH
 * The switch and its cascode share the node X, so C_X stays near 0.5 pF
 Xswitch X GSW S VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ drops under 0.1 V at 5.9 mA with GSW at VDD
 Xcascode D CASG X X sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ isolated p-well, body on source; width that keeps X near 0.45 V at ss_cold and 5.9 mA
-Cwell X VDD 140f $ isolated p-well to deep n-well, 430 um2 at 1.3 V reverse bias
-Cx X VSS 30f $ wire load
 
 * DUMP PATH
 * Mirror image of the switch path, so the DAC sees the same S level in either state
 Xdump XD GDUMP S VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ twin of the switch
 Xdump_cascode VDD CASG XD XD sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ twin of the cascode, takes the dump current to VDD
-Cwell_dump XD VDD 140f
-Cxd XD VSS 30f $ wire load
-
-* WIRE LOADS
-Cs S VSS 40f $ S runs to the DAC array
-Cd D VSS 60f $ D runs to the storage inductor pad
-Cgsw GSW VSS 10f
-Cgdump GDUMP VSS 10f
 
 .ends
