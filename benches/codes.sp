@@ -21,17 +21,23 @@ Cclk CLK 0 5f
 Ccmp CMP 0 5f
 
 * HEADROOM PROBES
-* One unit of each group and the two cascodes. The switches are meant to sit in triode and are not probed.
-.save v(TRIG) v(OUT) v(B4) v(B3) v(B2) v(B1) v(B0)
-.save @m.xdut.xdac.xfix00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xfix00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xdac.xbit0_00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xbit0_00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xdac.xbit1_00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xbit1_00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xdac.xbit2_00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xbit2_00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xdac.xbit3_00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xbit3_00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xdac.xbit4_00.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdac.xbit4_00.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xswitch.xdump_cascode.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xswitch.xdump_cascode.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-.save @m.xdut.xswitch.xswitch.msky130_fd_pr__nfet_01v8[id]
+* Drawn blocks are simulated from their extraction, where devices are renumbered, so Vds comes from labelled
+* nets and Vdsat from copies of a DAC unit and of the cascodes outside the IP, biased from the same nets
+Eunit_g unit_g VSS xdut.nbias VSS 1
+Eunit_d unit_d VSS xdut.s VSS 1
+Xunit unit_d unit_g VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
+Ecasc_d casc_d VSS xdut.d VSS 1
+Ecasc_g casc_g VSS xdut.xswitch.casg VSS 1
+Ecasc_s casc_s VSS xdut.xswitch.x VSS 1
+Xcasc casc_d casc_g casc_s casc_s sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310
+Edump_s dump_s VSS xdut.xswitch.xd VSS 1
+Xdump_casc VDD casc_g dump_s dump_s sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310
+.save v(TRIG) v(OUT) v(B4) v(B3) v(B2) v(B1) v(B0) v(VDD) v(VSS)
+.save v(xdut.s) v(xdut.d) v(xdut.xswitch.x) v(xdut.xswitch.xd)
+.save v(xdut.xdac.p0) v(xdut.xdac.p1) v(xdut.xdac.p2) v(xdut.xdac.p3) v(xdut.xdac.p4)
+.save @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xcasc.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdump_casc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save @l.xdut.xladder.lstore[i]
 
 .control
 set num_threads=1
@@ -39,27 +45,28 @@ tran 100p 655n
 
 * CODE 31 HEADROOM
 * 644 ns ends the low phase before the code-31 impulse, 653 ns is late in its high phase
-let margin_fix = @m.xdut.xdac.xfix00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xfix00.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_unit = @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_fix = v(xdut.s) - v(VSS) - vdsat_unit
 meas tran m_fix_low find margin_fix at=644n
 meas tran m_fix_high find margin_fix at=653n
-let margin_bit0 = @m.xdut.xdac.xbit0_00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xbit0_00.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_bit0 = v(xdut.xdac.p0) - v(VSS) - vdsat_unit
 meas tran m_bit0_low find margin_bit0 at=644n
 meas tran m_bit0_high find margin_bit0 at=653n
-let margin_bit1 = @m.xdut.xdac.xbit1_00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xbit1_00.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_bit1 = v(xdut.xdac.p1) - v(VSS) - vdsat_unit
 meas tran m_bit1_low find margin_bit1 at=644n
 meas tran m_bit1_high find margin_bit1 at=653n
-let margin_bit2 = @m.xdut.xdac.xbit2_00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xbit2_00.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_bit2 = v(xdut.xdac.p2) - v(VSS) - vdsat_unit
 meas tran m_bit2_low find margin_bit2 at=644n
 meas tran m_bit2_high find margin_bit2 at=653n
-let margin_bit3 = @m.xdut.xdac.xbit3_00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xbit3_00.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_bit3 = v(xdut.xdac.p3) - v(VSS) - vdsat_unit
 meas tran m_bit3_low find margin_bit3 at=644n
 meas tran m_bit3_high find margin_bit3 at=653n
-let margin_bit4 = @m.xdut.xdac.xbit4_00.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdac.xbit4_00.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_bit4 = v(xdut.xdac.p4) - v(VSS) - vdsat_unit
 meas tran m_bit4_low find margin_bit4 at=644n
 meas tran m_bit4_high find margin_bit4 at=653n
-let margin_cascode = @m.xdut.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xswitch.xcascode.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin_cascode = v(xdut.d) - v(xdut.xswitch.x) - @m.xcasc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 meas tran m_cascode_low find margin_cascode at=644n
-let margin_dump_cascode = @m.xdut.xswitch.xdump_cascode.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xswitch.xdump_cascode.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let margin_dump_cascode = v(VDD) - v(xdut.xswitch.xd) - @m.xdump_casc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 meas tran m_dump_cascode_high find margin_dump_cascode at=653n
 let margins = vector(14)
 let margins[0] = m_fix_low
@@ -78,8 +85,9 @@ let margins[12] = m_cascode_low
 let margins[13] = m_dump_cascode_high
 let headroom = 1e3 * vecmin(margins)
 echo "headroom_mv = $&headroom"
-meas tran i_switch find @m.xdut.xswitch.xswitch.msky130_fd_pr__nfet_01v8[id] at=644n
-let dac31 = 1e3 * i_switch
+* The storage inductor carries the whole DAC current at the end of the low phase
+meas tran i_store find @l.xdut.xladder.lstore[i] at=644n
+let dac31 = 1e3 * i_store
 echo "code31_current_ma = $&dac31"
 
 * WAVEFORMS

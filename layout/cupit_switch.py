@@ -7,6 +7,7 @@ from draw import Canvas, Device, finish, make_devices  # noqa: E402
 # SIZES
 SWITCH = dict(w=5, l=0.15, nf=8)  # finger width, so w=40 nf=8 in the schematic
 CASCODE = dict(w=32, l=0.5, nf=8)  # w=256 nf=8 in the schematic
+LIFT = dict(w=5, l=0.15, nf=4)  # w=20 in the schematic
 CASG_CAP = dict(w=30, l=30)
 CASG_RES = dict(l=5)
 
@@ -20,6 +21,7 @@ GAP = 0.25  # half gap between the two spines over a device
 X_SPINE = (1.8, 3.3)  # inner spine width over the switch and over the cascode
 OUTER_SPINE = (2.05, 3.3)  # S spine over the switch, D spine over the cascode
 STRAP = (3.0, 3.4)  # gate strap outside the switch's ring
+WELL_TO_NWELL = 4.6  # deep n-well to the lift's own n-well
 
 OUT = "build/gds/cupit_switch.gds"
 
@@ -49,6 +51,7 @@ def main():
     layout, cells = make_devices({
         "switch": ("sky130_fd_pr__nfet_01v8", dict(SWITCH, viagb=100)),
         "cascode": ("sky130_fd_pr__nfet_g5v0d10v5", dict(CASCODE, viagb=100)),
+        "lift": ("sky130_fd_pr__pfet_01v8", dict(LIFT, viagb=100)),
         "cap": ("sky130_fd_pr__cap_mim_m3_1", CASG_CAP),
         "res": ("sky130_fd_pr__res_high_po_0p69", dict(CASG_RES, guard=0)),
     }, "build/gds/cupit_switch.devices")
@@ -60,7 +63,8 @@ def main():
     well_cell = layout.create_cell("well")
     well_cell.copy_tree(wells.cell("well"))
 
-    y_cascode = cells["switch"].dbbox().top + WELL_GAP + 0.55 + well_h / 2
+    lift_box = cells["lift"].dbbox()
+    y_cascode = max(cells["switch"].dbbox().top + WELL_GAP + 0.55, lift_box.top + WELL_TO_NWELL) + well_h / 2
     rail_vss = (-4.6, -3.6)
     rail_s = (-7.0, -5.5)
     rail_top = (y_cascode + well_h / 2 + 1.5, y_cascode + well_h / 2 + 4.5)
@@ -130,8 +134,29 @@ def main():
     top.stack("li", "m3", side[0], side[1] + 1, side[2], side[3] - 1)
     top.box("m3", side[0] - 0.3, side[1] + 1, side[2] + 0.3, rail_top[1])
 
+    # X LIFT
+    # Beside the switch, its gate on the GSW strap; VDD comes round underneath on metal 4
+    x_lift = HALF + STRAP[1] + 1 - lift_box.left
+    lift = top.place(cells["lift"], x_lift, 0)
+    lift.x = x_lift
+    bars(top, lift, X_SPINE[0], OUTER_SPINE[0])
+    for pads in (lift.gates_top, lift.gates_bottom):
+        top.box("m1", HALF + STRAP[0], pads[0][1], pads[-1][2], pads[0][3])
+    y_link = (cells["switch"].dbbox().top + 0.3, cells["switch"].dbbox().top + 1.3)
+    top.box("m3", x_lift - X_SPINE[0], lift.strips[0][1], x_lift - GAP, y_link[1])
+    top.box("m3", HALF - X_SPINE[0], y_link[0], x_lift - GAP, y_link[1])
+    rail_vdd = (-12.0, -10.5)
+    top.box("m3", x_lift + GAP, rail_vdd[0], x_lift + OUTER_SPINE[0], lift.strips[0][3])
+    ring = [b for b in lift.metal1 if b[3] < lift.diff[1] - 0.2][0]
+    top.stack("m1", "m3", x_lift + GAP, ring[1], min(ring[2], x_lift + OUTER_SPINE[0]), ring[3])
+    top.stack("m3", "m4", x_lift + GAP, rail_vdd[0], x_lift + OUTER_SPINE[0], rail_vdd[1])
+    tie = (side[0] - 0.3, side[2] + 0.3)
+    top.box("m4", tie[0], rail_vdd[0], x_lift + OUTER_SPINE[0], rail_vdd[1])
+    top.box("m4", tie[0], rail_vdd[0], tie[1], y_cascode + well_h / 2 - 1)
+    top.via("via3", tie[0], y_cascode - well_h / 2 + 1, tie[1], y_cascode + well_h / 2 - 1)
+
     # RAILS AND PORTS
-    top.box("m1", x_west, rail_vss[0], x_east, rail_vss[1])
+    top.box("m1", x_west, rail_vss[0], HALF + STRAP[0] - 0.3, rail_vss[1])
     top.label("m1", "VSS", -1, rail_vss[0], 1, rail_vss[1])
     top.box("m3", -HALF - OUTER_SPINE[0], rail_s[0], HALF + OUTER_SPINE[0], rail_s[1])
     top.label("m3", "S", -1, rail_s[0], 1, rail_s[1])
@@ -140,9 +165,8 @@ def main():
     top.label("m3", "D", x_east - 1, rail_top[0], x_east, rail_top[1])
     top.label("m2", "GSW", HALF + STRAP[0], -9.0, HALF + STRAP[1], -8.5)
     top.label("m2", "GDUMP", -HALF - STRAP[1], -9.0, -HALF - STRAP[0], -8.5)
-    y_probe = cells["switch"].dbbox().top + 1
-    top.label("m3", "X", HALF - X_SPINE[0], y_probe, HALF - GAP, y_probe + 0.5)
-    top.label("m3", "XD", -HALF + GAP, y_probe, -HALF + X_SPINE[0], y_probe + 0.5)
+    top.label("m3", "X", HALF - X_SPINE[0], y_link[0], HALF - GAP, y_link[1])
+    top.label("m3", "XD", -HALF + GAP, y_link[0], -HALF + X_SPINE[0], y_link[1])
 
     finish(layout, top.cell, OUT)
 

@@ -30,31 +30,34 @@ STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
 CUT_BETWEEN = {("li", "m1"): "mcon", ("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3", ("m4", "m5"): "via4"}
 
 
+REGIONS = {"mvdeep_nwell": "mvdeep_nwell_draw", "subconn": "subconn_draw"}
+
+
 def make_devices(specs, folder):
     """Draws each kit device with Magic's generators and returns the cells by name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         stale.unlink()
-    wells = {name: params for name, (device, params) in specs.items() if device == "mvdeep_nwell"}
+    regions = {name: (device, params) for name, (device, params) in specs.items() if device in REGIONS}
     lines = []
-    for name, params in wells.items():
-        # A deep n-well with its n-well ring and taps, centred on the origin
+    for name, (device, params) in regions.items():
+        # Drawn by the kit's own procedure around a box centred on the origin
         width, height = params["w"], params["h"]
         lines += [f"load {name}", f"box values -{width / 2}um -{height / 2}um {width / 2}um {height / 2}um",
-                  "sky130::mvdeep_nwell_draw"]
+                  f"sky130::{REGIONS[device]}"]
         for x0, y0, x1, y1 in params.get("nwell", []):
             lines += [f"box values {x0}um {y0}um {x1}um {y1}um", "paint nwell"]
         lines += [f"gds write {name}.gds"]
     lines += ["load devices", "box 0 0 0 0"]
     for name, (device, params) in specs.items():
-        if name in wells:
+        if name in regions:
             continue
         words = " ".join(f"{key} {value}" for key, value in params.items())
         lines.append(f"magic::gencell sky130::{device} {name} {words}")
     lines.append("set out [open names.txt w]")
     for name in specs:
-        if name in wells:
+        if name in regions:
             lines.append(f'puts $out "{name} {name}"')
         else:
             lines.append(f'puts $out "{name} [instance list celldef {name}]"')
@@ -68,7 +71,7 @@ def make_devices(specs, folder):
         raise SystemExit(f"Magic failed to draw the devices:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
     layout = db.Layout()
     layout.read(str(folder / "devices.gds"))
-    for name in wells:
+    for name in regions:
         layout.read(str(folder / f"{name}.gds"))
     cells = {}
     for line in names.read_text().split("\n"):
