@@ -5,7 +5,7 @@ PYTHON ?= python3
 RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
-DRAWN := cupit_switch cupit_ladder_caps
+DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 

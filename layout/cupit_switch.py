@@ -17,6 +17,7 @@ WELL_MARGIN = 2.6  # cascode cell to the deep n-well's edge
 WELL_GAP = 3.0  # switch cell to the deep n-well's ring
 BAR = 0.5  # source and drain bars on metal 2
 BAR_PITCH = 0.9
+CASCODE_BAR_PITCH = 1.8  # wider on the cascode, whose X and D bars would otherwise couple by about 70 fF
 GAP = 0.25  # half gap between the two spines over a device
 X_SPINE = (1.8, 3.3)  # inner spine width over the switch and over the cascode
 OUTER_SPINE = (2.05, 3.3)  # S spine over the switch, D spine over the cascode
@@ -26,7 +27,7 @@ WELL_TO_NWELL = 4.6  # deep n-well to the lift's own n-well
 OUT = "build/gds/cupit_switch.gds"
 
 
-def bars(canvas, device, inner_reach, outer_reach):
+def bars(canvas, device, inner_reach, outer_reach, pitch=BAR_PITCH):
     """Metal 2 bars across the fingers, odd strips to the inner spine and even ones to the outer."""
     strips = device.strips
     first, last = strips[0][0], strips[-1][2]
@@ -43,7 +44,7 @@ def bars(canvas, device, inner_reach, outer_reach):
             canvas.via("via2", device.x + GAP + 0.1, bottom, device.x + outer_reach - 0.1, top)
         else:
             canvas.via("via2", device.x - inner_reach + 0.1, bottom, device.x - GAP - 0.1, top)
-        centre += BAR_PITCH
+        centre += pitch
         index += 1
 
 
@@ -78,7 +79,7 @@ def main():
     high = half.place(cells["cascode"], 0, y_cascode)
     low.x = high.x = 0
     bars(half, low, X_SPINE[0], OUTER_SPINE[0])
-    bars(half, high, X_SPINE[1], OUTER_SPINE[1])
+    bars(half, high, X_SPINE[1], OUTER_SPINE[1], CASCODE_BAR_PITCH)
 
     ring = [b for b in low.metal1 if b[3] < low.diff[1] - 0.2][0]
     half.box("m1", ring[0], rail_vss[0], ring[2], ring[3])

@@ -192,3 +192,30 @@ class Device:
 
 def _union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def fingers(canvas, device, x, left, right, even_left=True, pitch=0.9, height=0.5):
+    """Metal 2 bars across a device's strips, each strip's bars cut down to the spine of its side.
+
+    left and right are spans of metal 3 beside x (left may be None when every strip goes right, and the
+    other way round). Even strips go to the left spine when even_left is true.
+    """
+    strips = device.strips
+    first, last = strips[0][0], strips[-1][2]
+    y0, y1 = strips[0][1], strips[0][3]
+    count = max(1, int((y1 - y0 - 1.4) / pitch) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        centre = start + index * pitch
+        bottom, top = centre - height / 2, centre + height / 2
+        to_left = (index % 2 == 0) == even_left
+        if left is None:
+            to_left = False
+        if right is None:
+            to_left = True
+        canvas.box("m2", first - 0.1, bottom, last + 0.1, top)
+        for number, strip in enumerate(strips):
+            if number % 2 == index % 2 or left is None or right is None:
+                canvas.via("via1", strip[0] - 0.045, centre - 0.16, strip[2] + 0.045, centre + 0.16)
+        span = left if to_left else right
+        canvas.via("via2", x + span[0] + 0.1, bottom, x + span[1] - 0.1, top)

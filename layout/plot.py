@@ -8,7 +8,7 @@ import klayout.lay as lay
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def plot(gds, png, width=900):
+def plot(gds, png, width=600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -106,14 +106,12 @@ Xon4 P4 B4 S VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=
 Xoff4 P4 BN4 SD VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=9.28 as=9.28 pd=66.3 ps=66.3
 
 * DUMMIES
-Xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ array ends
+Xdummy0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the drawn array has a whole ring of them, which LVS drops as shorted
 Xdummy1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74
 
 * DUMP NODE
 * SD copies the on-state switch and cascode of the impulse path, so it sits near S's level
 Xsd_switch SDX VDD SD VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.4 pd=50 ps=56 $ same drop as the switch
 Xsd_cascode VDD VDD SDX SDX sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=8 ad=37 as=37 pd=310 ps=310 $ same level as X
-Csd_well SDX VDD 140f
-Csd SD VSS 30f $ wire load
 
 .ends

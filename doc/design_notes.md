@@ -39,3 +39,48 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 - **Slow first co-simulation.** The tran step argument becomes the largest step, which gave 43,000 points. The benches give 100 ps and let the truncation error set the step.
 - **Wrong waveform after a measure.** A measure named like a node (code4) replaced that node's vector. Measures have their own names.
 - **Icarus warning about an inherited timescale.** Both RTL files set their own timescale.
+
+## Layout
+
+The switch, the DAC and the ladder capacitors are drawn by one script each under layout/. A script runs Magic's device generators in batch for the kit's transistors, capacitors, resistor and deep n-well, then places and wires them with klayout.db and writes build/gds/CELL.gds. The sizes and counts sit at the top of each script. `make layout` builds all three, and `make pictures` redraws the plots below. Each block has its own configuration of kind analog (signoff/CELL.toml) with one row at five corners, and its layout key in signoff/cupit.toml, so every bench of the models configuration simulates its extraction.
+
+| block | area (um2) | row | tt | worst corner | limit | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| cupit_switch | 4532 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
+| cupit_ladder_caps | 24574 | capacitance from D to OUT (pF) | 41.39 | 36.79 at ff_hot, 46.25 at ss_cold | 35 to 48 | 0 errors | match |
+| cupit_dac | 55378 | current into S at code 31 (mA) | 5.58 | 5.28 at ss_cold | 5.0 to 6.75 | 0 errors | match |
+
+The rows come from each block's own bench on its extraction (`signoff run signoff/CELL.toml`). The 1500 mV of the switch leaves S at 0.2 V at a 1.7 V supply, which the DAC needs. The DAC is held within 15 % of its nominal 5.875 mA, and the capacitor array within the kit's MIM spread of about 12 % around the 40 pF that the ladder was sized on.
+
+![cupit_switch](layout_cupit_switch.png)
+![cupit_ladder_caps](layout_cupit_ladder_caps.png)
+![cupit_dac](layout_cupit_dac.png)
+
+- **cupit_switch.** The switch and the dump are one half cell, placed once and once mirrored about the axis, so they are exact mirror images. Both cascodes share one deep n-well, split by an n-well strip into two isolated p-wells, each tied to its cascode's source (X and XD) through the generator's ring. S runs between the halves at the bottom, and D leaves the switch's cascode on a 3 um metal 3 rail to the east edge. The X lift sits beside the switch with its gate on the GSW strap, and its VDD comes round under the block on metal 4.
+- **cupit_ladder_caps.** A 5 by 5 array of 28 um units. The top plates of each column rise to the OUT bus on metal 4 along the top edge, and the bottom plates drop to the D bus on metal 3 along the bottom edge. A substrate tap carries the VSS label, so the bottom plates' capacitance to the substrate lands on VSS in the extraction.
+- **cupit_dac.** The 47 active units fill a 7 by 7 square with two dummies, ringed by 32 more dummies. Each group (the fixed block and bits 4 to 0) is made of pairs mirrored through the centre, and bit 0 holds the centre, so every group's centroid is the array's centre. The reference, copy and diode units sit in two more rows above the ring, and the 16 PMOS units in a row above them. Each channel between rows carries the gate track (NBIAS on its own), the source track and one track per drain net on metal 2, gathered by metal 3 verticals on the west (VSS, VDD, IREF, PB, NBIAS) and the east (S, P4 to P0, VSS). The steering pairs sit beside the east verticals, and the dump node's switch and cascode in their own deep n-well beyond them.
+
+### Isolated p-well junctions
+
+Magic extracts no junction between an isolated p-well and its deep n-well, and the kit's diode model stalled the transient (see Impulse path), so the junctions are accounted here and not drawn as devices. From the kit's pw2dn parameters at 1.3 V of reverse bias (0.257 fF/um2 and 0.281 fF/um):
+
+| net | block | p-well area (um2) | perimeter (um) | capacitance to VDD (fF) |
+|---|---|---|---|---|
+| X | cupit_switch | 443 | 99 | 142 |
+| XD | cupit_switch | 443 | 99 | 142 |
+| SDX | cupit_dac | 432 | 98 | 139 |
+
+The extraction therefore lacks about 140 fF on each of these nets. On the schematic at tt (impulse bench) adding 142 fF on X and XD moved the peak at code 16 from 156.3 to 153.1 mV, so the extracted figures read about 3 mV (2 %) high for this reason. The extraction does carry the wiring of X, about 54 fF to D and 62 fF to VDD.
+
+### Failures met
+
+- **D shorted to VDD in the switch.** The deep n-well's tap ring was read back as one merged polygon, whose bounding box covered the whole well, so the contacts meant for its west side filled the well and joined every strip. The tie now takes the ring's west edge alone.
+- **Metal 1 spacing at the cascode gate via.** The via pad on the gate bar reached 0.11 um from the centre strip. The via now starts at the bar's lower edge.
+- **MIM units over 30 um.** The kit's generator draws at most 30 um a side. The CASG and NBIAS capacitors became 30 by 30 um (1.8 pF instead of 2 pF), and the ladder's DC block became 25 units of 28 um, the same area as the sixteen 35 um units of the schematic.
+- **Wide metal 4 spacing at the MIM array (met4.5a).** The generator joins each column's top plates through a 0.52 um neck at the array's top edge, and a bus drawn just above it left a narrow notch. The column now rises to the bus at full width.
+- **MIM spacing to unrelated metal 3 in the DAC (capm.2b, capm.11).** The NBIAS vertical ended 1 um above the NBIAS capacitor. It ends 2 um above it and drops onto the top plate on metal 4.
+- **via2 spacing in the DAC.** The ring ties of the steering pairs were stacked onto the east VSS vertical at a height where a VSS track also had its via. The rings now gather on a metal 1 strap that joins the vertical beside row 0, where no track runs.
+- **Open P nets in the DAC.** The steering devices had their via cuts but no metal 3 spines, so the links to P0 to P4 and S landed on nothing, LVS found the P nets split and the full-scale bench read 1.8 mA. The spines are drawn now.
+- **Wide metal 3 spacing in the DAC (met3.3d).** The two spines over bit 4's 16-finger devices are wider than 3 um and were 0.3 um apart. The gap is 0.5 um.
+- **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
+- **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
