@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 from draw import Canvas, finish, fingers, make_devices  # noqa: E402
 
 # SIZES
-UNIT = dict(w=16, l=1, nf=4)  # finger width, so w=64 nf=4 in the schematic
+UNIT = dict(w=32, l=1, nf=2)  # finger width; two fingers, where the schematic has w=64 nf=4, halve the extracted devices
 PMOS = dict(w=16, l=0.5, nf=2)  # w=32 nf=2 in the schematic
 STEER_FINGER = 4  # steering pair of bit n: 2**n fingers of 4 um, l=0.15
 SD_SWITCH = dict(w=5, l=0.15, nf=8)  # w=40 nf=8 in the schematic
@@ -20,8 +20,9 @@ DIODES = 8  # diode units on NBIAS
 PMOS_PAIRS = 8  # PMOS diode and mirror units
 
 # ARRAY
-# The active units fill a SIDE by SIDE square; the leftover places hold dummies, and a ring of dummies surrounds it
-SIDE = 7
+# The active units fill ROWS by COLUMNS places, the leftover places hold dummies, and a ring of dummies surrounds them
+ROWS = 3
+COLUMNS = 17
 
 # PLACEMENT
 COLUMN_GAP = 0.6
@@ -38,20 +39,20 @@ EAST = ["S", "P4", "P3", "P2", "P1", "P0", "VSS"]
 WEST = ["VSS", "VDD", "IREF", "PB", "NBIAS"]  # from the grid outward; NBIAS sits next to its capacitor
 
 
-def common_centroid(side=SIDE, fixed=FIXED, bits=BITS):
-    """Net of each place in the square: every group as pairs mirrored through the centre, spread over it."""
+def common_centroid(rows=ROWS, columns=COLUMNS, fixed=FIXED, bits=BITS):
+    """Net of each place: every group as pairs mirrored through the centre, spread over the array."""
     groups = [("S", fixed)] + [(f"P{bit}", 2 ** bit) for bit in reversed(range(bits))]
-    places = side * side
+    places = rows * columns
     active = sum(count for _, count in groups)
-    if active > places or side % 2 == 0:
-        raise SystemExit(f"{active} units do not fit a square of odd side {side}")
+    if active > places or rows % 2 == 0 or columns % 2 == 0:
+        raise SystemExit(f"{active} units do not fit {rows} by {columns} places with one centre")
     groups.append(("DUMMY", places - active))
-    centre = (side // 2, side // 2)
+    centre = (rows // 2, columns // 2)
     odd = [name for name, count in groups if count % 2]
     if len(odd) != 1:
         raise SystemExit(f"exactly one group must take the centre, found {odd}")
     pairs = {name: count // 2 for name, count in groups}
-    half = [(row, column) for row in range(side) for column in range(side) if row * side + column < places // 2]
+    half = [(row, column) for row in range(rows) for column in range(columns) if row * columns + column < places // 2]
 
     # Spread each group's pairs over the half array by largest remainder
     order = []
@@ -64,7 +65,7 @@ def common_centroid(side=SIDE, fixed=FIXED, bits=BITS):
     nets = {centre: odd[0]}
     for (row, column), name in zip(half, order):
         nets[(row, column)] = name
-        nets[(side - 1 - row, side - 1 - column)] = name
+        nets[(rows - 1 - row, columns - 1 - column)] = name
     return nets
 
 
@@ -86,14 +87,14 @@ def main():
     # Each place is (device, gate, drain, source); a drain of None ties the whole device to its source
     nets = common_centroid()
     dummy = ("unit", "VSS", None, "VSS")
-    rows = [[dummy] * (SIDE + 2)]
-    for row in range(SIDE):
+    rows = [[dummy] * (COLUMNS + 2)]
+    for row in range(ROWS):
         places = [dummy]
-        for column in range(SIDE):
+        for column in range(COLUMNS):
             net = nets[(row, column)]
             places.append(dummy if net == "DUMMY" else ("unit", "NBIAS", net, "VSS"))
         rows.append(places + [dummy])
-    rows.append([dummy] * (SIDE + 2))
+    rows.append([dummy] * (COLUMNS + 2))
     rows.append([("unit", "IREF", "IREF", "VSS")] + [("unit", "IREF", "PB", "VSS")] * COPIES)
     rows.append([("unit", "NBIAS", "NBIAS", "VSS")] * DIODES)
     pmos = []
@@ -110,7 +111,7 @@ def main():
         source = sorted({p[3] for p in places})
         above = rows[index + 1] if index + 1 < len(rows) else []
         drains = [n for n in drains_order if any(p[2] == n for p in above)]
-        if index <= SIDE:
+        if index <= ROWS:
             drains = ["S"] + [f"P{bit}" for bit in reversed(range(BITS))]
         channels.append([("gate", n) for n in gate] + [("source", n) for n in source] + [("drain", n) for n in drains])
 
@@ -145,7 +146,7 @@ def main():
 
     # UNITS
     for index, device, x, y_row, (kind, gate, drain, source) in placed:
-        wide = 2.7 if kind == "unit" else 1.4
+        wide = (device.strips[-1][2] - device.strips[0][0]) / 2 + 0.1
         left, right = (-wide, -0.25), (0.25, wide)
         fingers(top, device, x, left, None if drain is None else right)
 

@@ -16,9 +16,10 @@ def plot(gds, png, width=600):
     view.load_layout(str(gds))
     view.load_layer_props(str(PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = max(200, round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image(str(png), width, height)
 
 

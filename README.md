@@ -16,7 +16,7 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cupit.toml` on the schematic, since no block has been drawn yet. The bench that made each figure is named, and the limits are the specification's unless the row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset bench.
+Every figure below comes from one run of `signoff run signoff/cupit.toml` on the schematic, before the switch, the DAC and the ladder capacitors were drawn. The bench that made each figure is named, and the limits are the specification's unless the row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset bench.
 
 | figure | bench | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|---|
@@ -45,6 +45,18 @@ The plot is the last impulse of `make sim`, the whole circuit on the schematic a
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+The switch, the DAC and the ladder capacitors are drawn, and every bench of `signoff/cupit.toml` simulates their extraction. Each has its own configuration with one row, run at five corners on its extraction:
+
+| block | DRC | LVS | row | tt | worst corner | limit |
+|---|---|---|---|---|---|---|
+| cupit_switch | 0 errors | match | release drop at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 |
+| cupit_ladder_caps | 0 errors | match | capacitance (pF) | 41.39 | 36.79 at ff_hot | 35 to 48 |
+| cupit_dac | 0 errors | match | current at code 31 (mA) | 5.58 | 5.28 at ss_cold | 5.0 to 6.75 |
+
+The drawings, the junctions that the extraction leaves out and the failures met on the way are in the design notes, under Layout.
+
 ## Set-up
 
 Two commands do all of it, from the repository root:
@@ -52,6 +64,7 @@ Two commands do all of it, from the repository root:
 | command | what it does |
 |---|---|
 | `make sim` | the main job: installs the Python packages, builds the logic, runs the whole circuit at tt from reset release through calibration, prints the calibrated code and peak, and writes `doc/impulse_tt.png` |
+| `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
 `make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example).
@@ -61,6 +74,7 @@ The project needs these tools on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 - ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 with its `ivlng` library, for the logic in the loop.
 - The SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest (`requirements.txt`), and GNU make.
+- Magic 8.3 with the kit's device generators, and a Python with KLayout's module (`$PYTHON_EXE`, else `python3`), for the layout scripts.
 
 ## Ports
 
@@ -83,6 +97,7 @@ TRIG must run without a gap from the release of RST_N until DONE rises. A gap le
 
 | folder | contents |
 |---|---|
+| layout/ | the scripts that draw the switch, the DAC and the ladder capacitors, and the one that plots them |
 | spice/ | one block a file: cupit_edge, cupit_switch, cupit_dac, cupit_ladder_caps, cupit_detector, cupit_comparator, and the levels above them (cupit_ladder, cupit_analog, cupit) |
 | rtl/ | the calibration logic and its wrapper for d_cosim |
 | benches/ | ngspice decks, the shared bench conditions and the time grid |
