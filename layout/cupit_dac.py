@@ -7,7 +7,7 @@ from draw import Canvas, finish, fingers, make_devices  # noqa: E402
 # SIZES
 UNIT = dict(w=32, l=1, nf=2)  # finger width; two fingers, where the schematic has w=64 nf=4, halve the extracted devices
 PMOS = dict(w=16, l=0.5, nf=2)  # w=32 nf=2 in the schematic
-STEER_FINGER = 4  # steering pair of bit n: 2**n fingers of 4 um, l=0.15
+STEER_FINGER = 8  # steering pair of bit n: 2**n fingers of 8 um, l=0.15
 SD_SWITCH = dict(w=5, l=0.15, nf=8)  # w=40 nf=8 in the schematic
 SD_CASCODE = dict(w=32, l=0.5, nf=8)  # w=256 nf=8 in the schematic
 NBIAS_CAP = dict(w=30, l=30)
@@ -215,9 +215,10 @@ def main():
     x_off = x_on + widest + 4
     x_sd = x_off + widest / 2 + 4 + VERTICAL / 2
     y_middle = (reach["S"][0] + reach["S"][1]) / 2
+    pair_pitch = max(c.dbbox().height() for c in steer) + 4
     x_collect = x_east["VSS"] + VERTICAL / 2 + 1.2
     for bit in range(BITS):
-        y_pair = y_middle + (bit - (BITS - 1) / 2) * 12
+        y_pair = y_middle + (bit - (BITS - 1) / 2) * pair_pitch
         half = max(1.2, cells[f"steer{bit}"].dbbox().width() / 2 - 0.6)
         left, right = (-half, -0.25), (0.25, half)
         for x, gate in ((x_on, f"B{bit}"), (x_off, f"BN{bit}")):  # on device towards S, off device towards SD
@@ -276,7 +277,7 @@ def main():
     top.label("m3", "SDX", x_block + 0.25, switch.bbox[3] + 1, x_block + 1.8, switch.bbox[3] + 1.5)
     top.box("m3", x_block - 2.05, switch.strips[0][1] - 2.5, x_block - 0.25, switch.strips[0][3])
     top.box("m3", x_sd - VERTICAL / 2, switch.strips[0][1] - 2.5, x_block - 0.25, switch.strips[0][1] - 1.0)
-    sd_high = max(reach["S"][1], y_middle + 12 * BITS / 2)
+    sd_high = max(reach["S"][1], y_middle + pair_pitch * BITS / 2)
     top.box("m3", x_sd - VERTICAL / 2, switch.strips[0][1] - 2.5, x_sd + VERTICAL / 2, sd_high)
     top.label("m3", "SD", x_sd - VERTICAL / 2, sd_high - 1, x_sd + VERTICAL / 2, sd_high)
 
