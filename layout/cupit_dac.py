@@ -117,7 +117,7 @@ def main():
 
     # PLACEMENT OF THE ROWS
     y = 0.0
-    placed = []  # (row index, device, x, y, place)
+    placed = []  # (row index, device, x, place)
     track_y = []  # per channel: {net: (y0, y1)}
     spans = {}
     for index, places in enumerate(rows):
@@ -129,7 +129,7 @@ def main():
         x0 = -(len(places) - 1) * pitch / 2
         for column, place in enumerate(places):
             x = x0 + column * pitch
-            placed.append((index, top.place(cells[place[0]], x, y_row), x, y_row, place))
+            placed.append((index, top.place(cells[place[0]], x, y_row), x, place))
         y = y_row + box.top + CHANNEL_CLEAR
         tracks = {}
         for role in channels[index]:
@@ -145,7 +145,7 @@ def main():
     x_east = {net: grid_east + 2 + VERTICAL / 2 + i * VERTICAL_PITCH for i, net in enumerate(EAST)}
 
     # UNITS
-    for index, device, x, y_row, (kind, gate, drain, source) in placed:
+    for index, device, x, (_, gate, drain, source) in placed:
         wide = (device.strips[-1][2] - device.strips[0][0]) / 2 + 0.1
         left, right = (-wide, -0.25), (0.25, wide)
         fingers(top, device, x, left, None if drain is None else right)
@@ -285,7 +285,6 @@ def main():
     top.box("m1", x_collect, ring[1], ring[2], ring[3])
 
     # VDD of the dump node: rail over the well's top ring, joined to the west VDD vertical over the grid
-    y_rail = well.bbox[3] - 0.55
     ring_top = max(well.li, key=lambda b: b[3])
     top.stack("li", "m3", ring_top[0] + 1, ring_top[3] - 0.17, ring_top[2] - 1, ring_top[3])
     top.box("m3", x_block - 3.3, cascode.strips[0][1], x_block - 0.25, ring_top[3])

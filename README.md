@@ -53,7 +53,7 @@ The switch, the DAC and the ladder capacitors are drawn, and every bench of `sig
 |---|---|---|---|---|---|---|
 | cupit_switch | 0 errors | match | release drop at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 |
 | cupit_ladder_caps | 0 errors | match | capacitance (pF) | 41.39 | 36.79 at ff_hot | 35 to 48 |
-| cupit_dac | 0 errors | match | current at code 31 (mA) | 5.58 | 5.28 at ss_cold | 5.0 to 6.75 |
+| cupit_dac | 0 errors | match | current at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 |
 
 The drawings, the junctions that the extraction leaves out and the failures met on the way are in the design notes, under Layout.
 

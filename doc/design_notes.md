@@ -48,7 +48,7 @@ The switch, the DAC and the ladder capacitors are drawn by one script each under
 |---|---|---|---|---|---|---|---|
 | cupit_switch | 4532 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
 | cupit_ladder_caps | 24574 | capacitance from D to OUT (pF) | 41.39 | 36.79 at ff_hot, 46.25 at ss_cold | 35 to 48 | 0 errors | match |
-| cupit_dac | 61022 | current into S at code 31 (mA) | 5.58 | 5.28 at ss_cold | 5.0 to 6.75 | 0 errors | match |
+| cupit_dac | 61022 | current into S at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 | 0 errors | match |
 
 The rows come from each block's own bench on its extraction (`signoff run signoff/CELL.toml`). The 1500 mV of the switch leaves S at 0.2 V at a 1.7 V supply, which the DAC needs. The DAC is held within 15 % of its nominal 5.875 mA, and the capacitor array within the kit's MIM spread of about 12 % around the 40 pF that the ladder was sized on.
 
@@ -72,6 +72,25 @@ Magic extracts no junction between an isolated p-well and its deep n-well, and t
 
 The extraction therefore lacks about 140 fF on each of these nets. On the schematic at tt (impulse bench) adding 142 fF on X and XD moved the peak at code 16 from 156.3 to 153.1 mV, so the extracted figures read about 3 mV (2 %) high for this reason. The extraction does carry the wiring of X, about 54 fF to D and 62 fF to VDD.
 
+### Extraction against the schematic
+
+The impulse and codes benches were run at tt on both, with the drawn switch, DAC and ladder capacitors from their extraction and every other block from its schematic. The schematic of the drawn blocks carries no wire loads now.
+
+| figure | bench | schematic | extraction |
+|---|---|---|---|
+| peak at code 16 (mV) | impulse | 157.9 | 158.5 |
+| width at half maximum (ps) | impulse | 206.7 | 225.4 |
+| largest lobe within 2 ns (%) | impulse | 18.6 | 13.3 |
+| trigger to peak (ps) | impulse | 313.8 | 347.8 |
+| step error (% of an LSB) | impulse | 4.2 | 7.9 |
+| recharge swing (% of the peak) | impulse | 7.9 | 8.0 |
+| peak at codes 0, 16 and 31 (mV) | codes | 82.3, 157.6, 229.5 | 85.5, 157.6, 224.7 |
+| delay spread over 32 codes (ps) | codes | 21.4 | 9.5 |
+| DAC headroom at code 31 (mV) | codes | 275.9 | 268.1 |
+| current at code 31 (mA) | codes | 5.668 | 5.665 |
+
+The extraction is about 34 ps later and 19 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 116 fF of wiring (54 fF to D, 62 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 157.6 mV.
+
 ### Failures met
 
 - **D shorted to VDD in the switch.** The deep n-well's tap ring was read back as one merged polygon, whose bounding box covered the whole well, so the contacts meant for its west side filled the well and joined every strip. The tie now takes the ring's west edge alone.
@@ -84,4 +103,5 @@ The extraction therefore lacks about 140 fF on each of these nets. On the schema
 - **Wide metal 3 spacing in the DAC (met3.3d).** The two spines over bit 4's 16-finger devices are wider than 3 um and were 0.3 um apart. The gap is 0.5 um.
 - **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
 - **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices and brought it to 170 s. The extraction still costs about three times the schematic's time in every bench that holds the DAC, which the CI budget of the architecture does not yet carry.
+- **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault's own run in the models configuration (the codes bench at five corners) was not made here.
 - **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
