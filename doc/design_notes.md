@@ -4,7 +4,7 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 
 ## Impulse path
 
-- **Transient stalled at t = 0 with the well diodes.** The kit's `diode_pw2dn` model, used for the isolated p-well of each cascode, made the first time step collapse (timestep too small on the first code source's branch). The junction is now a 140 fF capacitor from X to VDD, the value the kit diode gives for 430 um2 at 1.3 V reverse bias.
+- **Transient stalled at t = 0 with the well diodes.** The kit's `diode_pw2dn` model, used for the isolated p-well of each cascode, made the first time step collapse (timestep too small on the first code source's branch). The junction is now a 140 fF capacitor from X to VDD, the value the kit diode gives for 430 um2 at 1.3 V reverse bias. Since the switch was drawn, that capacitor is gone from the schematic and the junction is accounted under Layout.
 - **Return ramps far too slow.** With a 0.42/1.6 um pull-down, GDUMP took 14 ns to fall through VDD/2 and GSW never returned within the period. GDUMP now falls through a stage starved from NBIAS (16 uA), and GSW rises through a 1/0.5 um PMOS.
 - **Window 0.85 ns wide.** The delay stage was sized against a 0.75 V bias, and NBIAS sits at 0.695 V in the DAC. The starved device went from 8 to 12 um and the delay capacitor from 2.5 to 2 um square, which gives about 0.5 ns.
 - **Window width moved by 2.5 times over corners.** The starved ramp itself held within 10 %, but the inverter that reads it switched at a threshold that moved by about 0.3 V between ss_cold and ff_hot, so the width ran from 0.31 to 0.76 ns, and the detector's trip point from 141 to 266 mV. The window now closes four 0.25 um stages after A4, the edge that drives the switch, so its end follows the impulse, and it opens two stages after TRIG. The trip point then spread over 23 mV.
@@ -90,6 +90,8 @@ The impulse and codes benches were run at tt on both, with the drawn switch, DAC
 | current at code 31 (mA) | codes | 5.668 | 5.665 |
 
 The extraction is about 34 ps later and 19 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 116 fF of wiring (54 fF to D, 62 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 157.6 mV.
+
+The system, detector and offset benches, and every corner but tt, were not run on the extraction here.
 
 ### Failures met
 
