@@ -78,7 +78,7 @@ The switch, the DAC and the ladder capacitors are drawn by one script each under
 
 | block | area (um2) | row | tt | worst corner | limit | DRC | LVS |
 |---|---|---|---|---|---|---|---|
-| cupit_switch | 4532 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
+| cupit_switch | 6658 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
 | cupit_ladder_caps | 24574 | capacitance from D to OUT (pF) | 41.39 | 36.79 at ff_hot, 46.25 at ss_cold | 35 to 48 | 0 errors | match |
 | cupit_dac | 61022 | current into S at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 | 0 errors | match |
 
@@ -88,7 +88,7 @@ The rows come from each block's own bench on its extraction (`signoff run signof
 ![cupit_ladder_caps](layout_cupit_ladder_caps.png)
 ![cupit_dac](layout_cupit_dac.png)
 
-- **cupit_switch.** The switch and the dump are one half cell, placed once and once mirrored about the axis, so they are exact mirror images. Both cascodes share one deep n-well, split by an n-well strip into two isolated p-wells, each tied to its cascode's source (X and XD) through the generator's ring. S runs between the halves at the bottom, and D leaves the switch's cascode on a 3 um metal 3 rail to the east edge. The X lift sits beside the switch with its gate on the GSW strap, and its VDD comes round under the block on metal 4.
+- **cupit_switch.** The switch and the dump are one half cell, placed once and once mirrored about the axis, so they are exact mirror images. Both cascodes share one deep n-well, split by an n-well strip into two isolated p-wells, each tied to its cascode's source (X and XD) through the generator's ring. S runs between the halves at the bottom, and D leaves the switch's cascode on a 3 um metal 3 rail to the east edge. The X lift and its end switch sit in series beside the switch, the lift's gate on the GSW strap. East of them, three inverters from GSW make LEND for the end switch, each with its PMOS above its NMOS and its source tied to the ring in li. The bleed shares the first inverter's output N1, its drain reaches X on metal 4 and its 6 kohm resistor lies under the block, and the 3 um MIM of the slow stage sits under that stage. VDD comes round under the block on metal 4.
 - **cupit_ladder_caps.** A 5 by 5 array of 28 um units. The top plates of each column rise to the OUT bus on metal 4 along the top edge, and the bottom plates drop to the D bus on metal 3 along the bottom edge. A substrate tap carries the VSS label, so the bottom plates' capacitance to the substrate lands on VSS in the extraction.
 - **cupit_dac.** The 47 active units fill 3 rows of 17 places with four dummies, ringed by 44 more dummies. Each group (the fixed block and bits 4 to 0) is made of pairs mirrored through the centre, and bit 0 holds the centre, so every group's centroid is the array's centre. The fixed block and bit 4 each reach all three rows and more than ten of the columns. Each unit is drawn as two fingers of 32 um (the schematic's four of 16 um, the same W and L). The reference, copy and diode units sit in two more rows above the ring, and the 16 PMOS units in a row above them. Each channel between rows carries the gate track (NBIAS on its own), the source track and one track per drain net on metal 2, gathered by metal 3 verticals on the west (VSS, VDD, IREF, PB, NBIAS) and the east (S, P4 to P0, VSS). The steering pairs sit beside the east verticals, and the dump node's switch and cascode in their own deep n-well beyond them.
 
@@ -128,6 +128,10 @@ The system, detector and offset benches, and every corner but tt, were not run o
 ### Failures met
 
 - **D shorted to VDD in the switch.** The deep n-well's tap ring was read back as one merged polygon, whose bounding box covered the whole well, so the contacts meant for its west side filled the well and joined every strip. The tie now takes the ring's west edge alone.
+- **VDD, VSS and X shorted after the lift's end was added.** The output buses of the three inverters were placed from the column's own x plus the ring's edge, which is already in the cell's coordinates, so each drain bar ran on across the next columns. The bus now sits at the ring's edge alone.
+- **Metal 1 minimum area at the small gates.** The generator gives each small device a gate pad at top and bottom, and the unused one was an island under 0.083 um2. The NMOS keep only the top contact and the PMOS only the bottom one.
+- **Metal 1 spacing between the VSS rail and the lift's ring.** The PMOS ring of the lift reaches 0.07 um from the rail. The rail moved 0.4 um down.
+- **MIM spacing to LEND (capm.2b, capm.11).** LEND runs on metal 3 just under the VSS rail and came within 1.1 um of the slow stage's MIM. The MIM moved 0.6 um down.
 - **Metal 1 spacing at the cascode gate via.** The via pad on the gate bar reached 0.11 um from the centre strip. The via now starts at the bar's lower edge.
 - **MIM units over 30 um.** The kit's generator draws at most 30 um a side. The CASG and NBIAS capacitors became 30 by 30 um (1.8 pF instead of 2 pF), and the ladder's DC block became 25 units of 28 um, the same area as the sixteen 35 um units of the schematic.
 - **Wide metal 4 spacing at the MIM array (met4.5a).** The generator joins each column's top plates through a 0.52 um neck at the array's top edge, and a bus drawn just above it left a narrow notch. The column now rises to the bus at full width.
