@@ -104,7 +104,7 @@ Magic extracts no junction between an isolated p-well and its deep n-well, and t
 | XD | cupit_switch | 443 | 99 | 142 |
 | SDX | cupit_dac | 432 | 98 | 139 |
 
-The extraction therefore lacks about 140 fF on each of these nets. On the schematic at tt (impulse bench) adding 142 fF on X and XD moved the peak at code 16 from 156.3 to 153.1 mV, so the extracted figures read about 3 mV (2 %) high for this reason. The extraction does carry the wiring of X, about 54 fF to D and 62 fF to VDD.
+The extraction therefore lacks about 140 fF on each of these nets. On the schematic at tt (impulse bench), adding 142 fF on X and XD moved the peak at code 16 from 156.2 to 152.8 mV and the width from 209.6 to 218.6 ps, so the extracted peak reads about 3 mV (2 %) high for this reason. The extraction does carry the wiring of X, about 54 fF to D and 56 fF to VDD.
 
 ### Extraction against the schematic
 
@@ -112,18 +112,19 @@ The impulse and codes benches were run at tt on both, with the drawn switch, DAC
 
 | figure | bench | schematic | extraction |
 |---|---|---|---|
-| peak at code 16 (mV) | impulse | 157.9 | 158.5 |
-| width at half maximum (ps) | impulse | 206.7 | 225.4 |
-| largest lobe within 2 ns (%) | impulse | 18.6 | 13.3 |
-| trigger to peak (ps) | impulse | 313.8 | 347.8 |
-| step error (% of an LSB) | impulse | 4.2 | 7.9 |
-| recharge swing (% of the peak) | impulse | 7.9 | 8.0 |
-| peak at codes 0, 16 and 31 (mV) | codes | 82.3, 157.6, 229.5 | 85.5, 157.6, 224.7 |
-| delay spread over 32 codes (ps) | codes | 21.4 | 9.5 |
-| DAC headroom at code 31 (mV) | codes | 275.9 | 268.1 |
-| current at code 31 (mA) | codes | 5.668 | 5.665 |
+| peak at code 16 (mV) | impulse | 156.2 | 156.7 |
+| width at half maximum (ps) | impulse | 209.6 | 227.7 |
+| largest lobe within 2 ns (%) | impulse | 18.1 | 13.2 |
+| trigger to peak (ps) | impulse | 314.3 | 349.0 |
+| step error (% of an LSB) | impulse | 4.6 | 8.2 |
+| drift over 30 periods (% of an LSB) | impulse | 0.02 | 1.1 |
+| recharge swing (% of the peak) | impulse | 7.5 | 7.4 |
+| peak at codes 0, 16 and 31 (mV) | codes | 79.8, 155.9, 227.8 | 83.7, 155.8, 222.4 |
+| delay spread over 32 codes (ps) | codes | 21.2 | 8.3 |
+| DAC headroom at code 31 (mV) | codes | 282.9 | 274.0 |
+| current at code 31 (mA) | codes | 5.657 | 5.637 |
 
-The extraction is about 34 ps later and 19 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 116 fF of wiring (54 fF to D, 62 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 157.6 mV.
+The extraction is about 35 ps later and 18 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 110 fF of wiring (54 fF to D, 56 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 155.8 mV on the extraction.
 
 The system, detector and offset benches, and every corner but tt, were not run on the extraction here.
 
@@ -142,6 +143,6 @@ The system, detector and offset benches, and every corner but tt, were not run o
 - **Open P nets in the DAC.** The steering devices had their via cuts but no metal 3 spines, so the links to P0 to P4 and S landed on nothing, LVS found the P nets split and the full-scale bench read 1.8 mA. The spines are drawn now.
 - **Wide metal 3 spacing in the DAC (met3.3d).** The two spines over bit 4's 16-finger devices are wider than 3 um and were 0.3 um apart. The gap is 0.5 um.
 - **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
-- **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices and brought it to 170 s. The extraction still costs about three times the schematic's time in every bench that holds the DAC, which the CI budget of the architecture does not yet carry.
+- **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices. With the present benches at tt the extraction takes 270 s for the impulse bench (115 s on the schematic) and 374 s for the codes bench (164 s), about 2.3 times the schematic's time, which the CI budget of the architecture does not yet carry.
 - **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault's own run in the models configuration (the codes bench at five corners) was not made here.
 - **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
