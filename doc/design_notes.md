@@ -86,6 +86,8 @@ The switch, the DAC and the ladder capacitors are drawn by one script each under
 
 The rows come from each block's own bench on its extraction (`signoff run signoff/CELL.toml`). The 1500 mV of the switch leaves S at 0.2 V at a 1.7 V supply, which the DAC needs. The DAC is held within 15 % of its nominal 5.875 mA, and the capacitor array within the kit's MIM spread of about 12 % around the 40 pF that the ladder was sized on.
 
+The planted layout fault swaps the B and BN labels of every steering pair in the DAC's script (tests/faults/dac_steering_labels_swapped.patch), and LVS catches it in the DAC's configuration.
+
 ![cupit_switch](layout_cupit_switch.png)
 ![cupit_ladder_caps](layout_cupit_ladder_caps.png)
 ![cupit_dac](layout_cupit_dac.png)
@@ -126,7 +128,7 @@ The impulse and codes benches were run at tt on both, with the drawn switch, DAC
 
 The extraction is about 35 ps later and 18 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 110 fF of wiring (54 fF to D, 56 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 155.8 mV on the extraction.
 
-The system, detector and offset benches, and every corner but tt, were not run on the extraction here.
+At ss_hot, the tightest corner for headroom, the codes bench on the extraction gives 65.0 mV of DAC headroom at code 31 (50 mV required), 4.98 mA at code 31, 7.5 ps of delay spread and 82.2, 153.0 and 207.0 mV at codes 0, 16 and 31. The impulse bench at ss_hot, both benches at the other corners, and the system, detector and offset benches were not run on the extraction here.
 
 ### Failures met
 
