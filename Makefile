@@ -6,8 +6,11 @@ RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
 SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref
+DRAWN := cupit_switch cupit_ladder_caps cupit_dac
+GDS := $(DRAWN:%=build/gds/%.gds)
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl packages detector-budget $(BENCHES) mismatch-corners sweeps $(SWEEPS)
+.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners sweeps $(SWEEPS)
 
 all: sim
 
@@ -20,26 +23,36 @@ $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s cupit_cal_cosim $(RTL)
 
+# LAYOUT
+# Each block is drawn by its own script on the kit's device generators
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_KLAYOUT) layout/$*.py
+
+pictures: $(GDS)
+	for cell in $(DRAWN); do $(PYTHON_KLAYOUT) layout/plot.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
 # MAIN JOB
 # The whole circuit at typical, with the logic in the loop
-sim: packages $(VVP)
+sim: packages $(VVP) $(GDS)
 	signoff sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) doc/plot_impulse.py build/signoff/cupit.sim.system/spec/system/tt/system.txt doc/impulse_tt.png
 
 # BENCHES AT ONE CORNER
-$(BENCHES): packages $(VVP)
+$(BENCHES): packages $(VVP) $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # DETECTOR BUDGET
 # Trip-point shift for a 1 mV threshold step of each device group, at tt and ss_hot
-detector-budget: packages $(VVP)
+detector-budget: packages $(VVP) $(GDS)
 	signoff sim benches/detector_budget.toml detector_budget --corner tt --samples 0 --out build/budget_tt
 	signoff sim benches/detector_budget.toml detector_budget --corner ss_hot --samples 0 --out build/budget_ss_hot
 	signoff sim benches/detector_budget.toml hold_noise --corner tt --samples 0 --out build/noise_tt
 	signoff sim benches/detector_budget.toml hold_noise --corner ss_hot --samples 0 --out build/noise_ss_hot
 
 # TESTS AND SIGN-OFF
-test: packages $(VVP)
+test: packages $(VVP) $(GDS)
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
@@ -47,23 +60,23 @@ test: packages $(VVP)
 
 # RECORDED RUNS
 # Longer than CI allows. A failing run is kept and shown in its table, so make goes on past it.
-mismatch-corners: packages $(VVP)
+mismatch-corners: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --out build/mismatch_corners
 	cat build/mismatch_corners/spec/table.md
 
 sweeps: $(SWEEPS)
 	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done
 
-sweep-supply: packages $(VVP)
+sweep-supply: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 -j 4 --out build/$@
 
 # 20 % duty: high for 4 ns of the 20 ns period
-sweep-duty: packages $(VVP)
+sweep-duty: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --out build/$@
 
 # 5 us without a trigger after R2 of bit 1, the twentieth rising edge
-sweep-gap: packages $(VVP)
+sweep-gap: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --out build/$@
 
-sweep-iref: packages $(VVP)
+sweep-iref: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 -j 2 --out build/$@

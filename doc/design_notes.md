@@ -4,7 +4,7 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 
 ## Impulse path
 
-- **Transient stalled at t = 0 with the well diodes.** The kit's `diode_pw2dn` model, used for the isolated p-well of each cascode, made the first time step collapse (timestep too small on the first code source's branch). The junction is now a 140 fF capacitor from X to VDD, the value the kit diode gives for 430 um2 at 1.3 V reverse bias.
+- **Transient stalled at t = 0 with the well diodes.** The kit's `diode_pw2dn` model, used for the isolated p-well of each cascode, made the first time step collapse (timestep too small on the first code source's branch). The junction is now a 140 fF capacitor from X to VDD, the value the kit diode gives for 430 um2 at 1.3 V reverse bias. Since the switch was drawn, that capacitor is gone from the schematic and the junction is accounted under Layout.
 - **Return ramps far too slow.** With a 0.42/1.6 um pull-down, GDUMP took 14 ns to fall through VDD/2 and GSW never returned within the period. GDUMP was then made to fall through a stage starved from NBIAS (16 uA), and GSW to rise through a 1/0.5 um PMOS. The present return is described under the recharge swing below.
 - **Window 0.85 ns wide.** The delay stage was sized against a 0.75 V bias, and NBIAS sits at 0.695 V in the DAC. The starved device went from 8 to 12 um and the delay capacitor from 2.5 to 2 um square, which gives about 0.5 ns.
 - **Window width moved by 2.5 times over corners.** The starved ramp itself held within 10 %, but the inverter that reads it switched at a threshold that moved by about 0.3 V between ss_cold and ff_hot, so the width ran from 0.31 to 0.76 ns, and the detector's trip point from 141 to 266 mV. The window now closes four 0.25 um stages after A4, the edge that drives the switch, so its end follows the impulse, and it opens two stages after TRIG. The trip point then spread over 23 mV.
@@ -141,3 +141,78 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 - **Slow first co-simulation.** The tran step argument becomes the largest step, which gave 43,000 points. The benches give 100 ps and let the truncation error set the step.
 - **Wrong waveform after a measure.** A measure named like a node (code4) replaced that node's vector. Measures have their own names.
 - **Icarus warning about an inherited timescale.** Both RTL files set their own timescale.
+
+## Layout
+
+The switch, the DAC and the ladder capacitors are drawn by one script each under layout/. A script runs Magic's device generators in batch for the kit's transistors, capacitors, resistor and deep n-well, then places and wires them with klayout.db and writes build/gds/CELL.gds. The sizes and counts sit at the top of each script. `make layout` builds all three, and `make pictures` redraws the plots below. Each block has its own configuration of kind analog (signoff/CELL.toml) with one row at five corners, and its layout key in signoff/cupit.toml, so every bench of the models configuration simulates its extraction.
+
+| block | area (um2) | row | tt | worst corner | limit | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| cupit_switch | 6658 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
+| cupit_ladder_caps | 24574 | capacitance from D to OUT (pF) | 41.39 | 36.79 at ff_hot, 46.25 at ss_cold | 35 to 48 | 0 errors | match |
+| cupit_dac | 61022 | current into S at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 | 0 errors | match |
+
+The rows come from each block's own bench on its extraction (`signoff run signoff/CELL.toml`). The 1500 mV of the switch leaves S at 0.2 V at a 1.7 V supply, which the DAC needs. The DAC is held within 15 % of its nominal 5.875 mA, and the capacitor array within the kit's MIM spread of about 12 % around the 40 pF that the ladder was sized on.
+
+The planted layout fault swaps the B and BN labels of every steering pair in the DAC's script (tests/faults/dac_steering_labels_swapped.patch), and LVS catches it in the DAC's configuration.
+
+![cupit_switch](layout_cupit_switch.png)
+![cupit_ladder_caps](layout_cupit_ladder_caps.png)
+![cupit_dac](layout_cupit_dac.png)
+
+- **cupit_switch.** The switch and the dump are one half cell, placed once and once mirrored about the axis, so they are exact mirror images. Both cascodes share one deep n-well, split by an n-well strip into two isolated p-wells, each tied to its cascode's source (X and XD) through the generator's ring. S runs between the halves at the bottom, and D leaves the switch's cascode on a 3 um metal 3 rail to the east edge. The X lift and its end switch sit in series beside the switch, the lift's gate on the GSW strap. East of them, three inverters from GSW make LEND for the end switch, each with its PMOS above its NMOS and its source tied to the ring in li. The bleed shares the first inverter's output N1, its drain reaches X on metal 4 and its 6 kohm resistor lies under the block, and the 3 um MIM of the slow stage sits under that stage. VDD comes round under the block on metal 4.
+- **cupit_ladder_caps.** A 5 by 5 array of 28 um units. The top plates of each column rise to the OUT bus on metal 4 along the top edge, and the bottom plates drop to the D bus on metal 3 along the bottom edge. A substrate tap carries the VSS label, so the bottom plates' capacitance to the substrate lands on VSS in the extraction.
+- **cupit_dac.** The 47 active units fill 3 rows of 17 places with four dummies, ringed by 44 more dummies. Each group (the fixed block and bits 4 to 0) is made of pairs mirrored through the centre, and bit 0 holds the centre, so every group's centroid is the array's centre. The fixed block and bit 4 each reach all three rows and more than ten of the columns. Each unit is drawn as two fingers of 32 um (the schematic's four of 16 um, the same W and L). The reference, copy and diode units sit in two more rows above the ring, and the 16 PMOS units in a row above them. Each channel between rows carries the gate track (NBIAS on its own), the source track and one track per drain net on metal 2, gathered by metal 3 verticals on the west (VSS, VDD, IREF, PB, NBIAS) and the east (S, P4 to P0, VSS). The steering pairs sit beside the east verticals, and the dump node's switch and cascode in their own deep n-well beyond them.
+
+### Isolated p-well junctions
+
+Magic extracts no junction between an isolated p-well and its deep n-well, and the kit's diode model stalled the transient (see Impulse path), so the junctions are accounted here and not drawn as devices. From the kit's pw2dn parameters at 1.3 V of reverse bias (0.257 fF/um2 and 0.281 fF/um):
+
+| net | block | p-well area (um2) | perimeter (um) | capacitance to VDD (fF) |
+|---|---|---|---|---|
+| X | cupit_switch | 443 | 99 | 142 |
+| XD | cupit_switch | 443 | 99 | 142 |
+| SDX | cupit_dac | 432 | 98 | 139 |
+
+The extraction therefore lacks about 140 fF on each of these nets. On the schematic at tt (impulse bench), adding 142 fF on X and XD moved the peak at code 16 from 156.2 to 152.8 mV and the width from 209.6 to 218.6 ps, so the extracted peak reads about 3 mV (2 %) high for this reason. The extraction does carry the wiring of X, about 54 fF to D and 56 fF to VDD.
+
+### Extraction against the schematic
+
+The impulse and codes benches were run at tt on both, with the drawn switch, DAC and ladder capacitors from their extraction and every other block from its schematic. The schematic of the drawn blocks carries no wire loads now.
+
+| figure | bench | schematic | extraction |
+|---|---|---|---|
+| peak at code 16 (mV) | impulse | 156.2 | 156.7 |
+| width at half maximum (ps) | impulse | 209.6 | 227.7 |
+| largest lobe within 2 ns (%) | impulse | 18.1 | 13.2 |
+| trigger to peak (ps) | impulse | 314.3 | 349.0 |
+| step error (% of an LSB) | impulse | 4.6 | 8.2 |
+| drift over 30 periods (% of an LSB) | impulse | 0.02 | 1.1 |
+| recharge swing (% of the peak) | impulse | 7.5 | 7.4 |
+| peak at codes 0, 16 and 31 (mV) | codes | 79.8, 155.9, 227.8 | 83.7, 155.8, 222.4 |
+| delay spread over 32 codes (ps) | codes | 21.2 | 8.3 |
+| DAC headroom at code 31 (mV) | codes | 282.9 | 274.0 |
+| current at code 31 (mA) | codes | 5.657 | 5.637 |
+
+The extraction is about 35 ps later and 18 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 110 fF of wiring (54 fF to D, 56 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 155.8 mV on the extraction.
+
+At ss_hot, the tightest corner for headroom, the codes bench on the extraction gives 65.0 mV of DAC headroom at code 31 (50 mV required), 4.98 mA at code 31, 7.5 ps of delay spread and 82.2, 153.0 and 207.0 mV at codes 0, 16 and 31. The impulse bench at ss_hot, both benches at the other corners, and the system, detector and offset benches were not run on the extraction here.
+
+### Failures met
+
+- **D shorted to VDD in the switch.** The deep n-well's tap ring was read back as one merged polygon, whose bounding box covered the whole well, so the contacts meant for its west side filled the well and joined every strip. The tie now takes the ring's west edge alone.
+- **VDD, VSS and X shorted after the lift's end was added.** The output buses of the three inverters were placed from the column's own x plus the ring's edge, which is already in the cell's coordinates, so each drain bar ran on across the next columns. The bus now sits at the ring's edge alone.
+- **Metal 1 minimum area at the small gates.** The generator gives each small device a gate pad at top and bottom, and the unused one was an island under 0.083 um2. The NMOS keep only the top contact and the PMOS only the bottom one.
+- **Metal 1 spacing between the VSS rail and the lift's ring.** The PMOS ring of the lift reaches 0.07 um from the rail. The rail moved 0.4 um down.
+- **MIM spacing to LEND (capm.2b, capm.11).** LEND runs on metal 3 just under the VSS rail and came within 1.1 um of the slow stage's MIM. The MIM moved 0.6 um down.
+- **Metal 1 spacing at the cascode gate via.** The via pad on the gate bar reached 0.11 um from the centre strip. The via now starts at the bar's lower edge.
+- **MIM units over 30 um.** The kit's generator draws at most 30 um a side. The CASG and NBIAS capacitors became 30 by 30 um (1.8 pF instead of 2 pF), and the ladder's DC block became 25 units of 28 um, the same area as the sixteen 35 um units of the schematic.
+- **Wide metal 4 spacing at the MIM array (met4.5a).** The generator joins each column's top plates through a 0.52 um neck at the array's top edge, and a bus drawn just above it left a narrow notch. The column now rises to the bus at full width.
+- **MIM spacing to unrelated metal 3 in the DAC (capm.2b, capm.11).** The NBIAS vertical ended 1 um above the NBIAS capacitor. It ends 2 um above it and drops onto the top plate on metal 4.
+- **via2 spacing in the DAC.** The ring ties of the steering pairs were stacked onto the east VSS vertical at a height where a VSS track also had its via. The rings now gather on a metal 1 strap that joins the vertical beside row 0, where no track runs.
+- **Open P nets in the DAC.** The steering devices had their via cuts but no metal 3 spines, so the links to P0 to P4 and S landed on nothing, LVS found the P nets split and the full-scale bench read 1.8 mA. The spines are drawn now.
+- **Wide metal 3 spacing in the DAC (met3.3d).** The two spines over bit 4's 16-finger devices are wider than 3 um and were 0.3 um apart. The gap is 0.5 um.
+- **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
+- **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices. With the present benches at tt the extraction takes 270 s for the impulse bench (115 s on the schematic) and 374 s for the codes bench (164 s), about 2.3 times the schematic's time, which the CI budget of the architecture does not yet carry.
+- **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault's own run in the models configuration (the codes bench at five corners) was not made here.
+- **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
