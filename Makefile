@@ -5,7 +5,7 @@ PYTHON ?= python3
 RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset
-SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref
+SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref sweep-startup
 DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -59,24 +59,30 @@ test: packages $(VVP) $(GDS)
 	done
 
 # RECORDED RUNS
-# Longer than CI allows. A failing run is kept and shown in its table, so make goes on past it.
+# Longer than CI allows, so they run on the schematic, where a system run takes half the time of the
+# extraction. A failing run is kept and shown in its table, so make goes on past it.
 mismatch-corners: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --out build/mismatch_corners
+	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --schematic --out build/mismatch_corners
 	cat build/mismatch_corners/spec/table.md
 
 sweeps: $(SWEEPS)
 	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done
 
 sweep-supply: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 -j 4 --out build/$@
+	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 --schematic -j 4 --out build/$@
 
 # 20 % duty: high for 4 ns of the 20 ns period
 sweep-duty: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --out build/$@
+	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --schematic --out build/$@
 
 # 5 us without a trigger after R2 of bit 1, the twentieth rising edge
 sweep-gap: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --out build/$@
+	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --schematic --out build/$@
 
 sweep-iref: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 -j 2 --out build/$@
+	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 --schematic -j 2 --out build/$@
+
+# VCM and VTGT rise from 0 V over 100 ns and RST_N is released 2 us later, the wait that the
+# detector's 93 kohm gate resistors need at ss_hot
+sweep-startup: packages $(VVP) $(GDS)
+	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --schematic --out build/$@

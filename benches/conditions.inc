@@ -30,5 +30,7 @@ Cpad OUT 0 150f
 .param vcm_level=1.45 target_mv=124.7
 .param iref=125u
 Iref vdd_ext IREF {iref}
-Vvcm VCM 0 {vcm_level}
-Vvtgt VTGT 0 {vcm_level + target_mv*1m}
+* ref_ramp above zero brings VCM and VTGT up from 0 V over that time, for a power-up run
+.param ref_ramp=0 ref_start={1 - min(ref_ramp*1e12, 1)}
+Vvcm VCM 0 pwl(0 {vcm_level*ref_start} {max(ref_ramp, 1p)} {vcm_level})
+Vvtgt VTGT 0 pwl(0 {(vcm_level + target_mv*1m)*ref_start} {max(ref_ramp, 1p)} {vcm_level + target_mv*1m})

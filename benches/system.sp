@@ -8,13 +8,14 @@ CUPIT whole circuit from reset release through calibration
 Xdut VDD VSS TRIG RST_N OUT IREF VCM VTGT DONE CLIP CODE4 CODE3 CODE2 CODE1 CODE0 cupit
 
 * RESET
-* Released 12 ns in, during a low phase of the trigger; the run ends 34 periods later
-Vrst rst_src 0 pwl(0 0 12n 0 12.1n {vdd})
+* Released 12 ns in by default; the run ends 34 periods after the release
+.param rst_release=12n
+Vrst rst_src 0 pwl(0 0 {rst_release} 0 {rst_release + 0.1n} {vdd})
 Rrst rst_src RST_N 50
 
 * RUN LENGTH
 * 34 periods after the release, and longer by any trigger gap
-.csparam run_stop={695n + gap_length} gap={gap_length}
+.csparam run_stop={rst_release + 683n + gap_length} gap={gap_length + rst_release - 12n}
 
 * OUTPUT LOADS
 Cdone DONE 0 5f
@@ -30,8 +31,8 @@ Ccode0 CODE0 0 5f
 
 .control
 set num_threads=1
-* A gap runs with a 2 ns step limit, because the steps that grow over the quiet microseconds
-* end in a time step too small.
+* A gap or a late release runs with a 2 ns step limit, because the steps that grow over a quiet
+* microsecond end in a time step too small.
 if gap gt 0
   tran 100p $&run_stop 0 2n
 else
