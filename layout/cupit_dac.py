@@ -5,9 +5,10 @@ sys.path.insert(0, str(Path(__file__).parent))
 from draw import Canvas, finish, fingers, make_devices  # noqa: E402
 
 # SIZES
-UNIT = dict(w=32, l=1, nf=2)  # finger width; two fingers, where the schematic has w=64 nf=4, halve the extracted devices
-PMOS = dict(w=16, l=0.5, nf=2)  # w=32 nf=2 in the schematic
-STEER_FINGER = 8  # steering pair of bit n: 2**n fingers of 8 um, l=0.15
+UNIT = dict(w=64, l=1, nf=1)  # w=64 nf=4 in the schematic, one finger for one extracted device
+PMOS = dict(w=32, l=0.5, nf=1)  # w=32 nf=2 in the schematic
+STEER_WIDTH = 8  # steering pair of bit n: 2**n * 8 um at l=0.15
+STEER_FINGER = 16
 SD_SWITCH = dict(w=5, l=0.15, nf=8)  # w=40 nf=8 in the schematic
 SD_CASCODE = dict(w=32, l=0.5, nf=8)  # w=256 nf=8 in the schematic
 NBIAS_CAP = dict(w=30, l=30)
@@ -72,7 +73,9 @@ def common_centroid(rows=ROWS, columns=COLUMNS, fixed=FIXED, bits=BITS):
 def main():
     steer_specs = {}
     for bit in range(BITS):
-        steer_specs[f"steer{bit}"] = ("sky130_fd_pr__nfet_01v8", dict(w=STEER_FINGER, l=0.15, nf=2 ** bit, viagb=100))
+        width = STEER_WIDTH * 2 ** bit
+        finger = min(width, STEER_FINGER)
+        steer_specs[f"steer{bit}"] = ("sky130_fd_pr__nfet_01v8", dict(w=finger, l=0.15, nf=width // finger, viagb=100))
     layout, cells = make_devices({
         "unit": ("sky130_fd_pr__nfet_01v8", dict(UNIT, viagt=100)),
         "pmos": ("sky130_fd_pr__pfet_01v8", dict(PMOS, viagt=100)),
@@ -152,12 +155,12 @@ def main():
 
         pads = device.gates_top
         top.box("m1", pads[0][0], pads[0][1], pads[-1][2], pads[0][3])
-        pad = min((p for p in pads if (p[0] + p[2]) / 2 > x), key=lambda p: p[0])
+        pad = min((p for p in pads if (p[0] + p[2]) / 2 > x - 0.01), key=lambda p: p[0])
         gx = (pad[0] + pad[2]) / 2
         above = track_y[index]
         if drain is None:
             top.stack("m1", "m3", gx - 0.16, pad[1], gx + 0.16, pad[3] + 0.09)
-            top.box("m3", x - 0.25, pad[1], gx + 0.16, pad[3] + 0.09)
+            top.box("m3", x - 0.25, pad[1] - 0.05, gx + 0.2, pad[3] + 0.14)  # wider than the stack's metal 3 to leave no 5 nm notch
         else:
             top.via("via1", gx - 0.16, pad[1], gx + 0.16, pad[3] + 0.09)
             top.box("m2", gx - 0.16, pad[1], gx + 0.16, above[("gate", gate)][1])
