@@ -150,7 +150,7 @@ The switch, the DAC and the ladder capacitors are drawn by one script each under
 |---|---|---|---|---|---|---|---|
 | cupit_switch | 6658 | release drop from D to S at 5.9 mA (mV) | 1386.1 | 1474.5 at ss_hot | 1500 | 0 errors | match |
 | cupit_ladder_caps | 24574 | capacitance from D to OUT (pF) | 41.39 | 36.79 at ff_hot, 46.25 at ss_cold | 35 to 48 | 0 errors | match |
-| cupit_dac | 61022 | current into S at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 | 0 errors | match |
+| cupit_dac | 84576 | current into S at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 | 0 errors | match |
 
 The rows come from each block's own bench on its extraction (`signoff run signoff/CELL.toml`). The 1500 mV of the switch leaves S at 0.2 V at a 1.7 V supply, which the DAC needs. The DAC is held within 15 % of its nominal 5.875 mA, and the capacitor array within the kit's MIM spread of about 12 % around the 40 pF that the ladder was sized on.
 
@@ -162,7 +162,7 @@ The planted layout fault swaps the B and BN labels of every steering pair in the
 
 - **cupit_switch.** The switch and the dump are one half cell, placed once and once mirrored about the axis, so they are exact mirror images. Both cascodes share one deep n-well, split by an n-well strip into two isolated p-wells, each tied to its cascode's source (X and XD) through the generator's ring. S runs between the halves at the bottom, and D leaves the switch's cascode on a 3 um metal 3 rail to the east edge. The X lift and its end switch sit in series beside the switch, the lift's gate on the GSW strap. East of them, three inverters from GSW make LEND for the end switch, each with its PMOS above its NMOS and its source tied to the ring in li. The bleed shares the first inverter's output N1, its drain reaches X on metal 4 and its 6 kohm resistor lies under the block, and the 3 um MIM of the slow stage sits under that stage. VDD comes round under the block on metal 4.
 - **cupit_ladder_caps.** A 5 by 5 array of 28 um units. The top plates of each column rise to the OUT bus on metal 4 along the top edge, and the bottom plates drop to the D bus on metal 3 along the bottom edge. A substrate tap carries the VSS label, so the bottom plates' capacitance to the substrate lands on VSS in the extraction.
-- **cupit_dac.** The 47 active units fill 3 rows of 17 places with four dummies, ringed by 44 more dummies. Each group (the fixed block and bits 4 to 0) is made of pairs mirrored through the centre, and bit 0 holds the centre, so every group's centroid is the array's centre. The fixed block and bit 4 each reach all three rows and more than ten of the columns. Each unit is drawn as two fingers of 32 um (the schematic's four of 16 um, the same W and L). The reference, copy and diode units sit in two more rows above the ring, and the 16 PMOS units in a row above them. Each channel between rows carries the gate track (NBIAS on its own), the source track and one track per drain net on metal 2, gathered by metal 3 verticals on the west (VSS, VDD, IREF, PB, NBIAS) and the east (S, P4 to P0, VSS). The steering pairs sit beside the east verticals, and the dump node's switch and cascode in their own deep n-well beyond them.
+- **cupit_dac.** The 47 active units fill 3 rows of 17 places with four dummies, ringed by 44 more dummies. Each group (the fixed block and bits 4 to 0) is made of pairs mirrored through the centre, and bit 0 holds the centre, so every group's centroid is the array's centre. The fixed block and bit 4 each reach all three rows and more than ten of the columns. Each unit and each dummy is drawn as one finger of 64 um (the schematic's four of 16 um, the same W and L), each PMOS unit as one finger of 32 um, and each steering device as fingers of 16 um (8 um for bit 0). The reference, copy and diode units sit in two more rows above the ring, and the 16 PMOS units in a row above them. Each channel between rows carries the gate track (NBIAS on its own), the source track and one track per drain net on metal 2, gathered by metal 3 verticals on the west (VSS, VDD, IREF, PB, NBIAS) and the east (S, P4 to P0, VSS). The steering pairs sit beside the east verticals, and the dump node's switch and cascode in their own deep n-well beyond them.
 
 ### Isolated p-well junctions
 
@@ -214,5 +214,6 @@ At ss_hot, the tightest corner for headroom, the codes bench on the extraction g
 - **Wide metal 3 spacing in the DAC (met3.3d).** The two spines over bit 4's 16-finger devices are wider than 3 um and were 0.3 um apart. The gap is 0.5 um.
 - **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
 - **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices. With the present benches at tt the extraction takes 270 s for the impulse bench (115 s on the schematic) and 374 s for the codes bench (164 s), about 2.3 times the schematic's time, which the CI budget of the architecture does not yet carry.
+- **Fewer devices in the DAC's extraction.** Every bench of the models configuration simulates the DAC's extraction, and its 335 devices (units of two 32 um fingers, steering fingers of 8 um) made those benches slow. Every unit and dummy is now one finger of 64 um, every PMOS unit one finger of 32 um, and the steering devices have fingers of 16 um (8 um for bit 0), which leaves 177 devices. At tt the detector bench's ngspice run took 86 s of CPU against 128 s on the former extraction in the same conditions (trip point 152.60 against 152.45 mV, gain 0.715 against 0.716), and the codes bench's 150 s against 322 s (156.3 against 156.0 mV at code 16, 273.6 against 274.0 mV of headroom). Both decks were rerun with ngspice alone on the netlists that `signoff sim` wrote, with the former DAC extraction swapped in for the comparison. The array is taller and narrower, which raises the area from 61022 to 84576 um2 and the DAC's wiring capacitance from 3.7 to 4.7 pF.
 - **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault's own run in the models configuration (the codes bench at five corners) was not made here.
 - **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
