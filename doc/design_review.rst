@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and the findings below were fixed in the plan. A second reading of the plan added two cases (D1 and D2) after the first cut was running. Each finding has the bench or test that prints its figure. Figures are from schematic runs of the benches named, at the corner named.
+The plan was reviewed before any circuit was drawn, and the findings below were fixed in the plan. A second reading of the plan added two cases (D1 and D2) after the first cut was running. The first cut was then run at five corners, which gave findings 11 to 22, and the revised detector and DAC bias were read once more before they were built (R1 to R8). Each finding has the bench or test that prints its figure. Unless a row says otherwise, its status comes from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors simulated from their extraction and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -82,16 +82,16 @@ The project needs these tools on the machine:
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | TRIG | input | rising edge fires the impulse; high for 3 ns or more and low for 7 ns or more |
-| RST_N | input | low holds the logic in reset, and its release starts a calibration |
+| RST_N | input | low holds the logic in reset, and its release starts a calibration; released 2 us or more after VCM, VTGT and IREF are valid |
 | OUT | output | antenna port, 50 ohm to VSS outside the block |
 | IREF | input | 125 uA reference current sunk into the block |
 | VCM | input | detector bias level, 1.45 V |
-| VTGT | input | replica gate level; VTGT - VCM is the target level |
+| VTGT | input | replica gate level; VTGT - VCM is the target level, 123.5 mV |
 | DONE | output | the search has finished and the code is held |
 | CLIP | output | the search ended at code 0 or 31, so the target may lie outside the DAC's range |
 | CODE[4:0] | output | DAC code |
 
-TRIG must run without a gap from the release of RST_N until DONE rises. A gap leaves both hold capacitors floating during a decision, so the search needs a new RST_N pulse. After DONE the code is held and the trigger may stop.
+TRIG must run without a gap from the release of RST_N until DONE rises. A gap leaves both hold capacitors floating during a decision, so the search needs a new RST_N pulse. After DONE the code is held and the trigger may stop. The detector's gates are biased from VCM and VTGT through 93 kohm, which needs about 1.7 us to settle at ss_hot, so RST_N waits 2 us for the references after power-up.
 
 ## Layout of the repository
 

@@ -11,7 +11,7 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
 - **Window opening too close to the peak at ss_cold.** Two inverters ahead of the switch drivers hold the impulse back by about 40 ps, so the window opens 100 to 130 ps ahead of the peak. That brought the spread of the trip point to 16 mV (148 to 164 mV with the target level of 92 mV). Four inverters made it worse again (22 mV).
 - **Step error of 39 % of an LSB at ss_cold, and a creeping peak at ss_hot.** When a bit is steered, its units' drain node jumps between the levels of S and of the dump node SD, and the units' gate-drain overlap couples that jump into NBIAS. NBIAS carried about 27 pF of unit gates on one 125 uA diode behind 9 kohm, so a kick took 250 ns to leave, and at ss_hot the release kicks added up to a creep of about 0.5 mV a period. Taking out the filter alone made the step error worse (95 %), because the recovery is set by the single diode. IREF now sets one diode unit, eight copies of it feed a PMOS diode, and eight PMOS mirror units feed eight diode units on NBIAS, so NBIAS sits on about 60 ohm and a kick is gone within a few ns. The filter resistor is gone and 1.8 pF of MIM stays on NBIAS. The impulse bench now gives 4 to 20 % of an LSB for the step error and at most 2.2 % for the drift over 30 periods at every corner (table below). SD is still not at S's level (0.69 V against 0.55 V at code 16 at tt, and it floats near 1.15 V at code 31, where no bit is off), so a code step still kicks NBIAS, but the kick no longer lasts to the next impulse.
 - **The first impulse after the operating point is 4 mV low at tt.** It follows the operating point rather than a return, and nodes such as GDUMP start from other levels than a period leaves them at. The cause was not confirmed. The drift is taken from the second impulse of the run at code 16 to the 32nd, so it measures the creep and not the start.
-- **Code 16 gave 130.7 mV, 150 mV fell at code 21.** After GSW falls the cascode goes on conducting while the stored current charges X through it. At tt X rose from 0.71 to 0.95 V over 0.5 ns and the cascode still carried 0.3 mA of the 3.9 mA at the peak, so the gain from DAC current to peak was 34 ohm. Larger storage inductors lifted the gain only with the lobe (14 nH gave 137.5 mV with an 18.3 % lobe, 18 nH gave 143.8 mV with 19.1 %), and a series section of 1 to 3 nH after the DC block gave 129 to 145 mV with lobes of 18 to 52 %. A narrower cascode (160 um) gave the same gain. A PMOS with its gate on GSW now lifts X to VDD at the release, so the cascode stops at once (the return below explains why the lift ends after about 1 ns). With a 12 nH storage inductor (4.8 ohm, 2.26 kohm for Q 10 at 3 GHz) code 16 gives 149.2 mV at tt, with a lobe of 16 % and a width of 228 ps. Two gentler lifts lost the gain: X lifted from a 1 pF reservoir at VDD less a threshold gave 136 mV, and the reservoir's level moved with the history (step error 109 % on the first step), and a lift gate buffered from GSW acted too late and gave 133 mV.
+- **Code 16 gave 130.7 mV, 150 mV fell at code 21.** After GSW falls the cascode goes on conducting while the stored current charges X through it. At tt X rose from 0.71 to 0.95 V over 0.5 ns and the cascode still carried 0.3 mA of the 3.9 mA at the peak, so the gain from DAC current to peak was 34 ohm. Larger storage inductors lifted the gain only with the lobe (14 nH gave 137.5 mV with an 18.3 % lobe, 18 nH gave 143.8 mV with 19.1 %), and a series section of 1 to 3 nH after the DC block gave 129 to 145 mV with lobes of 18 to 52 %. A narrower cascode (160 um) gave the same gain. A PMOS with its gate on GSW now lifts X to VDD at the release, so the cascode stops at once (the return below explains why the lift ends after about 1 ns). With a 12 nH storage inductor (4.8 ohm, 2.26 kohm for Q 10 at 3 GHz) code 16 gave 149.2 mV at tt on the schematic with its wire loads, with a lobe of 16 % and a width of 228 ps. Once the drawn blocks came from their extraction it read 155.8 mV, and 10 nH (4 ohm, 1.885 kohm) brought it back to 150.6 mV (see Layout). Two gentler lifts lost the gain: X lifted from a 1 pF reservoir at VDD less a threshold gave 136 mV, and the reservoir's level moved with the history (step error 109 % on the first step), and a lift gate buffered from GSW acted too late and gave 133 mV.
 - **Headroom of 41 mV at ss_hot after the range change.** The DAC now delivers more of its nominal current (5.64 mA at code 31 at tt against 5.50 before), so S sits lower at code 31. The bit units lost another 38 mV across their steering switches at 4 um a unit. The steering switches are now 8 um a unit (about 20 mV at 125 uA), which brought the headroom to 58 mV at ss_hot (67 mV with the final return). With this change the step error at ss_cold rose from 6.8 to 19.4 % of an LSB, still inside the 25 %. Its cause was not run down. The steering switches sit in triode by design and are counted through their units' drain level, not probed themselves.
 - **Recharge swing of 21 to 23 % of the peak, S collapsing at ss_cold.** The current moved from the dump back to the switch in about 0.5 ns, because GSW rose faster than GDUMP fell, and GDUMP fell while GSW was still under its threshold. The return is now in two phases. A low-threshold follower lifts GSW to about 1.25 V at once and a 1/1.2 um PMOS takes it the rest of the way, so the switch takes part of the current while GDUMP is held at VDD by a keeper. GDUMP starts to fall only when EN rises, about 2 ns after GSW passes the threshold of a sense stage whose pull-down is starved from NBIAS, and then falls at 13.5 uA from NBIAS. These attempts came first:
   - GDUMP released as soon as GSW passed about 1.1 V, with 24 uA: the swing stayed at 20 % at tt and S fell to 0.26 V.
@@ -27,7 +27,7 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
   The swing is now 6.1 to 8.6 % of the peak over the five corners, and S dips by 24 to 35 mV during the return. At ss_hot the return is not quite finished at the next rising edge (about 96 % of the code-31 current in a shorter run), which the headroom and the code-31 peak there include.
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
-Figures from the impulse and codes benches on the schematic, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`):
+Figures from the impulse and codes benches on the schematic with its wire loads and the 12 nH ladder, before the blocks were drawn, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`). The README gives the figures of the drawn design.
 
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instanc
 
 The window opens three inverter stages after TRIG and closes two 0.25 um stages after A4, the edge that drives the switch. The first cut closed it four stages after A4, which left the holds following the window's average more than its top. A window that is narrow around the top raises the gain, and its width moves less in absolute terms between the slow and fast corners.
 
-The target level is 125.6 mV above VCM. It is the level at which the detector bench puts the trip point at 152 mV at tt (150 mV plus half an LSB), and it is the same at every corner and sample.
+The target level is 123.5 mV above VCM. It is the level at which the detector bench puts the trip point at 152 mV at tt (150 mV plus half an LSB), and it is the same at every corner and sample. It was first set at 125.6 mV on the first cut's ladder, then 124.7 mV on the new ladder's schematic, and last 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction (the trip point had moved to 153.7 mV at tt and 157.9 mV at ff_hot, against 157.5 allowed).
 
 Figures from the detector bench on the schematic (`signoff sim signoff/cupit.toml detector --corner CORNER --samples 0`, one corner a run):
 
@@ -132,8 +132,36 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 - **Slow DC-block tail after a code step.** The 40 pF DC block and the 50 ohm load settle with a 2 ns time constant, so 10 ns after a 2 mA step about 0.7 % of the step is still on OUT. This is most of the step error (15 to 17 % of an LSB at tt). A smaller block would settle faster but deepens the negative tail that the lobe figure counts.
 - **System run aborted at 245 ns.** `set xtrtol=7`, which relaxes the truncation tolerance that XSPICE tightens, let the step grow until the VSS bond inductor's branch could not converge. The system bench runs at the default tolerance, in about 150 s.
 
-- **Replica slope read low.** A 20 mV step of VTGT at a bit boundary reached the replica's gate only in part, because the gate's bias resistor and coupling capacitor give 130 ns. The detector bench now runs twice from t = 0, with the target level 10 mV higher in the second run.
+- **Replica slope read low.** A 20 mV step of VTGT at a bit boundary reached the replica's gate only in part, because the gate's bias resistor and coupling capacitor give 130 ns. The detector bench then ran twice from t = 0, with the target level 10 mV higher in the second run. It now interpolates between two codes instead (see Detector and comparator).
+- **Trigger gap run stopped at 1.94 us.** Over the quiet microseconds of a 5 us gap the time step grew until the trigger source's branch failed with a time step too small. A run with a gap or a late reset release now has a 2 ns step limit.
 - **Comparisons in control lines.** `<` and `>` are output redirections inside `.control`, so `let` and `if` wrote files instead of comparing. The benches use `lt` and `gt`.
+
+## Recorded runs
+
+These runs are longer than CI allows and are make targets. They run on the schematic, where a system run takes half the time of the extraction. The drawn blocks' schematics carry no wire loads now, so the schematic reads a few mV higher than the extraction (157.2 against 152.4 mV calibrated at tt, and 163.9 against 155.6 mV at ss_hot).
+
+`make sweeps`, whole circuit with its logic (system bench), one run each:
+
+| run | corner | calibrated peak (mV) | final code | periods to DONE | missed impulses | supply (mA) |
+|---|---|---|---|---|---|---|
+| VDD 1.7 V | tt | 157.19 | 18 | 28 | 0 | 8.22 |
+| VDD 1.8 V | tt | 157.17 | 17 | 28 | 0 | 8.41 |
+| VDD 1.9 V | tt | 161.53 | 17 | 28 | 0 | 8.58 |
+| VDD 1.7 V | ff_hot | 157.36 | 17 | 28 | 0 | 8.55 |
+| VDD 1.8 V | ff_hot | 161.04 | 17 | 28 | 0 | 8.73 |
+| VDD 1.9 V | ff_hot | 159.48 | 16 | 28 | 0 | 8.89 |
+| VDD 1.7 V | ss_hot | 163.27 | 19 | 28 | 0 | 8.38 |
+| VDD 1.8 V | ss_hot | 163.85 | 18 | 28 | 0 | 8.56 |
+| VDD 1.9 V | ss_hot | 163.38 | 17 | 28 | 0 | 8.72 |
+| TRIG at 20 % duty | tt | 156.52 | 17 | 27 | 0 | 8.38 |
+| 5 us gap after R2 of bit 1 | ff_hot | 169.63 | 18 | (gap) | 0 | 8.89 |
+| IREF at 80 % | tt | 164.23 | 27 | 28 | 0 | 6.78 |
+| IREF at 120 % | tt | 153.45 | 11 | 28 | 0 | 10.00 |
+| VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | 162.82 | 19 | 28 | 0 | 8.38 |
+
+Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends two codes above the run without a gap (18 against 16, 169.6 against 159.5 mV), as the design review's finding 7 expects from leakage onto the floating holds. The port table therefore keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 27, inside the range. The power-up run ends on the same code as the run with settled references, so 2 us from valid references to the release of RST_N is enough for the 93 kohm gate resistors at ss_hot. The 20 % duty run counts 27 periods against 28, and we did not look into why.
+
+MISMATCH_CORNERS
 
 ## Logic and co-simulation
 
@@ -194,7 +222,7 @@ The impulse and codes benches were run at tt on both, with the drawn switch, DAC
 | DAC headroom at code 31 (mV) | codes | 282.9 | 274.0 |
 | current at code 31 (mA) | codes | 5.657 | 5.637 |
 
-The extraction is about 35 ps later and 18 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 110 fF of wiring (54 fF to D, 56 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) is missed on both, at 155.8 mV on the extraction.
+The extraction is about 35 ps later and 18 ps wider, and the spread over the codes falls by more than half, because the drawn X carries about 110 fF of wiring (54 fF to D, 56 fF to VDD) where the schematic now has none. The p-well junctions above would add about 140 fF more. The mid-code row (145 to 155 mV at tt) was missed on both, at 155.8 mV on the extraction, with the 12 nH storage inductor. Without the wire-load estimates that the schematic had carried, D is lighter and the gain higher, so the storage inductor went to 10 nH, which gives 150.6 mV at code 16 at tt on the extraction (codes bench). The figures in this table are from the 12 nH ladder.
 
 At ss_hot, the tightest corner for headroom, the codes bench on the extraction gives 65.0 mV of DAC headroom at code 31 (50 mV required), 4.98 mA at code 31, 7.5 ps of delay spread and 82.2, 153.0 and 207.0 mV at codes 0, 16 and 31. The impulse bench at ss_hot, both benches at the other corners, and the system, detector and offset benches were not run on the extraction here.
 
@@ -215,5 +243,5 @@ At ss_hot, the tightest corner for headroom, the codes bench on the extraction g
 - **Coupling between X and D in the cascode.** With the metal 2 bars of X and D every 0.9 um, the extraction put 73 fF between X and D. The cascode's bars are every 1.8 um, which leaves 54 fF.
 - **Bench time on the extraction.** Magic extracts every finger as its own device, so the DAC with four-finger units came out as 503 transistors, and the impulse bench at tt took about 280 s against 57 s on the schematic. Units of two fingers of 32 um halve the array's devices. With the present benches at tt the extraction takes 270 s for the impulse bench (115 s on the schematic) and 374 s for the codes bench (164 s), about 2.3 times the schematic's time, which the CI budget of the architecture does not yet carry.
 - **Fewer devices in the DAC's extraction.** Every bench of the models configuration simulates the DAC's extraction, and its 335 devices (units of two 32 um fingers, steering fingers of 8 um) made those benches slow. Every unit and dummy is now one finger of 64 um, every PMOS unit one finger of 32 um, and the steering devices have fingers of 16 um (8 um for bit 0), which leaves 177 devices. At tt the detector bench's ngspice run took 86 s of CPU against 128 s on the former extraction in the same conditions (trip point 152.60 against 152.45 mV, gain 0.715 against 0.716), and the codes bench's 150 s against 322 s (156.3 against 156.0 mV at code 16, 273.6 against 274.0 mV of headroom). Both decks were rerun with ngspice alone on the netlists that `signoff sim` wrote, with the former DAC extraction swapped in for the comparison. The array is taller and narrower, which raises the area from 61022 to 84576 um2 and the DAC's wiring capacitance from 3.7 to 4.7 pF.
-- **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault's own run in the models configuration (the codes bench at five corners) was not made here.
+- **Circuit fault lost on the drawn DAC.** The planted fault dac_bit4_half took eight units off bit 4 in the schematic alone, which no longer changes what the benches simulate once the DAC's extraction stands in, and would only break the match. The patch now makes the same slip in the drawing script too, with `make layout` as its build. On a patched copy the match holds and the full-scale current falls from 5.58 to 4.64 mA at tt (DAC bench), so code 16 gives less than code 15. The fault now sits in the DAC's own configuration, where its full-scale row fails at every corner (`signoff run signoff/cupit_dac.toml`), because the codes bench at five corners on the extraction took about half an hour of CPU.
 - **codes bench on the extraction.** Devices are renumbered in an extracted block, so the bench's reads of @m...[vds], [vdsat] and [id] inside the DAC and the switch would fail. Vds now comes from labelled nets (S, P0 to P4, X, XD, D), Vdsat from copies of a DAC unit and of the cascodes outside the IP biased from the same nets, and the code-31 current from the storage inductor's current at the end of the low phase.
