@@ -16,45 +16,45 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
    * - 1
      - ss_cold, 1.7 V, code 31: a cascode with its body at VSS leaves X and S too low, and the top codes lose current
      - breaks the function at ss_cold
-     - cascodes in an isolated p-well with the body on the source; DAC units at 0.12 V overdrive with L of 1 um; steering switches of 4 um a unit
+     - cascodes in an isolated p-well with the body on the source; DAC units at 0.12 V overdrive with L of 1 um; steering switches of 8 um a unit
      - codes bench prints headroom_mv at every corner (project row headroom, at least 50 mV) and code31_current_ma
-     - met: 285, 175 and 335 mV at tt, ss_cold and ff_hot; 5.50 mA at code 31 at tt
+     - met: 174.9 mV at ss_cold, 66.9 at ss_hot, 273.8 to 482.5 elsewhere; 5.64 mA at code 31 at tt
    * - 2
      - codes 0 and 31: X charges through the cascode's overdrive before the release, which moves the peak by 15 to 24 ps and the gain between the end codes
      - risk to delay_spread and model_agreement
-     - switch and cascode share the node X; each cascode is 256 um, the smallest that keeps the DAC in saturation
+     - switch and cascode share the node X; a PMOS lifts X to VDD at the release, so the cascode stops at once
      - codes bench prints delay_spread_ps and the delay at codes 0, 16 and 31 at every corner; the model bench is not built yet
-     - met: 17.0, 18.7 and 22.1 ps; model part open (pending row model_agreement)
+     - met: 2.9 to 10.0 ps over five corners; model part open (pending row model_agreement)
    * - 3
      - every corner: the gated followers settle well below the impulse's top, so a target of 150 mV plus half an LSB calibrates far too high
      - breaks peak_calibrated
-     - target level measured once at tt on the detector and fixed in benches/conditions.inc; WIN made from the trigger edge and closed four stages after the switch's own drive edge
-     - detector bench prints trip_mv (project row trip_point, 150 mV within 5 %) and detector_gain; system bench at every corner and the tt mismatch run
-     - open: trip 152.0, 163.9 and 148.4 mV, so ss_cold misses the project row; the calibrated peak is met at every corner (153.5, 169.4, 149.8 mV) and over 8 mismatch samples (140.3 to 162.0 mV)
+     - target level measured once at tt on the detector bench and fixed in benches/conditions.inc (124.7 mV); the replica carries the same follower and sink units as the detector
+     - detector bench prints trip_mv (project row trip_point, 150 mV within 5 %); system bench at every corner and the tt mismatch run
+     - met: trip point 147.1 to 156.0 mV over five corners; calibrated peak 144.0 to 161.1 mV over five corners
    * - 4
      - ss_cold: holds near 0.6 V leave an NMOS StrongARM pair near its threshold, so it does not decide before R0
      - breaks the function at ss_cold
-     - VCM at 1.45 V and low-threshold followers put the holds at 0.8 V or more; low-threshold input pair of 40 um2
+     - VCM at 1.45 V; holds at 0.74 to 0.84 V over corners with regular followers; low-threshold input pair of 40 um2
      - offset bench prints offset_mv and decision_ns from hold capacitors at each corner's hold level (project row decision_time at ss_cold)
-     - met: 1.43 mV sigma over 30 samples at tt, decision in 1.61 ns at ss_cold
+     - met: 1.55 mV sigma over 30 samples at tt, decision in 1.71 ns at ss_cold
    * - 5
      - a bit change at F0: series bit switches leave units in triode, and closing them disturbs NBIAS so the first impulse is off by 2 to 10 %
      - breaks the search
-     - every bit is a steering pair to S or to the dump node SD, which copies the switch path's level
+     - every bit is a steering pair to S or to the dump node SD; NBIAS on eight diode units behind a mirror of IREF
      - impulse bench steps the code at F0 (0 to 16, 31 to 15, 16 to 8) and prints step_error_pct (project row step_error, a quarter LSB)
-     - open: 16.1 and 18.2 % at tt and ff_hot, 39.4 % at ss_cold (pending row step_error)
+     - met: 6.8 to 16.4 % of an LSB over five corners
    * - 6
      - every bit: the falling edge's negative impulse reaches the hold through the follower and shifts it toward a higher peak
      - costs 1 to 4 % of the peak budget
-     - GDUMP returns through a stage starved from NBIAS; the window switch sits in the follower's source, so a closed window isolates the hold
-     - impulse bench prints recharge_mv; system bench prints hold_shift_mv (project row hold_shift, 0.5 mV)
-     - met: under 0.001 mV at every corner; recharge 33 to 38 mV
+     - make-before-break return over about 2 ns; the window switch sits in the follower's source, so a closed window isolates the hold
+     - impulse bench prints recharge_pct (project row recharge, 10 %); system bench prints hold_shift_mv (project row hold_shift, 0.5 mV)
+     - met: hold shift 0.024 to 0.065 mV; recharge 5.8 to 7.5 % of the peak, S dips by 27 to 38 mV during the return
    * - 7
      - ff_hot, a pause of a few microseconds inside a bit: leakage charges the floating holds and the bit is kept whatever the code
      - breaks the function when the trigger pauses during a search
      - the port table requires TRIG without a gap from RST_N to DONE; a gap needs a new RST_N pulse
-     - a make target with a 5 us gap inside bit 1 at ff_hot, result recorded
-     - open: the make target is not built yet (pending item sweeps)
+     - `make sweep-gap`: 5 us gap after R2 of bit 1 at ff_hot, on the schematic
+     - recorded: the search ends at code 18 (169.6 mV) against 16 (159.5 mV) without the gap, so the rule stands
    * - 8
      - a part whose right code is 0 or 31: "all decisions equal" flags good parts and clipped parts alike
      - CLIP cannot be trusted
@@ -66,22 +66,174 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - risk to lobe
      - lobe defined before the ladder was sized, so a slow same-sign tail counts; each inductor has the spiral's DC resistance and a parallel resistance for Q 10
      - tests/test_measure_waveform.py has a 15 mV tail over 2.7 ns that reads near 10 %; impulse and system benches print lobe_pct at every corner
-     - met: 14.9 to 15.2 % at the three corners
+     - met: 8.2 to 11.1 % over five corners (system bench)
    * - 10
      - a whole CI run: the mismatch row at every corner and long system runs put CI over its time
      - CI time
-     - mismatch samples at tt only; system run without a global step limit; the fault aimed at the codes bench
+     - mismatch samples at tt (and the detector's at ss_hot); the DAC drawn with one finger a unit, so its extraction simulates in about two thirds of the time; faults aimed at short benches
      - CI prints each bench's run time
-     - met: .ci/run in a clean clone took 8 min 21 s on 8 cores (53 CPU minutes); a system run takes about 155 s alone and up to 193 s with eight runs at once
+     - open: .ci/run in a clean clone took 38 min 22 s on 8 cores (239 CPU minutes), over the 30 minutes aimed at, while eight other ngspice runs shared the machine for part of it; the system runs took 112 CPU minutes and the detector runs 110
    * - D1
      - ss at 1.7 V and 125 C: a window set by gate delays and a larger nVt add up, so the trip point moves out of the 15 %
-     - risk to peak_calibrated outside the three sign-off corners
-     - the window now opens two stages after TRIG and closes four stages after the switch's drive, so it follows the impulse; the delay stage of the first cut, fed from NBIAS, was dropped because its inverter threshold moved the width by a factor of 2.5 over corners
-     - detector bench prints trip_mv at every corner; runs at ss, 1.7 V, 125 C and ff, 1.9 V, -40 C are not built yet
-     - still open (pending item corners_detector_temperature)
+     - risk to peak_calibrated outside the three first corners
+     - ss_hot and ff_cold are locked corners; the window closes two stages after the switch's drive and the replica carries two more sink units than the detector
+     - detector and system benches at every corner
+     - met: see 11
    * - D2
      - a window switch in the follower's drain lets the drain node's charge reach the hold after the window closes, so the replica creeps and the gain falls well under half
      - breaks peak_calibrated and its mismatch budget
-     - the window switch sits between the follower's source and its hold, with a 50 uA sink on the source
-     - detector bench prints detector_gain and replica_drift_mv at every corner
-     - fixed for the creep (replica drift between bits 0.9 to 1.5 mV); the gain is 0.32 to 0.42 for other reasons and the project row detector_gain is open
+     - the window switch sits between the follower's source and its hold
+     - detector bench prints detector_gain and hold_settle_mv at every corner
+     - fixed for the creep; the gain is open (see 22)
+
+Review of the first cut
+-----------------------
+
+The first cut was run again at ss at 1.7 V and 125 C and at ff at 1.9 V and -40 C, which the specification's conditions also allow. Both are now locked corners (ss_hot and ff_cold), and the findings below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 24 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 11
+     - ss_hot: the loop calibrated to 177.7 mV at code 30, and the trip point spanned 140.2 to 163.9 mV over five corners
+     - breaks peak_calibrated at ss_hot
+     - window narrowed around the top; regular followers with their body on their source; replica with two more 25 uA sink units than the detector (eight against six)
+     - detector and system benches at five corners (project row trip_point)
+     - met: trip point 147.1 to 156.0 mV over five corners; calibrated peak 144.0 to 161.1 mV over five corners
+   * - 12
+     - every corner: neither hold settles in four windows, so the held difference is a race
+     - breaks trip_point
+     - 80 fF holds, 150 and 200 uA of sink, reset level a DC copy of the replica two units under it
+     - detector bench prints hold_settle_mv, each hold's change over the fourth window (project row hold_settle, 0.5 mV)
+     - open at ss_hot: 0.57 mV (0.19 to 0.43 mV at the other corners; pending row hold_settle)
+   * - 13
+     - tt with mismatch: eight samples gave 140.3 to 162.0 mV, a sigma near 8 mV
+     - breaks the mismatch budget
+     - followers and sinks sized for the trip point's sigma; gain raised from 0.4 to about 0.7
+     - detector bench, 30 samples at tt and ss_hot (project row trip_sigma, 3 mV); system bench, 8 samples at tt (peak_calibrated_mismatch); `make mismatch-corners`
+     - met: 2.06 mV at tt and 2.32 mV at ss_hot (30 samples each); with the comparator 2.88 and 3.22 mV; calibrated peak over 8 samples 146.5 to 154.4 mV
+   * - 14
+     - ss_hot, any code: NBIAS behind 9 kohm recovered over 250 ns, so the peak crept and a code step moved it by 39 % of an LSB
+     - breaks the search's accuracy
+     - the filter removed; NBIAS on eight diode units fed through a PMOS mirror of eight copies of IREF, about 60 ohm
+     - impulse bench prints step_error_pct and drift_pct (project rows step_error and drift, a quarter LSB); system bench reads the peak once its last five impulses agree within a quarter LSB
+     - met: 6.8 to 16.4 % of an LSB over five corners; drift 0.07 to 1.38 %
+   * - 15
+     - tt: code 16 gave 130.7 mV, and code 31 reached only 173.6 mV at ss_hot
+     - breaks the range
+     - a PMOS lifts X at the release so the cascode stops at once; 10 nH storage inductor
+     - codes bench prints the peak at codes 0, 16 and 31 (project rows mid_code, range_low, range_high)
+     - met: code 16 gives 150.8 mV at tt; code 0 74.9 to 81.9 mV, code 31 195.2 to 223.0 mV over five corners
+   * - 16
+     - every corner: the falling edge put a -35 mV swing (21 to 23 %) on the port, and S collapsed at ss_cold
+     - a false echo for the radar
+     - make-before-break return: GSW rises first while a keeper holds GDUMP, which falls at 13.5 uA from NBIAS about 2 ns later
+     - impulse bench prints recharge_pct and s_dip_mv (project row recharge, 10 %)
+     - met: 5.8 to 7.5 % of the peak, S dips by 27 to 38 mV during the return
+   * - 17
+     - ss_hot: the detector bench's trip point did not predict the loop, because it did not run the search's history
+     - the detector's rows do not predict the loop
+     - detector bench runs the logic's sequence after a whole settling bit
+     - doc/design_notes.md compares the detector bench's trip point with the system's calibrated peak at each corner
+     - open at ff_hot: the calibrated peak lies 0.4 to 3.1 mV under the trip point at tt and ss_cold, 0.8 and 1.1 mV over it at ff_cold and ss_hot, and 5.0 mV (1.1 LSB) over it at ff_hot; the cause is not found
+   * - 18
+     - tt: the budget's quantisation and drift terms were a third too small, and the holds' noise was missing
+     - risks peak_calibrated
+     - budget restated in mV with the measured terms
+     - doc/design_notes.md, error budget; noise from .noise as an estimate
+     - written: 24.9 mV added linearly with the history term, over the 22.5 mV allowed; 21.1 mV with the random terms in quadrature; the noise term is an estimate (1.9 to 2.3 mV at three sigma, over the 0.8 mV planned)
+   * - 19
+     - tt, 10 ns after a release: one diode unit gave NBIAS about 480 ohm
+     - risks step_error and drift
+     - eight diode units behind a mirror of IREF
+     - impulse bench step_error and drift rows at every corner
+     - met: see 14
+   * - 20
+     - ss_cold and ff_hot: a replica sink N times the detector's cancels only a pure nVt term, and a window of gate delays left +15 % and -19 %
+     - breaks trip_point
+     - the window was narrowed around the top, which cut the trip spread from 22 to 30 mV to under 6 mV; the two extra replica units trim the rest. The MIM-divider replica was tried and dropped, because it cost gain and widened the spread to 57 mV
+     - detector bench at five corners (project row trip_point)
+     - met: see 11
+   * - 21
+     - ss_cold and ss_hot at 1.7 V: the window switch's overdrive at the hold's level was never shown
+     - risks hold settling
+     - regular followers lower the holds; low-threshold window switches in the followers' p-wells
+     - detector bench prints window_overdrive_v (project row window_overdrive, 0.15 V at ss_cold and ss_hot)
+     - met: 0.23 V at ss_cold and 0.36 V at ss_hot
+   * - 22
+     - ss_hot and ff_hot: exponential averaging and a follower body at VSS keep the gain near 0.65
+     - breaks detector_gain
+     - followers with their body on their source; narrow window; small holds
+     - detector bench prints detector_gain (project row detector_gain, 0.75)
+     - open: 0.64 to 0.75 over five corners, met only at ss_cold (pending row detector_gain, 3 attempts)
+
+Review of the revised detector and DAC bias
+-------------------------------------------
+
+Before the detector and the DAC bias were rebuilt, their revised description was read by a reviewer who had only the specification and that description, and who worked cases by hand and with its own small decks on the kit's models. Its figures are its own. The description proposed a replica fed a scaled copy of the impulse through a MIM divider, with a sink N = 1/sqrt(k) times the detector's. The built detector differs, because of R1, R2 and the trials in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 24 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - five corners with a 3:1 replica sink and a 1/8 MIM divider: trip point 117.8 to 222.3 mV in the reviewer's decks, because the followers are not in weak inversion
+     - critical
+     - the divider replica was dropped; the replica's sink has two more units than the detector's, as a trim only
+     - detector bench at five corners (trip_point)
+     - met: see 11
+   * - R2
+     - tt, window 0.35 to 0.85 ns: trip point 121 to 240 mV
+     - critical
+     - window narrowed around the top and closed two stages after the switch's drive
+     - detector bench at five corners (trip_point)
+     - met: see 11
+   * - R3
+     - ss_hot and ss_cold: each hold moved 3.6 to 4.3 mV over the fourth window
+     - major
+     - 80 fF holds, larger sinks, reset level near the trip level
+     - detector bench hold_settle_mv (hold_settle)
+     - open at ss_hot: 0.57 mV (0.19 to 0.43 mV at the other corners; pending row hold_settle)
+   * - R4
+     - ss_cold, 1.7 V: 0.026 V of window-switch overdrive at a 0.889 V hold
+     - major
+     - regular followers lower the holds to 0.74 to 0.84 V; switches share the followers' p-wells
+     - detector bench window_overdrive_v
+     - met: 0.23 V at ss_cold and 0.36 V at ss_hot
+   * - R5
+     - tt and ss_hot: gain 0.30 to 0.42 and a trip sigma of 5.4 to 7.5 mV at the port
+     - major
+     - gain raised to about 0.7 by the narrow window and small holds
+     - detector bench detector_gain and trip_sigma; offset bench for the comparator
+     - gain 0.64 to 0.75 (open); trip sigma 2.06 mV at tt and 2.32 mV at ss_hot (30 samples each); with the comparator 2.88 and 3.22 mV
+   * - R6
+     - ss_hot, references and reset released together: the 93 kohm gate resistors are 5 to 26 mV from settled at the first strobe
+     - major
+     - RST_N must stay low for 2 us after VCM, VTGT and IREF are valid (port table)
+     - `make sweep-startup`: references ramp from 0 V over 100 ns and RST_N follows 2 us later at ss_hot, on the schematic
+     - recorded: the same final code (19) as with settled references
+   * - R7
+     - any code: with the dump fully on before the switch opens, S cannot stay still at the release
+     - major
+     - the dump turns on at the sharpened edge one stage ahead of the switch; NBIAS made stiff enough that the kick is gone before the next impulse
+     - impulse bench step_error and drift; codes bench delay_spread_ps
+     - met: step error and drift as in 14; S's excursion at the release is not printed
+   * - R8
+     - tt: the bias chain and the extra sinks add about 1.25 mA, not 0.5 mA
+     - low
+     - budget corrected
+     - system bench supply_ma (supply_current, 12 mA at tt)
+     - met: 8.41 mA at tt once calibrated

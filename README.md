@@ -16,32 +16,41 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cupit.toml` on the schematic, before the switch, the DAC and the ladder capacitors were drawn. The bench that made each figure is named, and the limits are the specification's unless the row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset bench.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling at ss_hot are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
 
-| figure | bench | tt | ss_cold | ff_hot | limit | status |
-|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 153.5 | 169.4 | 149.8 | 127.5 to 172.5 | met |
-| calibrated peak with mismatch (mV) | system | 140.3 to 162.0 | | | 127.5 to 172.5 | met |
-| final code | system | 21 | 24 | 21 | | |
-| width at half maximum (ps) | system | 223.7 | 220.2 | 226.5 | 600 (stretch 400) | met |
-| largest lobe within 2 ns (%) | system | 15.1 | 15.2 | 14.9 | 20 | met |
-| trigger to peak (ps) | system | 329.9 | 377.9 | 309.3 | | |
-| calibration (trigger periods) | system | 28 | 28 | 28 | 32 | met |
-| missed impulses after calibration | system | 0 | 0 | 0 | 0 | met |
-| supply current once calibrated (mA) | system | 5.96 | | | 12 at tt | met |
-| peak at code 16 before calibration (mV) | impulse | 130.7 | 131.6 | 127.5 | 127.5 to 172.5 (stretch) | missed at ff_hot by 0.003 mV |
-| delay spread over 32 codes (ps) | codes | 17.0 | 18.7 | 22.1 | 25 | met |
-| comparator offset, one sigma (mV) | offset | 1.43 | | | 2 | met |
-| DAC headroom at code 31 (mV) | codes | 285 | 175 | 335 | 50 (project) | met |
-| step error after a code step (% of an LSB) | impulse | 16.1 | 39.4 | 18.2 | 25 (project) | missed at ss_cold |
-| detector trip point (mV) | detector | 152.0 | 163.9 | 148.4 | 142.5 to 157.5 (project) | missed at ss_cold |
-| detector gain | detector | 0.41 | 0.32 | 0.42 | 0.75 (project) | missed |
-| hold shift at the strobe (mV) | system | 0.0007 | 0.0006 | 0.0006 | 0.5 (project) | met |
-| comparator decision for 2 mV (ns) | offset | | 1.61 | | 5 at ss_cold (project) | met |
+| figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|---|
+| calibrated peak (mV) | system | 151.6 | 144.0 | 161.1 | 155.9 | 153.8 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| calibrated peak, 8 mismatch samples (mV) | system | 146.5 to 154.4 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 201.3 | 212.7 | 203.5 | 210.0 | 197.7 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 9.7 | 8.2 | 11.1 | 10.2 | 10.0 | 20 |
+| calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
+| missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current once calibrated (mA) | system | 8.41 |  |  |  |  | 12 at tt |
+| hold shift at the strobe (mV) | system | 0.065 | 0.028 | 0.030 | 0.024 | 0.065 | 0.5 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.7 | 140.0 | 156.4 | 147.9 | 153.9 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.8 | 16.4 | 9.7 | 16.2 | 11.6 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.38 | 1.36 | 0.98 | 0.07 | 1.15 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 5.8 | 6.1 | 7.5 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 6.7 | 10.0 | 2.9 | 6.2 | 4.5 | 25 |
+| peak at code 0 (mV) | codes | 80.6 | 74.9 | 80.8 | 79.7 | 81.9 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.8 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 215.3 | 195.2 | 223.0 | 200.1 | 219.9 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.9 | 307.6 | 66.9 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.72 | 3.08 | 4.02 | 2.86 | 3.71 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 1.55 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 1.71 |  |  |  | 5 at ss_cold (project) |
+| detector trip point (mV) | detector | 152.0 | 147.1 | 156.0 | 154.8 | 153.0 | 142.5 to 157.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 2.06 |  |  | 2.32 |  | 3 (project) |
+| detector gain | detector | 0.711 | 0.751 | 0.646 | 0.641 | 0.735 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 0.22 | 0.43 | 0.33 | 0.57 | 0.19 | 0.5 (project) |
+| window switch overdrive (V) | detector |  | 0.23 |  | 0.36 |  | 0.15 (project) |
+
+The calibrated peak at ff_hot (161.1 mV) misses the 7 % stretch row, which gates nothing. The system bench's trigger-to-peak delay runs from 282 ps at ff_cold to 420 ps at ss_hot.
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 
-The plot is the last impulse of `make sim`, the whole circuit on the schematic at tt after calibration.
+The plot is the last impulse of `make sim`, the whole circuit at tt after calibration, with the drawn blocks from their extraction (151.6 mV at code 16).
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -55,11 +64,13 @@ The switch, the DAC and the ladder capacitors are drawn, and every bench of `sig
 | cupit_ladder_caps | 0 errors | match | capacitance (pF) | 41.39 | 36.79 at ff_hot | 35 to 48 |
 | cupit_dac | 0 errors | match | current at code 31 (mA) | 5.58 | 5.29 at ss_cold | 5.0 to 6.75 |
 
+The planted layout fault (the B and BN labels of the DAC's steering pairs swapped) is caught by LVS, and the DAC fault (bit 4 built with eight units) by the DAC's full-scale row.
+
 The drawings, the junctions that the extraction leaves out and the failures met on the way are in the design notes, under Layout.
 
 ## Set-up
 
-Two commands do all of it, from the repository root:
+Two commands do all of it, from the repository root (`make sim` and `make test` also draw the blocks first):
 
 | command | what it does |
 |---|---|
@@ -67,7 +78,7 @@ Two commands do all of it, from the repository root:
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example).
+`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
 
 The project needs these tools on the machine:
 

@@ -56,28 +56,48 @@ The window opens three inverter stages after TRIG and closes two 0.25 um stages 
 
 The target level is 123.5 mV above VCM. It is the level at which the detector bench puts the trip point at 152 mV at tt (150 mV plus half an LSB), and it is the same at every corner and sample. It was first set at 125.6 mV on the first cut's ladder, then 124.7 mV on the new ladder's schematic, and last 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction (the trip point had moved to 153.7 mV at tt and 157.9 mV at ff_hot, against 157.5 allowed).
 
-Figures from the detector bench on the schematic (`signoff sim signoff/cupit.toml detector --corner CORNER --samples 0`, one corner a run):
+The figures below come from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors from their extraction and the detector from its schematic.
 
 | corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) |
 |---|---|---|---|---|
-| tt | 152.02 | 0.687 | 0.337 | 0.415 |
-| ss_cold | 151.94 | 0.708 | 0.234 | 0.230 |
-| ff_hot | 155.68 | 0.639 | 0.242 | 0.623 |
-| ss_hot | 154.45 | 0.624 | 0.366 | 0.372 |
-| ff_cold | 152.53 | 0.716 | 0.190 | 0.464 |
+| tt | 152.00 | 0.711 | 0.217 | 0.407 |
+| ss_cold | 147.12 | 0.751 | 0.427 | 0.227 |
+| ff_hot | 156.01 | 0.646 | 0.327 | 0.616 |
+| ss_hot | 154.78 | 0.641 | 0.566 | 0.363 |
+| ff_cold | 152.98 | 0.735 | 0.189 | 0.460 |
 | limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 at ss_cold and ss_hot |
 
-The bench runs the logic's sequence for three bits. The first bit at code 16 only lets the DAC and the holds settle. The second bit holds code 16 and the third steps to code 24 at its F0. Held levels are read 1 ns before F4, and the peak is that of the fourth impulse. The trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes about 40 s of CPU, 10 s over the 30 s planned. These figures were made with the ladder of the first cut (132 mV at code 16 at tt), so both codes of the bench lie under and over the trip point by some 20 mV. With the ladder at 150 mV for code 16 the lower code sits near the trip point, and the figures need a new run.
+The bench runs the logic's sequence for three bits. The first bit at code 16 only lets the DAC and the holds settle. The second bit holds code 16 and the third steps to code 24 at its F0. Held levels are read 1 ns before F4, and the peak is that of the fourth impulse. The trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes about 56 s of CPU on the schematic and about 90 s with the drawn blocks extracted, against the 30 s planned. The first cut's ladder (132 mV at code 16) gave 151.9 to 155.7 mV over the corners on the schematic. With the present ladder the lower code sits near the trip point.
 
-The system bench (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`) was run with this detector at three corners, against the detector bench:
+The hold-settling row is missed at ss_hot. There the detector's hold must climb about 20 mV from the reset level at the higher code, and its change over the fourth window is 0.57 mV.
 
-| corner | detector bench trip point (mV) | system calibrated peak (mV) | final code |
-|---|---|---|---|
-| tt | 152.02 | 149.82 | 20 |
-| ss_hot | 154.45 | 158.35 | 24 |
-| ff_cold | 152.53 | 151.05 | 19 |
+The system bench in the same CI run, against the detector bench:
 
-At tt and ff_cold the calibrated peak lies within one LSB under the trip point, as the search intends. At ss_hot it lies 3.9 mV over it, just over one LSB (3.6 mV there). The detector bench reads 153.86 mV for code 24 at the fourth impulse after the code step, under the trip point, so the search kept the right code, and the peak then crept up by 4.5 mV at a fixed code after DONE (the DAC drift of the design review's finding 14). The system bench was not run at ss_cold and ff_hot.
+| corner | detector bench trip point (mV) | system calibrated peak (mV) | final code | difference (mV) | LSB (mV) |
+|---|---|---|---|---|---|
+| tt | 152.00 | 151.59 | 16 | -0.41 | 4.34 |
+| ss_cold | 147.12 | 144.02 | 17 | -3.10 | 3.89 |
+| ff_hot | 156.01 | 161.05 | 17 | +5.04 | 4.59 |
+| ss_hot | 154.78 | 155.91 | 18 | +1.13 | 3.99 |
+| ff_cold | 152.98 | 153.80 | 16 | +0.82 | 4.45 |
+
+The LSB is the impulse bench's step from code 15 to 16 at each corner. The search keeps a bit while the peak is under the trip point, so the calibrated peak should lie within one LSB under it. That holds at tt and ss_cold. At ss_hot and ff_cold the search ends one code higher than the codes bench predicts, and at ff_hot two codes higher (code 15 gives about 152 mV there), 5.0 mV over the trip point. The system's detector decides after a history of other codes and resets, while the bench sees two fixed codes, and the difference grows at the hot and fast corners. We have not found its cause yet. The calibrated peak still lies within 144.0 to 161.1 mV at every corner.
+
+### Error budget
+
+The calibrated peak may be 22.5 mV (15 %) from 150 mV at any corner with mismatch. Each term is measured, at the port, in the CI run unless named:
+
+| term | mV | from |
+|---|---|---|
+| quantisation with the half-LSB target | 2.3 | half the largest LSB, 4.59 mV at ff_hot (impulse bench) |
+| DAC step error and drift | 0.7 | step error 16.4 % of an LSB at ss_cold, drift 1.4 % (impulse bench) |
+| trip point over five corners | 4.9 | 147.1 mV at ss_cold against 152 mV (detector bench) |
+| the system's history against the detector bench | 5.0 | ff_hot, table above |
+| mismatch, 3 sigma of detector, replica and comparator | 9.7 | at ss_hot: trip point 2.32 mV sigma over 30 samples (detector bench), with the comparator's 1.43 mV divided by the gain of 0.641, 3.22 mV in all (8.6 mV at three sigma at tt) |
+| sampled noise of the holds, 3 sigma | 2.3 | .noise estimate at ss_hot, below |
+| total, added linearly | 24.9 | |
+
+The history term was not in the plan's budget, and with it the linear sum is 24.9 mV, over the 22.5 mV allowed. Measured directly, the calibrated peak at ff_hot is 11.1 mV over 150 mV, which holds the first four terms. Adding the two random terms in quadrature (10.0 mV) gives 21.1 mV at the worst corner, inside the limit with 1.4 mV to spare, and adding them linearly gives 23.1 mV. The eight mismatch samples of the system at tt give 146.5 to 154.4 mV. The history term and the detector's gain (0.64 to 0.75 against 0.75, which sets how far the comparator's offset reaches the port) are the places where the budget can be won back.
 
 ### Gain
 
@@ -161,7 +181,14 @@ These runs are longer than CI allows and are make targets. They run on the schem
 
 Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends two codes above the run without a gap (18 against 16, 169.6 against 159.5 mV), as the design review's finding 7 expects from leakage onto the floating holds. The port table therefore keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 27, inside the range. The power-up run ends on the same code as the run with settled references, so 2 us from valid references to the release of RST_N is enough for the 93 kohm gate resistors at ss_hot. The 20 % duty run counts 27 periods against 28, and we did not look into why.
 
-MISMATCH_CORNERS
+`make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and at ff_cold, on the schematic:
+
+| corner | calibrated peak without mismatch (mV) | eight samples (mV) | final codes | missed impulses |
+|---|---|---|---|---|
+| ss_hot | 163.25 | 158.04 to 165.47 | 18 to 20 | 0 |
+| ff_cold | 151.46 | 150.32 to 156.55 | 15 to 16 | 0 |
+
+Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads higher than the extraction at ss_hot (163.3 against 155.9 mV without mismatch). The samples were not run on the extraction.
 
 ## Logic and co-simulation
 
