@@ -56,7 +56,7 @@ Rows that are not met yet, and parts that are not built yet, are listed in `sign
 
 ## Layout
 
-The switch, the DAC and the ladder capacitors are drawn, and every bench of `signoff/cupit.toml` simulates their extraction. Each has its own configuration with one row, run at five corners on its extraction:
+The switch, the DAC and the ladder capacitors are drawn, and every bench of `signoff/cupit.toml` simulates their extraction. Each has its own configuration with one row, run at five corners on its extraction. The figures below come from the same CI run (`signoff run signoff/CELL.toml`):
 
 | block | DRC | LVS | row | tt | worst corner | limit |
 |---|---|---|---|---|---|---|
