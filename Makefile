@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners sweeps $(SWEEPS)
+.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS)
 
 all: sim
 
@@ -64,6 +64,17 @@ test: packages $(VVP) $(GDS)
 mismatch-corners: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --schematic --out build/mismatch_corners
 	cat build/mismatch_corners/spec/table.md
+
+# Each block's short bench once at the crossings in benches/crossed/corners.toml, beside the locked corners
+CROSSED := ss_cold_1v9,ff_hot_1v7,ss_cold_rc_low,ss_hot_rc_low,ff_hot_rc_high,ff_cold_rc_high,sf_hot,sf_cold,fs_hot,fs_cold
+CROSSED_RUNS := cupit:impulse cupit:codes cupit:detector cupit:offset cupit_switch:switch cupit_dac:dac cupit_ladder_caps:caps
+
+crossed-corners: packages $(VVP) $(GDS)
+	for run in $(CROSSED_RUNS); do \
+		config=$${run%%:*}; bench=$${run##*:}; \
+		signoff sim benches/crossed/$$config.toml $$bench --corner $(CROSSED) --samples 0 -j 8 --out build/crossed_$$bench; \
+	done
+	for run in $(CROSSED_RUNS); do cat build/crossed_$${run##*:}/spec/table.md; done
 
 sweeps: $(SWEEPS)
 	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done

@@ -6,14 +6,15 @@ CUPIT detector trip point, gain and settling in the logic's own sequence
 
 Xdut VDD VSS TRIG OUT IREF VCM VTGT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP cupit_analog
 
-* THREE BITS
+* TWO BITS AFTER A SETTLING PERIOD
 * Each bit is the logic's own sequence: reset from R0 to F0, code applied at F0, four impulses,
-* held levels read 1 ns before F4. The first bit at code 16 only settles the DAC and the holds,
-* the second holds code 16 and the third steps to code 24 at its F0.
-Vrst DET_RST 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 105n 0 105.1n {vdd} 115n {vdd} 115.1n 0
-+ 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0)
+* held levels read 1 ns before F4. Two impulses at code 16 first settle the DAC after the operating
+* point (the three-bit sequence with a whole first bit gave the same figures within 0.05 mV). The first
+* bit holds code 16 and the second steps to code 24 at its F0.
+Vrst DET_RST 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0
++ 145n 0 145.1n {vdd} 155n {vdd} 155.1n 0)
 Vb4 B4 0 {vdd}
-Vb3 B3 0 pwl(0 0 215n 0 215.1n {vdd})
+Vb3 B3 0 pwl(0 0 155n 0 155.1n {vdd})
 Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
@@ -27,20 +28,20 @@ Ccmp CMP 0 5f
 
 .control
 set num_threads=1
-tran 100p 296n
+tran 100p 236n
 
 * HELD LEVELS AND PEAKS
 * A failed measure voids the run, because every one of them is used below.
-meas tran peak_low max v(OUT) from=185n to=187n
-meas tran peak_high max v(OUT) from=285n to=287n
-meas tran det_low find v(xdut.VDET) at=194n
-meas tran rep_low find v(xdut.VREP) at=194n
-meas tran det_high find v(xdut.VDET) at=294n
-meas tran rep_high find v(xdut.VREP) at=294n
-meas tran det_low_before find v(xdut.VDET) at=184n
-meas tran rep_low_before find v(xdut.VREP) at=184n
-meas tran det_high_before find v(xdut.VDET) at=284n
-meas tran rep_high_before find v(xdut.VREP) at=284n
+meas tran peak_low max v(OUT) from=125n to=127n
+meas tran peak_high max v(OUT) from=225n to=227n
+meas tran det_low find v(xdut.VDET) at=134n
+meas tran rep_low find v(xdut.VREP) at=134n
+meas tran det_high find v(xdut.VDET) at=234n
+meas tran rep_high find v(xdut.VREP) at=234n
+meas tran det_low_before find v(xdut.VDET) at=124n
+meas tran rep_low_before find v(xdut.VREP) at=124n
+meas tran det_high_before find v(xdut.VDET) at=224n
+meas tran rep_high_before find v(xdut.VREP) at=224n
 
 * TRIP POINT AND GAIN
 * The held difference is linear in the peak between the two codes, so the trip point is
@@ -77,9 +78,9 @@ echo "hold_settle_mv = $&settle_mv"
 * WINDOW OVERDRIVE
 * Top of WIN in the fourth window, less the held level and the switch's threshold. The body sits
 * on the follower's side, so the threshold read with the switch open has no body effect either.
-meas tran win_top max v(xdut.WIN) from=285n to=287n
-meas tran vth_det find @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth] at=294n
-meas tran vth_rep find @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth] at=294n
+meas tran win_top max v(xdut.WIN) from=225n to=227n
+meas tran vth_det find @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth] at=234n
+meas tran vth_rep find @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth] at=234n
 let drive_det = win_top - det_high - vth_det
 let drive_rep = win_top - rep_high - vth_rep
 let overdrive = drive_det

@@ -43,10 +43,10 @@ Xswp GSW A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps
 
 * WINDOW DELAY
 * The window closes two slow stages after A4, the edge that drives the switch, so its end follows the impulse
-Xdly1n DLY1 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ 0.25 um channels give about 55 ps a stage at tt
-Xdly1p DLY1 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xdly2n DLY2 DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
-Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xdly1n DLY1 A4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 um channels set the stage delay, widths taper up into the NOR
+Xdly1p DLY1 A4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdly2n DLY2 DLY1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.25 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.25 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * WINDOW GATE
 * WIN is a NOR of a delayed, inverted copy of TRIG and the delayed switch edge. It opens three stages
@@ -54,14 +54,14 @@ Xdly2p DLY2 DLY1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.25 ad=0.377 as=0.377 
 * holds follow the top instead of the average, and its width then moves less with the corner.
 Xwin_inn AW TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ second 4 fF load on TRIG
 Xwin_inp AW TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xwin_dly1n AW2 AW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same taper as A2 and B1
-Xwin_dly1p AW2 AW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwin_dly2n AW3 AW2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwin_dly2p AW3 AW2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xwin_dly1n AW2 AW VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of 2 into the NOR's 12 um PMOS
+Xwin_dly1p AW2 AW VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xwin_dly2n AW3 AW2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xwin_dly2p AW3 AW2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xwn1 WIN AW3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xwn2 WIN DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwp1 WM AW3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair drives both window switches
-Xwp2 WIN DLY2 WM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xwp1 WM AW3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ series pair wide enough that WIN reaches its top and the holds settle at ss_hot
+Xwp2 WIN DLY2 WM VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CLOCK BUFFER
 Xclk1n CB A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
