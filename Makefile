@@ -59,10 +59,10 @@ test: packages $(VVP) $(GDS)
 	done
 
 # RECORDED RUNS
-# Longer than CI allows, so they run on the schematic, where a system run takes half the time of the
-# extraction. A failing run is kept and shown in its table, so make goes on past it.
+# Longer than CI allows, with the drawn blocks from their extraction. A failing run is kept and shown in
+# its table, so make goes on past it.
 mismatch-corners: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 4 --schematic --out build/mismatch_corners
+	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 8 --out build/mismatch_corners
 	cat build/mismatch_corners/spec/table.md
 
 # Each block's short bench once at the crossings in benches/crossed/corners.toml, beside the locked corners
@@ -80,20 +80,20 @@ sweeps: $(SWEEPS)
 	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done
 
 sweep-supply: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 --schematic -j 4 --out build/$@
+	-signoff sim $(CONFIG) system --corner tt,ff_hot,ss_hot --at vdd=1.7,1.8,1.9 --samples 0 -j 8 --out build/$@
 
 # 20 % duty: high for 4 ns of the 20 ns period
 sweep-duty: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --schematic --out build/$@
+	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --out build/$@
 
 # 5 us without a trigger after R2 of bit 1, the twentieth rising edge
 sweep-gap: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --schematic --out build/$@
+	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --out build/$@
 
 sweep-iref: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 --schematic -j 2 --out build/$@
+	-signoff sim $(CONFIG) system --corner tt --at iref=100u,150u --samples 0 -j 2 --out build/$@
 
 # VCM and VTGT rise from 0 V over 100 ns and RST_N is released 2 us later, the wait that the
 # detector's 93 kohm gate resistors need at ss_hot
 sweep-startup: packages $(VVP) $(GDS)
-	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --schematic --out build/$@
+	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@

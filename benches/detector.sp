@@ -8,9 +8,9 @@ Xdut VDD VSS TRIG OUT IREF VCM VTGT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP cupit_
 
 * TWO BITS AFTER A SETTLING PERIOD
 * Each bit is the logic's own sequence: reset from R0 to F0, code applied at F0, four impulses,
-* held levels read 1 ns before F4. Two impulses at code 16 first settle the DAC after the operating
-* point (the three-bit sequence with a whole first bit gave the same figures within 0.05 mV). The first
-* bit holds code 16 and the second steps to code 24 at its F0.
+* held levels read 1 ns before F4, strobe from F4 to the next R0. Two impulses at code 16 first settle the
+* DAC after the operating point (the three-bit sequence with a whole first bit gave the same figures within
+* 0.05 mV), and end with a strobe. The first bit holds code 16 and the second steps to code 24 at its F0.
 Vrst DET_RST 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0
 + 145n 0 145.1n {vdd} 155n {vdd} 155.1n 0)
 Vb4 B4 0 {vdd}
@@ -18,7 +18,9 @@ Vb3 B3 0 pwl(0 0 155n 0 155.1n {vdd})
 Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
-Vstrobe STROBE 0 0
+* The comparator strobes at F4 of each bit, as in the logic's sequence. Its input pair pulls both holds
+* down when it strobes, and the bench must see how the holds recover from that at the next reset.
+Vstrobe STROBE 0 pwl(0 0 35n 0 35.1n {vdd} 45n {vdd} 45.1n 0 135n 0 135.1n {vdd} 145n {vdd} 145.1n 0)
 Cclk CLK 0 5f
 Ccmp CMP 0 5f
 
@@ -76,8 +78,8 @@ let settle_mv = 1e3 * settle
 echo "hold_settle_mv = $&settle_mv"
 
 * WINDOW OVERDRIVE
-* Top of WIN in the fourth window, less the held level and the switch's threshold. The body sits
-* on the follower's side, so the threshold read with the switch open has no body effect either.
+* Top of WIN in the fourth window, less the held level and the switch's threshold. The threshold is
+* read with the switch open and the hold settled, so it carries the body effect of a source near the held level.
 meas tran win_top max v(xdut.WIN) from=225n to=227n
 meas tran vth_det find @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth] at=234n
 meas tran vth_rep find @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth] at=234n

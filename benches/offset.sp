@@ -1,4 +1,4 @@
-comparator offset and decision time from 1 pF holds
+comparator offset and decision time from the detector's hold capacitors
 .include $ROOT/benches/conditions.inc
 
 * DETECTOR FOR THE HOLD LEVEL
@@ -18,8 +18,8 @@ Vsample sample 0 pwl(0 1 7n 1 7.05n 0)
 Ssample_det source_det hold_det sample 0 sampler
 Ssample_rep source_rep hold_rep sample 0 sampler
 .model sampler sw vt=0.5 vh=0.1 ron=100 roff=1e12
-Xhold_det hold_det VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xhold_rep hold_rep VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+Xhold_det hold_det VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xhold_rep hold_rep VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * STROBE
 * A first strobe presets the latch, the second one decides.

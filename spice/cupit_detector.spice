@@ -3,9 +3,11 @@
 * DETECTOR
 Xcouple_det OUT gate_det sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, so the gate sees 0.93 of the impulse
 Xbias_det gate_det VCM VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kohm, a 130 ns gate time constant
-* Follower and window switch share one isolated p-well tied to source_det, so neither has body effect.
+* The follower sits in an isolated p-well tied to source_det, so it has no body effect. The window switch
+* has its body on VSS: the comparator's input pair pulls both holds about 0.35 V below the followers' sources
+* when it strobes, and a p-well on source_det then forward-biases the hold's junction and moves the decision.
 Xfollow_det VDD gate_det source_det source_det sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 um2 for matching, regular threshold to keep the holds near 0.8 V for the window switches
-Xwindow_det source_det WIN VDET source_det sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wider coupled too much of WIN
+Xwindow_det source_det WIN VDET VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wider coupled too much of WIN
 Cwell_det source_det VDD 15f $ p-well to deep n-well, about 50 um2 at 0.8 V reverse bias
 Xhold_det VDET VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, about the comparator's own input load
 Xreset_det VDET DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for ss_cold
@@ -20,7 +22,7 @@ Xsink_det5 source_det NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=
 Xcouple_rep VSS gate_rep sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as the detector
 Xbias_rep gate_rep VTGT VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as the detector
 Xfollow_rep VDD gate_rep source_rep source_rep sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the detector
-Xwindow_rep source_rep WIN VREP source_rep sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the detector
+Xwindow_rep source_rep WIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the detector
 Cwell_rep source_rep VDD 15f $ as the detector
 Xhold_rep VREP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ as the detector
 Xreset_rep VREP DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the detector
