@@ -16,37 +16,38 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling at ss_hot are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 14 min on 8 cores), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
 
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 151.6 | 144.0 | 161.1 | 155.9 | 153.8 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
-| calibrated peak, 8 mismatch samples (mV) | system | 146.5 to 154.4 |  |  |  |  | 127.5 to 172.5 |
-| width at half maximum (ps) | system | 201.3 | 212.7 | 203.5 | 210.0 | 197.7 | 600 (stretch 400) |
-| largest lobe within 2 ns (%) | system | 9.7 | 8.2 | 11.1 | 10.2 | 10.0 | 20 |
+| calibrated peak (mV) | system | 146.7 | 134.9 | 147.1 | 151.3 | 144.6 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 15 | 15 | 14 | 17 | 14 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 141.5 to 146.9 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 202.2 | 215.5 | 201.7 | 210.4 | 195.5 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 9.6 | 7.6 | 11.3 | 10.1 | 10.2 | 20 |
 | calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
 | missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply current once calibrated (mA) | system | 8.41 |  |  |  |  | 12 at tt |
-| hold shift at the strobe (mV) | system | 0.065 | 0.028 | 0.030 | 0.024 | 0.065 | 0.5 (project) |
-| peak at code 16 before calibration (mV) | impulse | 151.7 | 140.0 | 156.4 | 147.9 | 153.9 | 127.5 to 172.5 (stretch) |
-| step error after a code step (% of an LSB) | impulse | 6.8 | 16.4 | 9.7 | 16.2 | 11.6 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 1.38 | 1.36 | 0.98 | 0.07 | 1.15 | 25 (project) |
-| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 5.8 | 6.1 | 7.5 | 10 (project) |
-| delay spread over 32 codes (ps) | codes | 6.7 | 10.0 | 2.9 | 6.2 | 4.5 | 25 |
-| peak at code 0 (mV) | codes | 80.6 | 74.9 | 80.8 | 79.7 | 81.9 | 110 (project) |
-| peak at code 16 (mV) | codes | 150.8 |  |  |  |  | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 215.3 | 195.2 | 223.0 | 200.1 | 219.9 | 190 (project) |
-| DAC headroom at code 31 (mV) | codes | 273.8 | 174.9 | 307.6 | 66.9 | 482.5 | 50 (project) |
-| smallest code step (mV) | codes | 3.72 | 3.08 | 4.02 | 2.86 | 3.71 | 0 (project) |
-| comparator offset, sigma of 30 (mV) | offset | 1.55 |  |  |  |  | 2 |
-| comparator decision for 2 mV (ns) | offset |  | 1.71 |  |  |  | 5 at ss_cold (project) |
-| detector trip point (mV) | detector | 152.0 | 147.1 | 156.0 | 154.8 | 153.0 | 142.5 to 157.5 (project) |
-| trip point, sigma of 30 (mV) | detector | 2.06 |  |  | 2.32 |  | 3 (project) |
-| detector gain | detector | 0.711 | 0.751 | 0.646 | 0.641 | 0.735 | 0.75 (project) |
-| hold settling, fourth window (mV) | detector | 0.22 | 0.43 | 0.33 | 0.57 | 0.19 | 0.5 (project) |
-| window switch overdrive (V) | detector |  | 0.23 |  | 0.36 |  | 0.15 (project) |
+| hold shift at the strobe (mV) | system | 0.022 | 0.027 | 0.020 | 0.014 | 0.023 | 0.5 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.2 | 138.8 | 156.3 | 147.3 | 153.6 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.9 | 16.6 | 9.6 | 16.4 | 11.7 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.34 | 1.47 | 0.94 | 0.13 | 1.10 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 5.8 | 6.0 | 7.6 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 7.3 | 10.6 | 3.5 | 6.4 | 7.8 | 25 |
+| peak at code 0 (mV) | codes | 80.2 | 73.7 | 80.7 | 79.1 | 81.6 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.3 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.8 | 194.1 | 222.8 | 199.4 | 219.6 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.8 | 307.6 | 66.9 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.71 | 3.08 | 4.01 | 2.86 | 3.70 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 1.37 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 3.54 |  |  |  | 5 at ss_cold (project) |
+| detector trip point (mV) | detector | 147.6 | 145.0 | 147.7 | 151.7 | 147.0 | 142.5 to 157.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 2.08 |  |  | 2.61 |  | 3 (project) |
+| detector gain | detector | 0.709 | 0.724 | 0.663 | 0.616 | 0.756 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 4.89 | 3.71 | 6.39 | 6.15 | 4.28 | 0.5 (project) |
+| window switch overdrive (V) | detector |  | 0.25 |  | 0.34 |  | 0.15 (project) |
 
-The calibrated peak at ff_hot (161.1 mV) misses the 7 % stretch row, which gates nothing. The system bench's trigger-to-peak delay runs from 282 ps at ff_cold to 420 ps at ss_hot.
+The loop ends within one LSB under the detector bench's trip point at four corners. At ss_cold the comparator's first decision drops bit 4 with the peak 6 mV under the trip point, so the calibrated peak (134.9 mV) is inside the specification's 15 % but outside the 7 % stretch row, which gates nothing. The hold-settling row is missed because the comparator's input pair drags both holds between strobes. Both are described in the design notes. The system bench's trigger-to-peak delay runs from 286 ps at ff_cold to 422 ps at ss_hot. The crossed corners that the conditions allow beside these five (`make crossed-corners`) are in the design notes.
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 
@@ -78,7 +79,7 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
+`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
 
 The project needs these tools on the machine:
 
@@ -96,8 +97,8 @@ The project needs these tools on the machine:
 | RST_N | input | low holds the logic in reset, and its release starts a calibration; released 2 us or more after VCM, VTGT and IREF are valid |
 | OUT | output | antenna port, 50 ohm to VSS outside the block |
 | IREF | input | 125 uA reference current sunk into the block |
-| VCM | input | detector bias level, 1.45 V |
-| VTGT | input | replica gate level; VTGT - VCM is the target level, 123.5 mV |
+| VCM | input | detector bias level, 1.5 V |
+| VTGT | input | replica gate level; VTGT - VCM is the target level, 118.8 mV |
 | DONE | output | the search has finished and the code is held |
 | CLIP | output | the search ended at code 0 or 31, so the target may lie outside the DAC's range |
 | CODE[4:0] | output | DAC code |

@@ -48,40 +48,42 @@ Figures from the impulse and codes benches on the schematic with its wire loads 
 
 ## Detector and comparator
 
-Each of the three followers (detector, replica and reset level) is an nfet_01v8 of 40/0.5 um whose body is tied to its source, in an isolated p-well over a deep n-well at VDD. The detector's and the replica's window switches (low threshold, 12/0.15 um) sit in the same p-well as their follower, so neither device has body effect. In the schematic the bulk terminal goes to the source, and the p-well's junction to the deep n-well is a 15 fF capacitor from each source node to VDD. That value is an estimate for about 50 um2 of well at 0.8 V of reverse bias, scaled from the 140 fF that the kit diode gives for 430 um2 at 1.3 V.
+Each of the three followers (detector, replica and reset level) is an nfet_01v8 of 40/0.5 um whose body is tied to its source, in an isolated p-well over a deep n-well at VDD. In the schematic the bulk terminal goes to the source, and the p-well's junction to the deep n-well is a 15 fF capacitor from each source node to VDD, an estimate for about 50 um2 of well at 0.8 V of reverse bias, scaled from the 140 fF that the kit diode gives for 430 um2 at 1.3 V. The detector's and the replica's window switches (low threshold, 12/0.15 um) have their body on VSS. They first sat in their follower's p-well, without body effect, but the comparator pulls both holds about 0.35 V under the followers' sources when it strobes, and the hold's junction to that p-well then conducted (see Failures and fixes).
 
-The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instance so that they mismatch as drawn: six on the detector, eight on the replica and ten on the reset level. The two extra replica units lower the replica by nVt ln(4/3). The fixed target level cannot follow a term that grows with temperature, and these units cancel most of it. The reset level is a DC copy of the replica two units under it, so both holds start a few mV under the level that they settle to near the trip point. Each hold is a 6 by 6 um MIM capacitor (about 80 fF), and the comparator's input adds roughly as much.
+The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instance so that they mismatch as drawn: six on the detector, eight on the replica and ten on the reset level. The two extra replica units lower the replica by nVt ln(4/3). The fixed target level cannot follow a term that grows with temperature, and these units cancel most of it. The reset level is a DC copy of the replica two units under it, so both holds start a few mV under the level that they settle to near the trip point. Each hold is a 6 by 6 um MIM capacitor (about 80 fF), and the comparator's input pair adds roughly as much.
 
-The window opens three inverter stages after TRIG and closes two 0.25 um stages after A4, the edge that drives the switch. The first cut closed it four stages after A4, which left the holds following the window's average more than its top. A window that is narrow around the top raises the gain, and its width moves less in absolute terms between the slow and fast corners.
+The window opens three inverter stages after TRIG and closes two 0.25 um stages after A4, the edge that drives the switch. The first cut closed it four stages after A4, which left the holds following the window's average more than its top. A window that is narrow around the top raises the gain, and its width moves less in absolute terms between the slow and fast corners. WIN comes from a NOR whose series PMOS pair is 12 um each, so WIN reaches its top within the narrow window at ss_hot, and the stages ahead of it taper up to that load (the 0.25 um delay stages at 1/2 and 1.6/3.2 um).
 
-The target level is 123.5 mV above VCM. It is the level at which the detector bench puts the trip point at 152 mV at tt (150 mV plus half an LSB), and it is the same at every corner and sample. It was first set at 125.6 mV on the first cut's ladder, then 124.7 mV on the new ladder's schematic, and last 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction (the trip point had moved to 153.7 mV at tt and 157.9 mV at ff_hot, against 157.5 allowed).
+The target level is 118.8 mV above VCM, the same at every corner and sample. The detector bench puts the trip point at 147.6 mV at tt with it, and the five corners at 145.0 to 151.7 mV, centred in the project's 142.5 to 157.5 mV. It was first set at 125.6 mV on the first cut's ladder, 124.7 mV on the new ladder's schematic, and 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction. It then followed the changes below: 119.7 mV after the wider NOR, 122.8 mV after the window switches' body moved to VSS, and 118.8 mV once the bench strobed the comparator as the logic does.
 
-The figures below come from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors from their extraction and the detector from its schematic.
+The figures below come from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors from their extraction and the detector from its schematic. The window overdrive is printed at the slow corners only.
 
 | corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) |
 |---|---|---|---|---|
-| tt | 152.00 | 0.711 | 0.217 | 0.407 |
-| ss_cold | 147.12 | 0.751 | 0.427 | 0.227 |
-| ff_hot | 156.01 | 0.646 | 0.327 | 0.616 |
-| ss_hot | 154.78 | 0.641 | 0.566 | 0.363 |
-| ff_cold | 152.98 | 0.735 | 0.189 | 0.460 |
+| tt | 147.58 | 0.709 | 4.89 | |
+| ss_cold | 144.96 | 0.724 | 3.71 | 0.250 |
+| ff_hot | 147.75 | 0.663 | 6.39 | |
+| ss_hot | 151.68 | 0.616 | 6.15 | 0.337 |
+| ff_cold | 146.97 | 0.756 | 4.28 | |
 | limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 at ss_cold and ss_hot |
 
-The bench runs the logic's sequence for three bits. The first bit at code 16 only lets the DAC and the holds settle. The second bit holds code 16 and the third steps to code 24 at its F0. Held levels are read 1 ns before F4, and the peak is that of the fourth impulse. The trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes about 56 s of CPU on the schematic and about 90 s with the drawn blocks extracted, against the 30 s planned. The first cut's ladder (132 mV at code 16) gave 151.9 to 155.7 mV over the corners on the schematic. With the present ladder the lower code sits near the trip point.
+The bench runs the logic's sequence. Two impulses at code 16 first let the DAC settle after the operating point and end with a strobe. The first bit then holds code 16 and the second steps to code 24 at its F0. Each bit is reset from R0 to F0, its held levels are read 1 ns before F4, and the comparator strobes from F4 to the next R0. The peak is that of the fourth impulse, and the trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes 33 to 44 s of ngspice CPU with the drawn blocks extracted (CI run). A whole first bit in place of the two settling impulses gave the same figures within 0.05 mV at tt, ss_hot and ff_hot.
 
-The hold-settling row is missed at ss_hot. There the detector's hold must climb about 20 mV from the reset level at the higher code, and its change over the fourth window is 0.57 mV.
+The hold-settling row is missed at every corner. When the comparator strobes, its input pair pulls both holds down, and between strobes its tail node creeps back up through the pair, so the holds drift by 4 to 6 mV over the next bit. Both holds drift together, and their difference moves by 0.2 to 0.8 mV over the fourth window at the five corners (`signoff sim signoff/cupit.toml detector` at the five corners, same design with a target level of 122.8 mV). Until the bench strobed the comparator, it did not see this, and the same design gave 0.11 to 0.34 mV. The attempts are listed under Failures and fixes.
 
 The system bench in the same CI run, against the detector bench:
 
 | corner | detector bench trip point (mV) | system calibrated peak (mV) | final code | difference (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt | 152.00 | 151.59 | 16 | -0.41 | 4.34 |
-| ss_cold | 147.12 | 144.02 | 17 | -3.10 | 3.89 |
-| ff_hot | 156.01 | 161.05 | 17 | +5.04 | 4.59 |
-| ss_hot | 154.78 | 155.91 | 18 | +1.13 | 3.99 |
-| ff_cold | 152.98 | 153.80 | 16 | +0.82 | 4.45 |
+| tt | 147.58 | 146.69 | 15 | -0.89 | 4.34 |
+| ss_cold | 144.96 | 134.89 | 15 | -10.07 | 3.90 |
+| ff_hot | 147.75 | 147.05 | 14 | -0.70 | 4.59 |
+| ss_hot | 151.68 | 151.31 | 17 | -0.37 | 3.99 |
+| ff_cold | 146.97 | 144.57 | 14 | -2.40 | 4.44 |
 
-The LSB is the impulse bench's step from code 15 to 16 at each corner. The search keeps a bit while the peak is under the trip point, so the calibrated peak should lie within one LSB under it. That holds at tt and ss_cold. At ss_hot and ff_cold the search ends one code higher than the codes bench predicts, and at ff_hot two codes higher (code 15 gives about 152 mV there), 5.0 mV over the trip point. The system's detector decides after a history of other codes and resets, while the bench sees two fixed codes, and the difference grows at the hot and fast corners. We have not found its cause yet. The calibrated peak still lies within 144.0 to 161.1 mV at every corner.
+The LSB is the impulse bench's step from code 15 to 16 at each corner. The search keeps a bit while the peak is under the trip point, so the calibrated peak should lie within one LSB under it, and it does at four corners. At ss_cold the comparator's first decision is wrong. Code 16 gives 138.8 mV there, a held difference of -3.3 mV, and bit 4 is dropped all the same, so the search ends at code 15 (every later decision follows the sign of the held difference). A run with the comparator's nodes saved shows why. The holds sit at 0.74 V there, 40 mV under the offset bench's level, and the strobe pulls them to 0.57 V, so the input pair has almost no overdrive left. The latch's outputs part only 9.5 ns after the strobe, and the SR latch, which powers up with CMP high, flips just as the logic samples CMP at R0. Every later decision starts from the state that the one before left, and at ss_cold they happened to agree. The offset bench, with its holds at the replica's level, decides 2 mV in 3.5 ns. This is listed under the design review's finding C4.
+
+The first versions of this table, before the window switches left the followers' p-wells, had the calibrated peak 1 to 5 mV over the trip point at the hot and fast corners. The held difference at the strobe was then 4.4 mV at ff_hot, code 16 was kept all the same, and code 17 was dropped at 6.0 mV. A run that saved the comparator's nodes showed the cause: the strobe pulled VDET and VREP from 0.82 to 0.47 V within 0.4 ns, while the followers' sources stayed at 0.78 and 0.87 V, so each hold's drain junction to its switch's p-well was forward-biased by 0.3 to 0.4 V, more on the replica's side, and the held difference fell by about 10 mV before the latch decided. With the switches' body on VSS every decision at ff_hot, ss_hot and ff_cold follows the sign of the held difference.
 
 ### Error budget
 
@@ -89,29 +91,28 @@ The calibrated peak may be 22.5 mV (15 %) from 150 mV at any corner with mismatc
 
 | term | mV | from |
 |---|---|---|
-| quantisation with the half-LSB target | 2.3 | half the largest LSB, 4.59 mV at ff_hot (impulse bench) |
-| DAC step error and drift | 0.7 | step error 16.4 % of an LSB at ss_cold, drift 1.4 % (impulse bench) |
-| trip point over five corners | 4.9 | 147.1 mV at ss_cold against 152 mV (detector bench) |
-| the system's history against the detector bench | 5.0 | ff_hot, table above |
-| mismatch, 3 sigma of detector, replica and comparator | 9.7 | at ss_hot: trip point 2.32 mV sigma over 30 samples (detector bench), with the comparator's 1.43 mV divided by the gain of 0.641, 3.22 mV in all (8.6 mV at three sigma at tt) |
+| quantisation, a whole LSB under the trip point | 4.6 | the largest LSB, 4.59 mV at ff_hot (impulse bench) |
+| DAC step error and drift | 0.8 | step error 16.6 % of an LSB at ss_cold, drift 1.5 % (impulse bench) |
+| trip point over five corners | 5.0 | 145.0 to 151.7 mV around 150 mV (detector bench) |
+| mismatch, 3 sigma of detector, replica and comparator | 10.4 | at ss_hot: trip point 2.61 mV sigma over 30 samples (detector bench), with the comparator's 1.37 mV divided by the gain of 0.616, 3.41 mV in all |
 | sampled noise of the holds, 3 sigma | 2.3 | .noise estimate at ss_hot, below |
-| total, added linearly | 24.9 | |
+| total, added linearly | 23.1 | |
 
-The history term was not in the plan's budget, and with it the linear sum is 24.9 mV, over the 22.5 mV allowed. Measured directly, the calibrated peak at ff_hot is 11.1 mV over 150 mV, which holds the first four terms. Adding the two random terms in quadrature (10.0 mV) gives 21.1 mV at the worst corner, inside the limit with 1.4 mV to spare, and adding them linearly gives 23.1 mV. The eight mismatch samples of the system at tt give 146.5 to 154.4 mV. The history term and the detector's gain (0.64 to 0.75 against 0.75, which sets how far the comparator's offset reaches the port) are the places where the budget can be won back.
+The linear sum is 0.6 mV over the 22.5 mV allowed, and 17.0 mV with the two random terms in quadrature (10.7 mV). The history term of the earlier budget (5.0 mV at ff_hot) is gone, since the system now calibrates within an LSB under the detector bench's trip point at four corners. The ss_cold first decision is outside this budget: it cost 10.1 mV there, and the calibrated peak still lies at 134.9 mV, inside the 127.5 mV limit. The eight mismatch samples of the system at tt give 141.5 to 146.9 mV. The detector's gain (0.62 to 0.76 against 0.75), which sets how far the comparator's offset reaches the port, is where the budget can be won back.
 
 ### Gain
 
-The gain stays at 0.62 to 0.72 against 0.75. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
+The gain stays at 0.62 to 0.76 against 0.75, met only at ff_cold. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
 
 1. The first cut (low-threshold followers with their body at VSS, 8 um switches, 1 pF holds): 0.32 to 0.42.
 2. Followers with their body on their source, and a replica fed a tenth of the impulse through a MIM divider (k of 0.05 and 0.12): 0.42 to 0.57. The divider cost gain and also widened the spread of the trip point, from 30 to 57 mV, because with the holds partly averaging the replica's copy scales with the same window average as the detector.
-3. The narrow window, small holds and 150 uA of sink on the detector (this design): 0.62 to 0.72.
+3. The narrow window, small holds and 150 uA of sink on the detector (this design): 0.62 to 0.76.
 
 A switch wide enough for the blend to lean on the top (32 um) coupled so much of WIN into the source nodes that the gain fell to 0.24. Moving the window switch into the follower's drain, with the sink switched at its source, removed the series resistance but let the drain node's charge and the sink's source node leak into the hold between windows, and the holds did not settle. The next step is a complementary window switch of small gate area driven by WIN and its inverse, so that the feedthrough cancels and the resistance can fall.
 
 ### Mismatch budget
 
-The trip point's mismatch sigma at the port, by device group, on the schematic:
+The trip point's mismatch sigma at the port, by device group, on the schematic, before the window switches' body moved to VSS and the NOR was widened:
 
 | group | tt (mV) | ss_hot (mV) |
 |---|---|---|
@@ -124,7 +125,7 @@ The trip point's mismatch sigma at the port, by device group, on the schematic:
 | comparator, 1.43 mV divided by the gain | 2.08 | 2.29 |
 | all, root sum of squares | 2.77 | 3.03 |
 
-The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
+The CI run gives 2.08 mV at tt and 2.61 mV at ss_hot over 30 samples of the detector bench on the extraction, and with the comparator's 1.37 mV (offset bench on 80 fF holds) over the gain, 1.93 and 2.22 mV, the totals are 2.84 and 3.43 mV. The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
 
 The followers are the largest detector term. At 20 um2 each they give 0.75 mV of threshold sigma, and the trip point moves by 1/gain times that. A gain of 0.75 would bring the total at ss_hot to 2.5 mV.
 
@@ -144,6 +145,14 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 - **Hold settling of 0.59 mV at ss_hot.** At the lower code the detector's hold had to fall about 18 mV from the reset level. One more unit on the reset level brought it to 0.37 mV.
 - **Comparator offset of 2.6 mV with no mismatch.** An SR latch hung on the StrongARM outputs loads them by its state. Two equal inverters now sit between them and a NOR latch.
 - **Input pair sigma of 1.91 mV.** W=20 L=1 became W=20 L=2, for 1.43 mV over 30 samples. The latch devices stay at L=0.5, because L=1 slowed the decision to 2.9 ns.
+
+- **Hold settling of 0.57 mV at ss_hot.** The NOR that makes WIN had 6 um PMOS in series, so WIN did not reach its top within the narrow window at ss_hot, and the holds gained too little a window. Wider window switches (18 and 24 um) loaded WIN more and made it worse (0.62 and 1.43 mV). The NOR's pair is now 12 um each, with the delay stages ahead of it widened so the window keeps its timing, which gave 0.09 to 0.24 mV at the five corners before the bench strobed the comparator.
+- **Wrong decisions at the hot and fast corners.** The system ended one or two codes over the detector bench's trip point at ss_hot, ff_cold and ff_hot (5.0 mV at ff_hot). The comparator's input pair pulled both holds 0.35 V down at the strobe, under their followers' sources, and the hold's junction to the window switch's p-well conducted. The window switches' body is now on VSS, which costs about 0.1 V of overdrive through the body effect (0.25 V left at ss_cold).
+- **Comparator bench on 1 pF holds.** The offset bench still charged the first cut's 1 pF holds, which hid the kick of the input pair on the 80 fF holds. It now uses the detector's own holds. The decision at ss_cold went from 1.7 to 3.5 ns and the offset sigma from 1.55 to 1.37 mV over 30 samples.
+- **Holds dragged by the comparator between strobes.** With the bench strobing as the logic does, both holds drifted by 4 to 6 mV over a bit (above). Three ways were tried and none kept:
+  - The tail precharged to VDD by a PMOS: hold settling 0.12 to 0.26 mV, but the larger kick at the strobe left the pair so little gate drive that the system's decisions failed at ss_cold (code 30) and ff_cold (code 7).
+  - The tail lifted to VDD less a threshold by an NMOS: hold settling 0.18 to 0.47 mV, but the comparator never decided in the offset bench.
+  - Low-threshold PMOS followers (25 and 50 uA) between the holds and the pair: every decision followed the held difference, and the system landed within 0.5 mV of the bench, with a gain of 0.73 to 0.82, but the offset sigma was 5.1 mV over 30 samples against the specification's 2 mV, and VDD's bounce reached the holds through the followers' gate capacitance (1.1 mV at ff_hot).
 
 ## Benches
 
@@ -189,6 +198,46 @@ Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 p
 | ff_cold | 151.46 | 150.32 to 156.55 | 15 to 16 | 0 |
 
 Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads higher than the extraction at ss_hot (163.3 against 155.9 mV without mismatch). The samples were not run on the extraction.
+
+### Crossed corners
+
+`make crossed-corners` runs each block's short bench once at ten crossings that the specification's conditions allow beside the five locked corners (benches/crossed/corners.toml): ss at -40 C and 1.9 V, ff at 125 C and 1.7 V, the slow and fast corners with their resistors and capacitors at the other end (rc_low, rc_high), and the skewed processes sf and fs, each at 125 C and 1.7 V and at -40 C and 1.9 V with typical passives. In the kit's sf corner the NMOS is fast and the PMOS slow, and in fs the other way round, with the NMOS threshold raised by 27 mV against 15 mV in ss. The drawn blocks are simulated from their extraction. The detector and offset benches ran on the final design. The impulse, codes, switch, DAC and capacitor benches ran before the window switches' body moved to VSS and the comparator's bench moved to 80 fF holds, changes that these benches do not see.
+
+| corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) | decision (ns) |
+|---|---|---|---|---|---|
+| ss_cold_1v9 | 148.2 | 0.75 | 3.6 | 0.45 | 3.37 |
+| ff_hot_1v7 | 148.0 | 0.64 | 6.9 | 0.42 | 1.84 |
+| ss_cold_rc_low | 145.8 | 0.73 | 4.1 | 0.25 | 4.25 |
+| ss_hot_rc_low | 152.1 | 0.63 | 6.7 | 0.34 | 2.72 |
+| ff_hot_rc_high | 147.3 | 0.66 | 5.9 | 0.62 | 1.63 |
+| ff_cold_rc_high | 146.3 | 0.75 | 4.0 | 0.52 | 1.95 |
+| sf_hot | 142.2 | 0.66 | 6.9 | 0.39 | 1.89 |
+| sf_cold | 142.5 | 0.77 | 4.2 | 0.50 | 2.20 |
+| fs_hot | 157.3 | 0.59 | 6.8 | 0.35 | 2.41 |
+| fs_cold | 154.3 | 0.73 | 4.1 | 0.46 | 3.71 |
+| limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 | 5 |
+
+| corner | peak at code 16 (mV) | step error (% of an LSB) | recharge (%) | codes 0 and 31 (mV) | headroom (mV) | switch drop (mV) | DAC at code 31 (mA) | ladder capacitors (pF) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v9 | 150.5 | 13.3 | 7.5 | 81.3, 212.5 | 356.4 | 1436 | 5.49 | 46.2 |
+| ff_hot_1v7 | 149.2 | 9.9 | 6.6 | 77.3, 210.5 | 132.1 | 1392 | 5.71 | 36.8 |
+| ss_cold_rc_low | 139.3 | 6.0 | 6.7 | 73.3, 197.6 | 163.2 | 1427 | 5.29 | 36.8 |
+| ss_hot_rc_low | 147.4 | 11.6 | 6.5 | 78.1, 202.1 | 58.7 | 1475 | 5.64 | 36.8 |
+| ff_hot_rc_high | 156.4 | 8.3 | 5.6 | 81.5, 221.7 | 308.3 | 1402 | 5.87 | 46.2 |
+| ff_cold_rc_high | 154.0 | 11.0 | 6.8 | 82.1, 219.8 | 483.3 | 1308 | 5.56 | 46.2 |
+| sf_hot | 146.7 | 7.7 | 6.3 | 74.8, 209.3 | 170.6 | 1329 | 5.67 | 41.4 |
+| sf_cold | 148.6 | 12.3 | 8.6 | 76.8, 214.3 | 500.5 | 1284 | 5.52 | 41.4 |
+| fs_hot | 150.9 | 7.9 | 7.0 | 82.2, 202.9 | 49.5 | 1499 | 5.68 | 41.4 |
+| fs_cold | 157.2 | 4.5 | 8.1 | 87.4, 220.1 | 341.2 | 1448 | 5.53 | 41.4 |
+| limit | 127.5 to 172.5 (stretch) | 25 (project) | 10 (project) | 110, 190 (project) | 50 (project) | 1500 | 5.0 to 6.75 | 35 to 48 |
+
+Every block works at every crossing. These rows are missed there:
+
+- **Trip point at sf_hot, 142.2 mV.** Over the fifteen corners the trip point spans 142.2 to 157.3 mV, as wide as the 15 mV that the row allows, so no target level centres it. The window's width counts three NMOS-limited edges against two PMOS-limited ones, and the skewed corners move it, which moves how much of the impulse's fall the holds average. A close stage whose rising edge is PMOS-limited (a 0.5 um PMOS in DLY2) brought the sf-to-fs spread from 15 to 10 mV but moved the trip point 13 mV up at tt, and closing the window from B2 instead of A4 put fs_hot at 175 mV. Neither was kept. The target level is set for the five locked corners, and the miss stands in signoff/pending.
+- **DAC headroom at fs_hot, 49.5 mV.** The switch's cascode drops 1499 mV there at 5.9 mA, which leaves S at 0.2 V, and the bit units keep 49.5 mV over their Vdsat at code 31. A wider cascode would raise S, but a 50 % wider pair raised the recharge swing to 15 % at ff_cold (Impulse path). The miss stands in signoff/pending.
+- **Hold settling** misses at every crossing, and the gain at all but ff_cold_rc_high and sf_cold, as at the locked corners (signoff/pending).
+
+The switch's drop at fs_hot meets its 1500 mV by 1 mV, and the comparator's decision takes 4.25 ns at ss_cold_rc_low against 5 ns.
 
 ## Logic and co-simulation
 
