@@ -28,27 +28,27 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
    * - 3
      - every corner: the gated followers settle well below the impulse's top, so a target of 150 mV plus half an LSB calibrates far too high
      - breaks peak_calibrated
-     - target level measured on the detector bench and fixed in benches/conditions.inc (118.8 mV); the replica carries the same follower and sink units as the detector
+     - target level measured on the detector bench and fixed in benches/conditions.inc (119.8 mV above a VCM of 1.5 V); the replica carries the same follower and sink units as the detector
      - detector bench prints trip_mv (project row trip_point, 150 mV within 5 %); system bench at every corner and the tt mismatch run
-     - met: trip point 145.0 to 151.7 mV over five corners; calibrated peak 134.9 to 151.3 mV over five corners
+     - met: trip point 145.6 to 155.5 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
    * - 4
      - ss_cold: holds near 0.6 V leave an NMOS StrongARM pair near its threshold, so it does not decide before R0
      - breaks the function at ss_cold
-     - VCM at 1.45 V; holds at 0.74 to 0.84 V over corners with regular followers; low-threshold input pair of 40 um2
+     - VCM at 1.5 V since C4; holds near 0.8 to 0.9 V over corners with regular followers; low-threshold input pair of 40 um2
      - offset bench prints offset_mv and decision_ns from hold capacitors at each corner's hold level (project row decision_time at ss_cold)
-     - met: 1.37 mV sigma over 30 samples at tt, decision in 3.54 ns at ss_cold, both on the detector's 80 fF holds (C2)
+     - met: 1.39 mV sigma over 30 samples at tt, decision in 2.87 ns at ss_cold, both on the detector's 80 fF holds (C2)
    * - 5
      - a bit change at F0: series bit switches leave units in triode, and closing them disturbs NBIAS so the first impulse is off by 2 to 10 %
      - breaks the search
      - every bit is a steering pair to S or to the dump node SD; NBIAS on eight diode units behind a mirror of IREF
      - impulse bench steps the code at F0 (0 to 16, 31 to 15, 16 to 8) and prints step_error_pct (project row step_error, a quarter LSB)
-     - met: 6.9 to 16.6 % of an LSB over five corners
+     - met: 6.9 to 16.5 % of an LSB over five corners
    * - 6
      - every bit: the falling edge's negative impulse reaches the hold through the follower and shifts it toward a higher peak
      - costs 1 to 4 % of the peak budget
      - make-before-break return over about 2 ns; the window switch sits in the follower's source, so a closed window isolates the hold
      - impulse bench prints recharge_pct (project row recharge, 10 %); system bench prints hold_shift_mv (project row hold_shift, 0.5 mV)
-     - met: hold shift 0.014 to 0.027 mV; recharge 5.8 to 7.6 % of the peak, S dips by 27 to 38 mV during the return
+     - met: hold shift 0.012 to 0.024 mV; recharge 5.8 to 7.6 % of the peak, S dips by 27 to 38 mV during the return
    * - 7
      - ff_hot, a pause of a few microseconds inside a bit: leakage charges the floating holds and the bit is kept whatever the code
      - breaks the function when the trigger pauses during a search
@@ -66,13 +66,13 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - risk to lobe
      - lobe defined before the ladder was sized, so a slow same-sign tail counts; each inductor has the spiral's DC resistance and a parallel resistance for Q 10
      - tests/test_measure_waveform.py has a 15 mV tail over 2.7 ns that reads near 10 %; impulse and system benches print lobe_pct at every corner
-     - met: 7.6 to 11.3 % over five corners (system bench)
+     - met: 7.8 to 11.3 % over five corners (system bench)
    * - 10
      - a whole CI run: the mismatch row at every corner and long system runs put CI over its time
      - CI time
      - mismatch samples at tt (and the detector's at ss_hot); the DAC drawn with one finger a unit, so its extraction simulates in about two thirds of the time; faults aimed at short benches
      - CI prints each bench's run time
-     - met: .ci/run in a clean clone took 14 min 13 s on 8 cores (96 CPU minutes) with nothing else running; the 13 system runs took 2070 s and the 65 detector runs 2164 s
+     - met: .ci/run in a clean clone took 14 min 13 s on 8 cores (96 CPU minutes) with nothing else running, and 18 min 24 s (100 CPU minutes) with other runs beside it; the 13 system runs take about 2100 s and the 65 detector runs about 2200 s
    * - D1
      - ss at 1.7 V and 125 C: a window set by gate delays and a larger nVt add up, so the trip point moves out of the 15 %
      - risk to peak_calibrated outside the three first corners
@@ -106,31 +106,31 @@ The first cut was run again at ss at 1.7 V and 125 C and at ff at 1.9 V and -40 
      - breaks peak_calibrated at ss_hot
      - window narrowed around the top; regular followers with their body on their source; replica with two more 25 uA sink units than the detector (eight against six)
      - detector and system benches at five corners (project row trip_point)
-     - met: trip point 145.0 to 151.7 mV over five corners; calibrated peak 134.9 to 151.3 mV over five corners (ss_cold low by C4)
+     - met: trip point 145.6 to 155.5 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
    * - 12
      - every corner: neither hold settles in four windows, so the held difference is a race
      - breaks trip_point
      - 80 fF holds, 150 and 200 uA of sink, reset level a DC copy of the replica two units under it
      - detector bench prints hold_settle_mv, each hold's change over the fourth window (project row hold_settle, 0.5 mV)
-     - open: 3.7 to 6.4 mV over five corners once the bench strobes the comparator (C3; pending row hold_settle); 0.09 to 0.24 mV without the strobe after the NOR was widened
+     - open: 4.3 to 6.9 mV over five corners once the bench strobes the comparator (C3; pending row hold_settle); 0.09 to 0.24 mV without the strobe after the NOR was widened
    * - 13
      - tt with mismatch: eight samples gave 140.3 to 162.0 mV, a sigma near 8 mV
      - breaks the mismatch budget
      - followers and sinks sized for the trip point's sigma; gain raised from 0.4 to about 0.7
      - detector bench, 30 samples at tt and ss_hot (project row trip_sigma, 3 mV); system bench, 8 samples at tt (peak_calibrated_mismatch); `make mismatch-corners`
-     - met: 2.08 mV at tt and 2.61 mV at ss_hot (30 samples each); with the comparator 2.84 and 3.43 mV; calibrated peak over 8 samples 141.5 to 146.9 mV
+     - met: 2.17 mV at tt and 3.00 mV at ss_hot (30 samples each, the latter with nothing to spare); with the comparator 2.94 and 3.82 mV; calibrated peak over 8 samples 143.2 to 148.9 mV
    * - 14
      - ss_hot, any code: NBIAS behind 9 kohm recovered over 250 ns, so the peak crept and a code step moved it by 39 % of an LSB
      - breaks the search's accuracy
      - the filter removed; NBIAS on eight diode units fed through a PMOS mirror of eight copies of IREF, about 60 ohm
      - impulse bench prints step_error_pct and drift_pct (project rows step_error and drift, a quarter LSB); system bench reads the peak once its last five impulses agree within a quarter LSB
-     - met: 6.9 to 16.6 % of an LSB over five corners; drift 0.13 to 1.47 %
+     - met: 6.9 to 16.5 % of an LSB over five corners; drift 0.17 to 1.48 %
    * - 15
      - tt: code 16 gave 130.7 mV, and code 31 reached only 173.6 mV at ss_hot
      - breaks the range
      - a PMOS lifts X at the release so the cascode stops at once; 10 nH storage inductor
      - codes bench prints the peak at codes 0, 16 and 31 (project rows mid_code, range_low, range_high)
-     - met: code 16 gives 150.3 mV at tt; code 0 73.7 to 81.6 mV, code 31 194.1 to 222.8 mV over five corners
+     - met: code 16 gives 150.4 mV at tt; code 0 74.1 to 81.7 mV, code 31 194.7 to 222.9 mV over five corners
    * - 16
      - every corner: the falling edge put a -35 mV swing (21 to 23 %) on the port, and S collapsed at ss_cold
      - a false echo for the radar
@@ -142,13 +142,13 @@ The first cut was run again at ss at 1.7 V and 125 C and at ff at 1.9 V and -40 
      - the detector's rows do not predict the loop
      - detector bench runs the logic's sequence after a whole settling bit
      - doc/design_notes.md compares the detector bench's trip point with the system's calibrated peak at each corner
-     - fixed at ff_hot, ss_hot and ff_cold by C1: the calibrated peak lies 0.4 to 2.4 mV under the trip point at four corners; open at ss_cold (C4)
+     - fixed by C1 and C4: the calibrated peak lies 2.3 to 3.8 mV under the trip point at every corner, within one LSB
    * - 18
      - tt: the budget's quantisation and drift terms were a third too small, and the holds' noise was missing
      - risks peak_calibrated
      - budget restated in mV with the measured terms
      - doc/design_notes.md, error budget; noise from .noise as an estimate
-     - written: 23.1 mV added linearly, 0.6 mV over the 22.5 mV allowed; 17.0 mV with the random terms in quadrature; the history term is gone (C1) and C4 lies outside it; the noise term is an estimate (1.9 to 2.3 mV at three sigma, over the 0.8 mV planned)
+     - written: 24.9 mV added linearly, 2.4 mV over the 22.5 mV allowed; 18.5 mV with the random terms in quadrature; the history term is gone (C1 and C4); the noise term is an estimate (1.9 to 2.3 mV at three sigma, over the 0.8 mV planned)
    * - 19
      - tt, 10 ns after a release: one diode unit gave NBIAS about 480 ohm
      - risks step_error and drift
@@ -166,13 +166,13 @@ The first cut was run again at ss at 1.7 V and 125 C and at ff at 1.9 V and -40 
      - risks hold settling
      - regular followers lower the holds; low-threshold window switches, their body on VSS since C1
      - detector bench prints window_overdrive_v (project row window_overdrive, 0.15 V at ss_cold and ss_hot)
-     - met: 0.25 V at ss_cold and 0.34 V at ss_hot
+     - met: 0.19 V at ss_cold and 0.28 V at ss_hot
    * - 22
      - ss_hot and ff_hot: exponential averaging and a follower body at VSS keep the gain near 0.65
      - breaks detector_gain
      - followers with their body on their source; narrow window; small holds
      - detector bench prints detector_gain (project row detector_gain, 0.75)
-     - open: 0.62 to 0.76 over five corners, met only at ff_cold (pending row detector_gain, 3 attempts)
+     - open: 0.59 to 0.75 over five corners, met only at ff_cold (pending row detector_gain, 3 attempts)
 
 Review of the revised detector and DAC bias
 -------------------------------------------
@@ -212,13 +212,13 @@ Before the detector and the DAC bias were rebuilt, their revised description was
      - major
      - regular followers lower the holds to 0.74 to 0.84 V; switches with their body on VSS (C1)
      - detector bench window_overdrive_v
-     - met: 0.25 V at ss_cold and 0.34 V at ss_hot
+     - met: 0.19 V at ss_cold and 0.28 V at ss_hot
    * - R5
      - tt and ss_hot: gain 0.30 to 0.42 and a trip sigma of 5.4 to 7.5 mV at the port
      - major
      - gain raised to about 0.7 by the narrow window and small holds
      - detector bench detector_gain and trip_sigma; offset bench for the comparator
-     - gain 0.62 to 0.76 (open); trip sigma 2.08 mV at tt and 2.61 mV at ss_hot (30 samples each); with the comparator 2.84 and 3.43 mV
+     - gain 0.59 to 0.75 (open); trip sigma 2.17 mV at tt and 3.00 mV at ss_hot (30 samples each); with the comparator 2.94 and 3.82 mV
    * - R6
      - ss_hot, references and reset released together: the 93 kohm gate resistors are 5 to 26 mV from settled at the first strobe
      - major
@@ -236,7 +236,7 @@ Before the detector and the DAC bias were rebuilt, their revised description was
      - low
      - budget corrected
      - system bench supply_ma (supply_current, 12 mA at tt)
-     - met: 8.41 mA at tt once calibrated
+     - met: 8.42 mA at tt once calibrated
 
 Runs of the loop against its benches
 ------------------------------------
@@ -258,25 +258,25 @@ The runs that compared the system bench with the detector bench, the comparator'
      - breaks the loop's accuracy
      - window switches with their body on VSS
      - system bench against the detector bench at five corners (design notes)
-     - fixed: every decision at tt, ff_hot, ss_hot and ff_cold follows the sign of the held difference
+     - fixed: with C4, every decision at the five corners follows the sign of the held difference
    * - C2
      - every corner: the offset bench charged the first cut's 1 pF holds, so it did not see the input pair's kick on the 80 fF holds
      - hides slow decisions
      - the bench uses the detector's own holds
      - offset bench (comparator_offset, decision_time)
-     - met: 1.37 mV sigma at tt, 3.54 ns at ss_cold
+     - met: 1.39 mV sigma at tt, 2.87 ns at ss_cold
    * - C3
      - every corner: after each strobe the comparator's tail creeps up through its input pair and drags both holds by 4 to 6 mV over the next bit; the detector bench did not strobe, so it did not see it
      - breaks hold_settle; the held difference moves by 0.2 to 0.8 mV
      - the detector bench strobes as the logic does; a tail precharge to VDD, one to VDD less a threshold, and PMOS input followers were tried and not kept (design notes)
      - detector bench hold_settle_mv at five corners
-     - open: 3.7 to 6.4 mV (pending row hold_settle)
+     - open: 4.3 to 6.9 mV (pending row hold_settle)
    * - C4
-     - ss_cold: the holds sit at 0.74 V and the strobe pulls them to 0.57 V, so the comparator's latch parts only 9.5 ns after the strobe; its first decision (CMP high from power-up) flips at R0, as the logic samples it, and bit 4 is dropped at a held difference of -3.3 mV, so the loop ends at code 15, 10.1 mV under the trip point
-     - costs 10 mV of the budget at ss_cold
-     - none yet
-     - system bench at ss_cold
-     - open: calibrated peak 134.9 mV at ss_cold, inside 127.5 to 172.5 mV and outside the 7 % stretch row
+     - ss_cold, VCM at 1.45 V: the holds sit at 0.74 V and the strobe pulls them to 0.57 V, so the comparator's latch parts only 9.5 ns after the strobe; its first decision (CMP high from power-up) flips at R0, as the logic samples it, and bit 4 is dropped at a held difference of -3.3 mV, so the loop ends at code 15, 10.1 mV under the trip point
+     - cost 10 mV of the budget at ss_cold
+     - VCM raised from 1.45 to 1.5 V, which lifts the holds by 50 mV
+     - system bench at ss_cold, comparator nodes saved (design notes)
+     - fixed: every decision follows the held difference at five corners; calibrated peak 143.3 mV at ss_cold, 2.3 mV under the trip point
    * - C5
      - the crossings of `make crossed-corners`: the trip point spans 142.2 (sf_hot) to 157.3 mV (fs_hot) over fifteen corners, and the DAC keeps 49.5 mV of headroom at fs_hot
      - the skewed corners move the window's width

@@ -16,38 +16,38 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 14 min on 8 cores), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 18 min on 8 cores shared with other runs, 14 min alone before the last detector change), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
 
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 146.7 | 134.9 | 147.1 | 151.3 | 144.6 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
-| final code | system | 15 | 15 | 14 | 17 | 14 |  |
-| calibrated peak, 8 mismatch samples (mV) | system | 141.5 to 146.9 |  |  |  |  | 127.5 to 172.5 |
-| width at half maximum (ps) | system | 202.2 | 215.5 | 201.7 | 210.4 | 195.5 | 600 (stretch 400) |
-| largest lobe within 2 ns (%) | system | 9.6 | 7.6 | 11.3 | 10.1 | 10.2 | 20 |
+| calibrated peak (mV) | system | 146.8 | 143.3 | 147.1 | 151.7 | 144.7 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 15 | 17 | 14 | 17 | 14 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 143.2 to 148.9 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 202.1 | 215.2 | 201.6 | 209.9 | 195.3 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 9.7 | 7.8 | 11.3 | 10.1 | 10.2 | 20 |
 | calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
 | missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current once calibrated (mA) | system | 8.41 |  |  |  |  | 12 at tt |
-| hold shift at the strobe (mV) | system | 0.022 | 0.027 | 0.020 | 0.014 | 0.023 | 0.5 (project) |
-| peak at code 16 before calibration (mV) | impulse | 151.2 | 138.8 | 156.3 | 147.3 | 153.6 | 127.5 to 172.5 (stretch) |
-| step error after a code step (% of an LSB) | impulse | 6.9 | 16.6 | 9.6 | 16.4 | 11.7 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 1.34 | 1.47 | 0.94 | 0.13 | 1.10 | 25 (project) |
+| supply current once calibrated (mA) | system | 8.42 |  |  |  |  | 12 at tt |
+| hold shift at the strobe (mV) | system | 0.023 | 0.018 | 0.021 | 0.012 | 0.024 | 0.5 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.3 | 139.3 | 156.4 | 147.6 | 153.8 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.9 | 16.5 | 9.6 | 16.4 | 11.7 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.34 | 1.48 | 0.92 | 0.17 | 1.10 | 25 (project) |
 | recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 5.8 | 6.0 | 7.6 | 10 (project) |
-| delay spread over 32 codes (ps) | codes | 7.3 | 10.6 | 3.5 | 6.4 | 7.8 | 25 |
-| peak at code 0 (mV) | codes | 80.2 | 73.7 | 80.7 | 79.1 | 81.6 | 110 (project) |
-| peak at code 16 (mV) | codes | 150.3 |  |  |  |  | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 214.8 | 194.1 | 222.8 | 199.4 | 219.6 | 190 (project) |
+| delay spread over 32 codes (ps) | codes | 7.4 | 10.6 | 3.5 | 6.4 | 7.0 | 25 |
+| peak at code 0 (mV) | codes | 80.3 | 74.1 | 80.8 | 79.4 | 81.7 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.4 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.9 | 194.7 | 222.9 | 199.9 | 219.7 | 190 (project) |
 | DAC headroom at code 31 (mV) | codes | 273.8 | 174.8 | 307.6 | 66.9 | 482.5 | 50 (project) |
-| smallest code step (mV) | codes | 3.71 | 3.08 | 4.01 | 2.86 | 3.70 | 0 (project) |
-| comparator offset, sigma of 30 (mV) | offset | 1.37 |  |  |  |  | 2 |
-| comparator decision for 2 mV (ns) | offset |  | 3.54 |  |  |  | 5 at ss_cold (project) |
-| detector trip point (mV) | detector | 147.6 | 145.0 | 147.7 | 151.7 | 147.0 | 142.5 to 157.5 (project) |
-| trip point, sigma of 30 (mV) | detector | 2.08 |  |  | 2.61 |  | 3 (project) |
-| detector gain | detector | 0.709 | 0.724 | 0.663 | 0.616 | 0.756 | 0.75 (project) |
-| hold settling, fourth window (mV) | detector | 4.89 | 3.71 | 6.39 | 6.15 | 4.28 | 0.5 (project) |
-| window switch overdrive (V) | detector |  | 0.25 |  | 0.34 |  | 0.15 (project) |
+| smallest code step (mV) | codes | 3.71 | 3.09 | 4.02 | 2.87 | 3.70 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 1.39 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 2.87 |  |  |  | 5 at ss_cold (project) |
+| detector trip point (mV) | detector | 149.2 | 145.6 | 150.0 | 155.5 | 148.4 | 142.5 to 157.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 2.17 |  |  | 3.00 |  | 3 (project) |
+| detector gain | detector | 0.698 | 0.716 | 0.653 | 0.590 | 0.751 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 5.13 | 4.31 | 6.56 | 6.92 | 4.38 | 0.5 (project) |
+| window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
 
-The loop ends within one LSB under the detector bench's trip point at four corners. At ss_cold the comparator's first decision drops bit 4 with the peak 6 mV under the trip point, so the calibrated peak (134.9 mV) is inside the specification's 15 % but outside the 7 % stretch row, which gates nothing. The hold-settling row is missed because the comparator's input pair drags both holds between strobes. Both are described in the design notes. The system bench's trigger-to-peak delay runs from 286 ps at ff_cold to 422 ps at ss_hot. The crossed corners that the conditions allow beside these five (`make crossed-corners`) are in the design notes.
+The loop ends within one LSB under the detector bench's trip point at every corner. The hold-settling row is missed because the comparator's input pair drags both holds between strobes, and the trip point's sigma at ss_hot meets its 3 mV with nothing to spare (2.997 mV). Both are described in the design notes. The system bench's trigger-to-peak delay runs from 286 ps at ff_cold to 422 ps at ss_hot. The crossed corners that the conditions allow beside these five (`make crossed-corners`) are in the design notes.
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 

@@ -54,34 +54,36 @@ The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instanc
 
 The window opens three inverter stages after TRIG and closes two 0.25 um stages after A4, the edge that drives the switch. The first cut closed it four stages after A4, which left the holds following the window's average more than its top. A window that is narrow around the top raises the gain, and its width moves less in absolute terms between the slow and fast corners. WIN comes from a NOR whose series PMOS pair is 12 um each, so WIN reaches its top within the narrow window at ss_hot, and the stages ahead of it taper up to that load (the 0.25 um delay stages at 1/2 and 1.6/3.2 um).
 
-The target level is 118.8 mV above VCM, the same at every corner and sample. The detector bench puts the trip point at 147.6 mV at tt with it, and the five corners at 145.0 to 151.7 mV, centred in the project's 142.5 to 157.5 mV. It was first set at 125.6 mV on the first cut's ladder, 124.7 mV on the new ladder's schematic, and 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction. It then followed the changes below: 119.7 mV after the wider NOR, 122.8 mV after the window switches' body moved to VSS, and 118.8 mV once the bench strobed the comparator as the logic does.
+VCM is 1.5 V and the target level 119.8 mV above it, the same at every corner and sample. The detector bench puts the trip point at 149.2 mV at tt with them, and the five corners at 145.6 to 155.5 mV, inside the project's 142.5 to 157.5 mV. The target level was first set at 125.6 mV on the first cut's ladder, 124.7 mV on the new ladder's schematic, and 123.5 mV once the switch, the DAC and the ladder capacitors came from their extraction. It then followed the changes below: 119.7 mV after the wider NOR, 122.8 mV after the window switches' body moved to VSS, 118.8 mV once the bench strobed the comparator as the logic does, and 119.8 mV when VCM rose from 1.45 to 1.5 V. The higher VCM lifts the holds by about 50 mV, which the comparator needs at ss_cold (below), and costs 56 mV of window overdrive there and 0.03 of gain at ss_hot.
 
 The figures below come from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors from their extraction and the detector from its schematic. The window overdrive is printed at the slow corners only.
 
 | corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) |
 |---|---|---|---|---|
-| tt | 147.58 | 0.709 | 4.89 | |
-| ss_cold | 144.96 | 0.724 | 3.71 | 0.250 |
-| ff_hot | 147.75 | 0.663 | 6.39 | |
-| ss_hot | 151.68 | 0.616 | 6.15 | 0.337 |
-| ff_cold | 146.97 | 0.756 | 4.28 | |
+| tt | 149.22 | 0.698 | 5.13 | |
+| ss_cold | 145.57 | 0.716 | 4.31 | 0.194 |
+| ff_hot | 149.96 | 0.653 | 6.56 | |
+| ss_hot | 155.48 | 0.590 | 6.92 | 0.282 |
+| ff_cold | 148.42 | 0.751 | 4.38 | |
 | limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 at ss_cold and ss_hot |
 
 The bench runs the logic's sequence. Two impulses at code 16 first let the DAC settle after the operating point and end with a strobe. The first bit then holds code 16 and the second steps to code 24 at its F0. Each bit is reset from R0 to F0, its held levels are read 1 ns before F4, and the comparator strobes from F4 to the next R0. The peak is that of the fourth impulse, and the trip point is interpolated between the two codes, so it does not rely on code 16 giving 150 mV. A run takes 33 to 44 s of ngspice CPU with the drawn blocks extracted (CI run). A whole first bit in place of the two settling impulses gave the same figures within 0.05 mV at tt, ss_hot and ff_hot.
 
-The hold-settling row is missed at every corner. When the comparator strobes, its input pair pulls both holds down, and between strobes its tail node creeps back up through the pair, so the holds drift by 4 to 6 mV over the next bit. Both holds drift together, and their difference moves by 0.2 to 0.8 mV over the fourth window at the five corners (`signoff sim signoff/cupit.toml detector` at the five corners, same design with a target level of 122.8 mV). Until the bench strobed the comparator, it did not see this, and the same design gave 0.11 to 0.34 mV. The attempts are listed under Failures and fixes.
+The hold-settling row is missed at every corner. When the comparator strobes, its input pair pulls both holds down, and between strobes its tail node creeps back up through the pair, so the holds drift by 4 to 7 mV over the next bit. Both holds drift together, and their difference moves by 0.2 to 0.8 mV over the fourth window at the five corners (`signoff sim signoff/cupit.toml detector` at the five corners with VCM at 1.45 V and a target level of 122.8 mV). Until the bench strobed the comparator, it did not see this, and the same design gave 0.11 to 0.34 mV. The attempts are listed under Failures and fixes.
 
 The system bench in the same CI run, against the detector bench:
 
 | corner | detector bench trip point (mV) | system calibrated peak (mV) | final code | difference (mV) | LSB (mV) |
 |---|---|---|---|---|---|
-| tt | 147.58 | 146.69 | 15 | -0.89 | 4.34 |
-| ss_cold | 144.96 | 134.89 | 15 | -10.07 | 3.90 |
-| ff_hot | 147.75 | 147.05 | 14 | -0.70 | 4.59 |
-| ss_hot | 151.68 | 151.31 | 17 | -0.37 | 3.99 |
-| ff_cold | 146.97 | 144.57 | 14 | -2.40 | 4.44 |
+| tt | 149.22 | 146.85 | 15 | -2.37 | 4.34 |
+| ss_cold | 145.57 | 143.29 | 17 | -2.28 | 3.90 |
+| ff_hot | 149.96 | 147.15 | 14 | -2.81 | 4.59 |
+| ss_hot | 155.48 | 151.68 | 17 | -3.80 | 4.00 |
+| ff_cold | 148.42 | 144.69 | 14 | -3.73 | 4.44 |
 
-The LSB is the impulse bench's step from code 15 to 16 at each corner. The search keeps a bit while the peak is under the trip point, so the calibrated peak should lie within one LSB under it, and it does at four corners. At ss_cold the comparator's first decision is wrong. Code 16 gives 138.8 mV there, a held difference of -3.3 mV, and bit 4 is dropped all the same, so the search ends at code 15 (every later decision follows the sign of the held difference). A run with the comparator's nodes saved shows why. The holds sit at 0.74 V there, 40 mV under the offset bench's level, and the strobe pulls them to 0.57 V, so the input pair has almost no overdrive left. The latch's outputs part only 9.5 ns after the strobe, and the SR latch, which powers up with CMP high, flips just as the logic samples CMP at R0. Every later decision starts from the state that the one before left, and at ss_cold they happened to agree. The offset bench, with its holds at the replica's level, decides 2 mV in 3.5 ns. This is listed under the design review's finding C4.
+The LSB is the impulse bench's step from code 15 to 16 at each corner. The search keeps a bit while the peak is under the trip point, so the calibrated peak should lie within one LSB under it, and it does at every corner. Every decision of the search follows the sign of the held difference at the strobe.
+
+With VCM at 1.45 V the comparator's first decision at ss_cold was wrong. Code 16 gave 138.8 mV there, a held difference of -3.3 mV, and bit 4 was dropped all the same, so the search ended at code 15 with 134.9 mV, 10.1 mV under the trip point. A run with the comparator's nodes saved showed why. The holds sat at 0.74 V, 40 mV under the offset bench's level, and the strobe pulled them to 0.57 V, so the input pair had almost no overdrive left. The latch's outputs parted only 9.5 ns after the strobe, and the SR latch, which powers up with CMP high, flipped just as the logic sampled CMP at R0. The offset bench, with its holds at the replica's level, decided 2 mV in 3.5 ns. VCM at 1.5 V puts the holds 50 mV higher, and the same run then kept every decision right down to a held difference of -0.4 mV (finding C4 of the design review).
 
 The first versions of this table, before the window switches left the followers' p-wells, had the calibrated peak 1 to 5 mV over the trip point at the hot and fast corners. The held difference at the strobe was then 4.4 mV at ff_hot, code 16 was kept all the same, and code 17 was dropped at 6.0 mV. A run that saved the comparator's nodes showed the cause: the strobe pulled VDET and VREP from 0.82 to 0.47 V within 0.4 ns, while the followers' sources stayed at 0.78 and 0.87 V, so each hold's drain junction to its switch's p-well was forward-biased by 0.3 to 0.4 V, more on the replica's side, and the held difference fell by about 10 mV before the latch decided. With the switches' body on VSS every decision at ff_hot, ss_hot and ff_cold follows the sign of the held difference.
 
@@ -92,21 +94,21 @@ The calibrated peak may be 22.5 mV (15 %) from 150 mV at any corner with mismatc
 | term | mV | from |
 |---|---|---|
 | quantisation, a whole LSB under the trip point | 4.6 | the largest LSB, 4.59 mV at ff_hot (impulse bench) |
-| DAC step error and drift | 0.8 | step error 16.6 % of an LSB at ss_cold, drift 1.5 % (impulse bench) |
-| trip point over five corners | 5.0 | 145.0 to 151.7 mV around 150 mV (detector bench) |
-| mismatch, 3 sigma of detector, replica and comparator | 10.4 | at ss_hot: trip point 2.61 mV sigma over 30 samples (detector bench), with the comparator's 1.37 mV divided by the gain of 0.616, 3.41 mV in all |
+| DAC step error and drift | 0.8 | step error 16.5 % of an LSB at ss_cold, drift 1.5 % (impulse bench) |
+| trip point over five corners | 5.5 | 145.6 to 155.5 mV around 150 mV (detector bench) |
+| mismatch, 3 sigma of detector, replica and comparator | 11.7 | at ss_hot: trip point 3.00 mV sigma over 30 samples (detector bench), with the comparator's 1.39 mV divided by the gain of 0.590, 3.86 mV in all |
 | sampled noise of the holds, 3 sigma | 2.3 | .noise estimate at ss_hot, below |
-| total, added linearly | 23.1 | |
+| total, added linearly | 24.9 | |
 
-The linear sum is 0.6 mV over the 22.5 mV allowed, and 17.0 mV with the two random terms in quadrature (10.7 mV). The history term of the earlier budget (5.0 mV at ff_hot) is gone, since the system now calibrates within an LSB under the detector bench's trip point at four corners. The ss_cold first decision is outside this budget: it cost 10.1 mV there, and the calibrated peak still lies at 134.9 mV, inside the 127.5 mV limit. The eight mismatch samples of the system at tt give 141.5 to 146.9 mV. The detector's gain (0.62 to 0.76 against 0.75), which sets how far the comparator's offset reaches the port, is where the budget can be won back.
+The linear sum is 2.4 mV over the 22.5 mV allowed, and 18.5 mV with the two random terms in quadrature (11.9 mV). The history term of the earlier budget (5.0 mV at ff_hot) is gone, since the system now calibrates within an LSB under the detector bench's trip point at every corner. The eight mismatch samples of the system at tt give 143.2 to 148.9 mV. The detector's gain (0.59 to 0.75 against 0.75), which sets how far the mismatch of the followers and the comparator reaches the port, is where the budget can be won back.
 
 ### Gain
 
-The gain stays at 0.62 to 0.76 against 0.75, met only at ff_cold. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
+The gain stays at 0.59 to 0.75 against 0.75, met only at ff_cold. The window switch is in series between the follower's source and the hold, and its on-resistance of a few hundred ohms is comparable with nVt over the sink current. The hold therefore settles to a blend of the source node's top and its average over the window, and the average part gains only about 0.5. Three designs were tried. The second one and the trials after the list were run in a trial bench, not kept in the project, that drove the detector and the edge chain from the port waveform recorded at each corner (first cut, code 16), scaled in height. That bench put the first cut's trip points within 6 mV of the detector bench.
 
 1. The first cut (low-threshold followers with their body at VSS, 8 um switches, 1 pF holds): 0.32 to 0.42.
 2. Followers with their body on their source, and a replica fed a tenth of the impulse through a MIM divider (k of 0.05 and 0.12): 0.42 to 0.57. The divider cost gain and also widened the spread of the trip point, from 30 to 57 mV, because with the holds partly averaging the replica's copy scales with the same window average as the detector.
-3. The narrow window, small holds and 150 uA of sink on the detector (this design): 0.62 to 0.76.
+3. The narrow window, small holds and 150 uA of sink on the detector (this design): 0.59 to 0.75.
 
 A switch wide enough for the blend to lean on the top (32 um) coupled so much of WIN into the source nodes that the gain fell to 0.24. Moving the window switch into the follower's drain, with the sink switched at its source, removed the series resistance but let the drain node's charge and the sink's source node leak into the hold between windows, and the holds did not settle. The next step is a complementary window switch of small gate area driven by WIN and its inverse, so that the feedthrough cancels and the resistance can fall.
 
@@ -125,7 +127,7 @@ The trip point's mismatch sigma at the port, by device group, on the schematic, 
 | comparator, 1.43 mV divided by the gain | 2.08 | 2.29 |
 | all, root sum of squares | 2.77 | 3.03 |
 
-The CI run gives 2.08 mV at tt and 2.61 mV at ss_hot over 30 samples of the detector bench on the extraction, and with the comparator's 1.37 mV (offset bench on 80 fF holds) over the gain, 1.93 and 2.22 mV, the totals are 2.84 and 3.43 mV. The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
+The CI run gives 2.17 mV at tt and 3.00 mV at ss_hot over 30 samples of the detector bench on the extraction, and with the comparator's 1.39 mV (offset bench on 80 fF holds) over the gain, 1.99 and 2.36 mV, the totals are 2.94 and 3.82 mV. The group figures come from `make detector-budget`. Its bench steps the threshold (delvto) of each group by 1 mV on one side at a time and reads the trip point's shift, at 1.50 and -1.48 mV per mV for the detector's and the replica's follower at tt, -1.51 and 1.91 for the two sets of sinks and 0.06 for a window switch. Each shift is multiplied by the kit's own threshold sigma of that device (3.36 mV um over the root of the area for nfet_01v8, 5.46 for the low-threshold device), divided by the root of the unit count for the sinks, and the two sides are added in quadrature. The kit's mismatch model varies the threshold alone, so this sum covers all of it, and it agrees with the 30-sample runs of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) within 0.06 mV. The bench reads the holds, not the comparator, so the trip_sigma row (3 mV) holds the first six lines and the comparator's share is added here from the offset bench's 30 samples.
 
 The followers are the largest detector term. At 20 um2 each they give 0.75 mV of threshold sigma, and the trip point moves by 1/gain times that. A gain of 0.75 would bring the total at ss_hot to 2.5 mV.
 
@@ -147,8 +149,9 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 - **Input pair sigma of 1.91 mV.** W=20 L=1 became W=20 L=2, for 1.43 mV over 30 samples. The latch devices stay at L=0.5, because L=1 slowed the decision to 2.9 ns.
 
 - **Hold settling of 0.57 mV at ss_hot.** The NOR that makes WIN had 6 um PMOS in series, so WIN did not reach its top within the narrow window at ss_hot, and the holds gained too little a window. Wider window switches (18 and 24 um) loaded WIN more and made it worse (0.62 and 1.43 mV). The NOR's pair is now 12 um each, with the delay stages ahead of it widened so the window keeps its timing, which gave 0.09 to 0.24 mV at the five corners before the bench strobed the comparator.
-- **Wrong decisions at the hot and fast corners.** The system ended one or two codes over the detector bench's trip point at ss_hot, ff_cold and ff_hot (5.0 mV at ff_hot). The comparator's input pair pulled both holds 0.35 V down at the strobe, under their followers' sources, and the hold's junction to the window switch's p-well conducted. The window switches' body is now on VSS, which costs about 0.1 V of overdrive through the body effect (0.25 V left at ss_cold).
-- **Comparator bench on 1 pF holds.** The offset bench still charged the first cut's 1 pF holds, which hid the kick of the input pair on the 80 fF holds. It now uses the detector's own holds. The decision at ss_cold went from 1.7 to 3.5 ns and the offset sigma from 1.55 to 1.37 mV over 30 samples.
+- **Wrong decisions at the hot and fast corners.** The system ended one or two codes over the detector bench's trip point at ss_hot, ff_cold and ff_hot (5.0 mV at ff_hot). The comparator's input pair pulled both holds 0.35 V down at the strobe, under their followers' sources, and the hold's junction to the window switch's p-well conducted. The window switches' body is now on VSS, which costs about 0.1 V of overdrive through the body effect (0.25 V left at ss_cold with VCM at 1.45 V, 0.19 V at 1.5 V).
+- **Comparator bench on 1 pF holds.** The offset bench still charged the first cut's 1 pF holds, which hid the kick of the input pair on the 80 fF holds. It now uses the detector's own holds. The decision at ss_cold went from 1.7 to 3.5 ns and the offset sigma from 1.55 to 1.37 mV over 30 samples (2.9 ns and 1.39 mV with VCM at 1.5 V).
+- **First decision wrong at ss_cold.** With VCM at 1.45 V the holds sat too low for the comparator's input pair after the strobe's kick, and the first decision, made from the SR latch's power-up state, came too late for R0 (above). VCM is now 1.5 V.
 - **Holds dragged by the comparator between strobes.** With the bench strobing as the logic does, both holds drifted by 4 to 6 mV over a bit (above). Three ways were tried and none kept:
   - The tail precharged to VDD by a PMOS: hold settling 0.12 to 0.26 mV, but the larger kick at the strobe left the pair so little gate drive that the system's decisions failed at ss_cold (code 30) and ff_cold (code 7).
   - The tail lifted to VDD less a threshold by an NMOS: hold settling 0.18 to 0.47 mV, but the comparator never decided in the offset bench.
