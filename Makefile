@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS)
+.PHONY: all sim test rtl logic flow packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS)
 
 all: sim
 
@@ -22,6 +22,15 @@ packages:
 $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s cupit_cal_cosim $(RTL)
+
+# LOGIC
+# The bench and the reset test in Icarus, and the stock OpenROAD flow on sky130hd. The bench
+# takes the model from rtl/cupit_model.sv unless MODEL names another file.
+logic:
+	bash benches/logic/run.sh $(MODEL)
+
+flow:
+	bash flow/run.sh
 
 # LAYOUT
 # Each block is drawn by its own script on the kit's device generators

@@ -1,0 +1,222 @@
+// Self-checking bench of the calibration logic against the real-number model at five gains.
+`timescale 1ns / 1ps
+
+module cupit_cal_case #(
+    parameter real GAIN_SCALE = 1.0
+) (
+    input logic TRIG,
+    input logic RST_N
+);
+
+    logic [4:0] CODE;
+    logic       DET_RST;
+    logic       STROBE;
+    logic       DONE;
+    logic       CLIP;
+    logic       CMP;
+    real        PEAK;
+    int         failures = 0;
+
+    // The chip buffers TRIG into CLK, so both see the same edges
+    cupit_model #(.GAIN_SCALE(GAIN_SCALE)) model (
+        .TRIG(TRIG),
+        .CODE(CODE),
+        .DET_RST(DET_RST),
+        .STROBE(STROBE),
+        .PEAK(PEAK),
+        .CMP(CMP)
+    );
+
+    cupit_cal calibration (
+        .CLK(TRIG),
+        .RST_N(RST_N),
+        .CMP(CMP),
+        .CODE(CODE),
+        .DET_RST(DET_RST),
+        .STROBE(STROBE),
+        .DONE(DONE),
+        .CLIP(CLIP)
+    );
+
+    // EXPECTED RESULT
+    // The largest code whose peak stays below the trip point, 0 when none does
+    function automatic int expected_code();
+        int best = 0;
+        real trip = model.trip_v();
+
+        for (int code = 0; code < 32; code++)
+            if (model.peak_at(code) < trip)
+                best = code;
+        return best;
+    endfunction
+
+    function automatic logic expected_clip();
+        int code = expected_code();
+        return (code == 0) || (code == 31);
+    endfunction
+
+    // CHECKS
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL gain %.2f, %s", GAIN_SCALE, message);
+    endtask
+
+    task automatic describe();
+        $display("gain %.2f: trip %.1f mV, peak %.1f mV at code 0 and %.1f mV at code 31, expected code %0d, CLIP %b",
+                 GAIN_SCALE, 1e3 * model.trip_v(), 1e3 * model.peak_at(0), 1e3 * model.peak_at(31),
+                 expected_code(), expected_clip());
+    endtask
+
+    task automatic check_reset(input string run);
+        if (CODE !== 5'd16 || DONE !== 1'b0 || CLIP !== 1'b0)
+            fail($sformatf("%s: CODE %0d, DONE %b, CLIP %b with RST_N low, expected 16, 0, 0", run, CODE, DONE, CLIP));
+    endtask
+
+    task automatic check_result(input string run, input real periods);
+        if (DONE !== 1'b1)
+            fail($sformatf("%s: DONE is %b %.1f periods after the release", run, DONE, periods));
+        else if (periods > 32.0)
+            fail($sformatf("%s: DONE after %.1f periods, more than 32", run, periods));
+        if (CODE !== expected_code())
+            fail($sformatf("%s: CODE %0d, expected %0d", run, CODE, expected_code()));
+        if (CLIP !== expected_clip())
+            fail($sformatf("%s: CLIP %b with CODE %0d, expected %b", run, CLIP, CODE, expected_clip()));
+    endtask
+
+    task automatic check_held(input string run, input logic [4:0] code, input logic clip);
+        if (DONE !== 1'b1 || CODE !== code || CLIP !== clip)
+            fail($sformatf("%s: DONE %b, CODE %0d, CLIP %b after DONE, held values were 1, %0d, %b",
+                           run, DONE, CODE, CLIP, code, clip));
+    endtask
+
+endmodule
+
+
+module cupit_cal_tb;
+
+    localparam real PERIOD = 20.0;         // 50 MHz trigger
+    localparam int  DONE_LIMIT = 40;       // periods before a missing DONE is given up
+    localparam int  HELD_PERIODS = 8;
+    localparam int  RESTART_PERIOD = 13;   // inside bit 2
+
+    real  high_time = 10.0;
+    logic TRIG = 1'b0;
+    logic RST_N = 1'b0;
+    real  release_time;
+    int   failures;
+
+    // TRIGGER
+    initial begin
+        #(PERIOD);
+        forever begin
+            TRIG = 1'b1;
+            #(high_time);
+            TRIG = 1'b0;
+            #(PERIOD - high_time);
+        end
+    end
+
+    // CASES
+    cupit_cal_case #(.GAIN_SCALE(0.66)) gain_066 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(0.69)) gain_069 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(1.00)) gain_100 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(1.95)) gain_195 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(2.05)) gain_205 (.TRIG(TRIG), .RST_N(RST_N));
+
+    function automatic logic all_done();
+        return gain_066.DONE && gain_069.DONE && gain_100.DONE && gain_195.DONE && gain_205.DONE;
+    endfunction
+
+    // SEQUENCE STEPS
+    // RST_N moves 7 ns after a rising edge, away from both edges at either duty
+    task automatic reset_pulse(input string run);
+        @(posedge TRIG);
+        #7 RST_N = 1'b0;
+        #1;
+        gain_066.check_reset(run);
+        gain_069.check_reset(run);
+        gain_100.check_reset(run);
+        gain_195.check_reset(run);
+        gain_205.check_reset(run);
+        repeat (2) @(posedge TRIG);
+        #7 RST_N = 1'b1;
+        release_time = $realtime;
+    endtask
+
+    task automatic wait_done();
+        int half_periods = 0;
+
+        while (!all_done() && half_periods < 2 * DONE_LIMIT) begin
+            @(TRIG);
+            #0.1;
+            half_periods++;
+        end
+    endtask
+
+    task automatic check_all(input string run);
+        real periods = ($realtime - release_time) / PERIOD;
+
+        gain_066.check_result(run, periods);
+        gain_069.check_result(run, periods);
+        gain_100.check_result(run, periods);
+        gain_195.check_result(run, periods);
+        gain_205.check_result(run, periods);
+        $display("%s: codes %0d %0d %0d %0d %0d, DONE %.1f periods after the release", run,
+                 gain_066.CODE, gain_069.CODE, gain_100.CODE, gain_195.CODE, gain_205.CODE, periods);
+    endtask
+
+    task automatic check_held(input string run);
+        logic [4:0] codes [5];
+        logic       clips [5];
+
+        codes = '{gain_066.CODE, gain_069.CODE, gain_100.CODE, gain_195.CODE, gain_205.CODE};
+        clips = '{gain_066.CLIP, gain_069.CLIP, gain_100.CLIP, gain_195.CLIP, gain_205.CLIP};
+        repeat (HELD_PERIODS) @(posedge TRIG);
+        #0.1;
+        gain_066.check_held(run, codes[0], clips[0]);
+        gain_069.check_held(run, codes[1], clips[1]);
+        gain_100.check_held(run, codes[2], clips[2]);
+        gain_195.check_held(run, codes[3], clips[3]);
+        gain_205.check_held(run, codes[4], clips[4]);
+    endtask
+
+    // SEARCHES
+    task automatic search(input string run);
+        reset_pulse(run);
+        wait_done();
+        check_all(run);
+        check_held(run);
+    endtask
+
+    task automatic interrupted_search(input string run);
+        reset_pulse(run);
+        repeat (RESTART_PERIOD) @(posedge TRIG);
+        reset_pulse($sformatf("%s, second release", run));
+        wait_done();
+        check_all(run);
+        check_held(run);
+    endtask
+
+    initial begin
+        gain_066.describe();
+        gain_069.describe();
+        gain_100.describe();
+        gain_195.describe();
+        gain_205.describe();
+
+        search("50 % duty, first search");
+        search("50 % duty, restart after DONE");
+        interrupted_search("50 % duty, restart during the search");
+
+        // 20 % duty: high 4 ns of the 20 ns period
+        @(negedge TRIG);
+        high_time = 4.0;
+        search("20 % duty, restart after DONE");
+        interrupted_search("20 % duty, restart during the search");
+
+        failures = gain_066.failures + gain_069.failures + gain_100.failures + gain_195.failures + gain_205.failures;
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

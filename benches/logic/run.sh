@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Builds and runs the logic bench and the reset test in Icarus, and prints failures and unknown_outputs.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+model=${1:-rtl/cupit_model.sv}
+work=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$work"
+
+# BUILD
+iverilog -g2012 -Wall -o "$work/cupit_cal_tb.vvp" -s cupit_cal_tb \
+    benches/logic/cupit_cal_tb.sv rtl/cupit_cal.sv "$model"
+iverilog -g2012 -Wall -o "$work/cupit_cal_reset_tb.vvp" -s cupit_cal_reset_tb \
+    benches/logic/cupit_cal_reset_tb.sv rtl/cupit_cal.sv
+
+# RUN
+# A bench that stops without its figure has not run, so the script fails rather than print a count
+status=0
+for bench in cupit_cal_tb:failures cupit_cal_reset_tb:unknown_outputs; do
+    name=${bench%%:*}
+    figure=${bench##*:}
+    vvp -n "$work/$name.vvp" > "$work/$name.log" || status=1
+    cat "$work/$name.log"
+    grep -Eq "^$figure = [0-9]+$" "$work/$name.log" || { echo "$name printed no $figure" >&2; status=1; }
+done
+exit "$status"
