@@ -78,13 +78,14 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
+`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 - ngspice 45 with XSPICE and d_cosim, and Icarus Verilog 13 with its `ivlng` library, for the logic in the loop.
 - The SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest (`requirements.txt`), and GNU make.
+- OpenROAD's stock flow under `$FLOW_HOME`, with OpenROAD, Yosys (with read_slang) and KLayout, for the logic's layout.
 - Magic 8.3 with the kit's device generators, and a Python with KLayout's module (`$PYTHON_EXE`, else `python3`), for the layout scripts.
 
 ## Ports

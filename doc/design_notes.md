@@ -197,6 +197,22 @@ Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads hi
 - **Wrong waveform after a measure.** A measure named like a node (code4) replaced that node's vector. Measures have their own names.
 - **Icarus warning about an inherited timescale.** Both RTL files set their own timescale.
 
+### Logic bench and flow
+
+The logic bench (`make logic`) runs five copies of the logic in one Icarus run, each around its own model with GAIN_SCALE at 0.66, 0.69, 1, 1.95 or 2.05 and all on the same trigger. Each copy is checked after DONE against the largest code whose model peak lies below the model's trip point, with CLIP at codes 0 and 31. The sequence is a first search, a restart after DONE, and a restart 13 periods into a search, at 50 % duty and again at 20 % duty. DONE rises 27.2 periods after the release at 50 % duty and 26.9 at 20 %, because it rises at a falling edge. This is the one period that the system bench's 20 % duty run saves. The reset test runs the logic alone with CMP toggling after each strobe, and checks every output at each edge and 1 ns after it, from reset to past DONE.
+
+- **Unknown outputs at the first edge.** With RST_N set low in its declaration there is no edge at time zero, so the asynchronous resets never fired and every output stayed x until the first rising edge. The reset test drives RST_N from x to low at 1 ns, as the pin does while the supply ramps.
+- **Flow timing at 50 % duty.** The stock global routing step recreates the clock from its period alone, to write a reference SDC, and drops the 4 ns waveform, so the flow's own final report times 10 ns half periods. `flow/run.sh` times the routed design again from `flow/constraint.sdc`, with one Liberty corner loaded at a time and the extraction of the final step.
+
+`make flow` takes 1 min 45 s on two threads. Synthesis gives 84 cells, 19 of them flip-flops. The routed design has no routing, KLayout or antenna violation, and no slew, capacitance, fanout or constraint warning at either corner. Worst slacks with the 5 % derate:
+
+| corner | Liberty | setup (ns) | hold (ns) |
+|---|---|---|---|
+| slow | ss_n40C_1v60 | 0.532 | 0.785 |
+| fast | ff_n40C_1v95 | 2.897 | 0.103 |
+
+The setup path is a rising-to-falling half period at 20 % duty (phase[0] to CODE[4], 4 ns). ss_100C_1v60 gives 0.673 ns, so the cold library is the slow corner. The hold slack sits at the flow's 0.1 ns margin, on flip-flops that feed back to themselves (CODE[0], phase[0]).
+
 ## Layout
 
 The switch, the DAC and the ladder capacitors are drawn by one script each under layout/. A script runs Magic's device generators in batch for the kit's transistors, capacitors, resistor and deep n-well, then places and wires them with klayout.db and writes build/gds/CELL.gds. The sizes and counts sit at the top of each script. `make layout` builds all three, and `make pictures` redraws the plots below. Each block has its own configuration of kind analog (signoff/CELL.toml) with one row at five corners, and its layout key in signoff/cupit.toml, so every bench of the models configuration simulates its extraction.
