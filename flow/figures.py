@@ -1,4 +1,3 @@
-"""Violations and worst slacks of the routed logic from the flow's reports."""
 import json
 import re
 import sys

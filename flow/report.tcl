@@ -1,3 +1,4 @@
+# DESIGN
 # One Liberty file at a time, as sign-off reads it, on the routed design and its extraction
 read_liberty $::env(CORNER_LIB)
 read_db $::env(RESULTS)/6_final.odb

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Takes cupit_cal through the stock OpenROAD flow on sky130hd and prints its violations and worst slacks.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -13,7 +12,12 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # FLOW
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" CUPIT_ROOT="$root" NUM_CORES=2)
+# The platform's DRC deck asks for four threads, so KLayout reads a copy that asks for one
+sed 's/^threads(4)$/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
+grep -qx 'threads(1)' "$work/sky130hd.lydrc" || { echo "the DRC deck sets no thread count" >&2; exit 1; }
+
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" CUPIT_ROOT="$root"
+      NUM_CORES=2 KLAYOUT_DRC_FILE="$root/$work/sky130hd.lydrc")
 for target in finish drc; do
     if ! "${flow[@]}" "$target" > "$work/$target.log" 2>&1; then
         tail -n 40 "$work/$target.log"

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Builds and runs the logic bench and the reset test in Icarus, and prints failures and unknown_outputs.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
