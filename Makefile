@@ -4,13 +4,13 @@ PYTHON ?= python3
 
 RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
-BENCHES := impulse codes system detector offset
+BENCHES := impulse codes system detector offset model
 SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref sweep-startup
 DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS)
+.PHONY: all sim test rtl packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
 
 all: sim
 
@@ -97,3 +97,22 @@ sweep-iref: packages $(VVP) $(GDS)
 # detector's 93 kohm gate resistors need at ss_hot
 sweep-startup: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@
+
+# CALIBRATION YIELD
+# The model with the calibration logic over 10,000 offset draws, with each corner's parameters from the
+# model bench at that corner. A corner whose bench misses a row still leaves its parameters, so make goes on.
+YIELD_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
+MODEL_SOURCES := measure/model.py benches/model_dac.sp benches/model_codes.sv benches/codes.sp \
+	benches/detector.sp benches/offset.sp benches/conditions.inc rtl/cupit_model.sv $(wildcard spice/*.spice)
+model_parameters = build/model_$(1)/spec/model/$(1)/model_parameters.svh
+
+define model_run
+$(call model_parameters,$(1)): $(MODEL_SOURCES) $(GDS) | packages
+	rm -f $$@
+	-signoff sim $(CONFIG) model --corner $(1) --samples 0 --out build/model_$(1)
+endef
+$(foreach corner,$(YIELD_CORNERS),$(eval $(call model_run,$(corner))))
+
+yield: $(foreach corner,$(YIELD_CORNERS),$(call model_parameters,$(corner))) rtl/cupit_cal.sv benches/model_yield.sv
+	$(PYTHON) measure/model_yield.py --draws 10000 --seed 1 --out build/yield.txt \
+		$(foreach corner,$(YIELD_CORNERS),$(corner)=$(dir $(call model_parameters,$(corner))))

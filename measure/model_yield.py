@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure.waveform import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMETER_FILE = "model_parameters.svh"
+LOW_LIMIT = 127.5    # mV, 150 mV within 15 %
+HIGH_LIMIT = 172.5   # mV
+
+# MISMATCH SIGMAS
+# Detector trip point at the port (detector bench, 30 samples) and comparator offset at the holds (offset
+# bench, 30 samples), in mV. Mismatch runs only at tt and ss_hot, so the other corners take the larger
+# of the two detector figures.
+SIGMAS = {
+    "tt": (2.08, 1.37),
+    "ss_cold": (2.61, 1.37),
+    "ff_hot": (2.61, 1.37),
+    "ss_hot": (2.61, 1.37),
+    "ff_cold": (2.61, 1.37),
+}
+
+DRAW_LINE = re.compile(r"^draw (\d+) code (\d+) expected (\d+) clip ([01xz]) done ([01xz]) periods (\d+) "
+                       r"peak (\S+) trip (\S+)$")
+
+
+def draws_from_log(text, count):
+    """Calibrated peaks in mV, and the draws whose search missed DONE or the expected code."""
+    peaks = {}
+    failures = 0
+    for line in text.splitlines():
+        match = DRAW_LINE.match(line.strip())
+        if not match:
+            continue
+        draw = int(match.group(1))
+        try:
+            peak = float(match.group(7)) * 1e3
+        except ValueError:
+            raise MeasureError(f"draw {draw}: peak {match.group(7)!r} is not a number") from None
+        if not np.isfinite(peak):
+            raise MeasureError(f"draw {draw}: peak is not finite")
+        if draw in peaks:
+            raise MeasureError(f"draw {draw} appears twice")
+        peaks[draw] = peak
+        if match.group(5) != "1" or match.group(2) != match.group(3):
+            failures += 1
+    if sorted(peaks) != list(range(count)):
+        raise MeasureError(f"{len(peaks)} draws in the log against {count}")
+    return np.array([peaks[draw] for draw in range(count)]), failures
+
+
+def distribution(peaks):
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.size < 2:
+        raise MeasureError("a distribution needs two draws")
+    mean = float(np.mean(peaks))
+    sigma = float(np.std(peaks, ddof=1))
+    inside = np.count_nonzero((peaks >= LOW_LIMIT) & (peaks <= HIGH_LIMIT)) / peaks.size
+    return {
+        "mean": mean,
+        "sigma": sigma,
+        "min": float(np.min(peaks)),
+        "max": float(np.max(peaks)),
+        "low_3sigma": mean - 3 * sigma,
+        "high_3sigma": mean + 3 * sigma,
+        "inside_pct": 100 * inside,
+    }
+
+
+def run_corner(corner, folder, draws, seed):
+    if corner not in SIGMAS:
+        raise MeasureError(f"no mismatch sigmas for corner {corner}")
+    if not os.path.isfile(os.path.join(folder, PARAMETER_FILE)):
+        raise MeasureError(f"{corner}: no {PARAMETER_FILE} in {folder}")
+    detector_sigma, comparator_sigma = SIGMAS[corner]
+    binary = os.path.join(folder, "model_yield.vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-I", folder, "-s", "cupit_model_yield", "-o", binary,
+               f"-Pcupit_model_yield.DRAWS={draws}", f"-Pcupit_model_yield.SEED={seed}",
+               f"-Pcupit_model_yield.DETECTOR_SIGMA={detector_sigma * 1e-3}",
+               f"-Pcupit_model_yield.COMPARATOR_SIGMA={comparator_sigma * 1e-3}",
+               os.path.join(ROOT, "benches/model_yield.sv"), os.path.join(ROOT, "rtl/cupit_model.sv"),
+               os.path.join(ROOT, "rtl/cupit_cal.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"{corner}: iverilog failed: {result.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model_yield.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{corner}: vvp exited with {result.returncode}")
+    peaks, failures = draws_from_log(result.stdout, draws)
+    return distribution(peaks), failures
+
+
+def table(rows, draws, seed):
+    lines = [
+        f"Calibrated peak over {draws} draws of the detector's and the comparator's offsets (seed {seed}),",
+        "model with the calibration logic in Icarus, parameters from the model bench at each corner",
+        "",
+        "| corner | detector sigma (mV) | comparator sigma (mV) | mean (mV) | sigma (mV) | min (mV) | max (mV) "
+        f"| mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside {LOW_LIMIT} to {HIGH_LIMIT} mV (%) | search errors |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result, failures in rows:
+        detector_sigma, comparator_sigma = SIGMAS[corner]
+        lines.append(
+            f"| {corner} | {detector_sigma:.2f} | {comparator_sigma:.2f} | {result['mean']:.2f} "
+            f"| {result['sigma']:.2f} | {result['min']:.2f} | {result['max']:.2f} | {result['low_3sigma']:.2f} "
+            f"| {result['high_3sigma']:.2f} | {result['inside_pct']:.2f} | {failures} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Calibrated peak's distribution from the model over mismatch draws.")
+    parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER",
+                        help="a corner and the model bench's run folder at it")
+    parser.add_argument("--draws", type=int, default=10000)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--out", required=True, help="text table to write")
+    arguments = parser.parse_args()
+
+    rows = []
+    try:
+        for run in arguments.runs:
+            corner, separator, folder = run.partition("=")
+            if not separator or not corner or not folder:
+                raise MeasureError(f"{run!r} is not CORNER=FOLDER")
+            result, failures = run_corner(corner, folder, arguments.draws, arguments.seed)
+            rows.append((corner, result, failures))
+    except (MeasureError, OSError) as error:
+        print(f"yield: {error}", file=sys.stderr)
+        return 1
+
+    text = table(rows, arguments.draws, arguments.seed)
+    os.makedirs(os.path.dirname(os.path.abspath(arguments.out)), exist_ok=True)
+    with open(arguments.out, "w") as handle:
+        handle.write(text)
+    print(text, end="")
+    return 1 if any(failures for _, _, failures in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
