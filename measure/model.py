@@ -220,6 +220,7 @@ def worst_error(model, transistors):
 
 
 def run_model(folder):
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "model_codes.vvp")
     compile_command = ["iverilog", "-g2012", "-Wall", "-I", folder, "-s", "cupit_model_codes", "-o", binary,
                        os.path.join(ROOT, "benches/model_codes.sv"), os.path.join(ROOT, "rtl/cupit_model.sv")]

@@ -76,6 +76,7 @@ def distribution(peaks):
 
 
 def run_corner(corner, folder, draws, seed):
+    folder = os.path.abspath(folder)
     if corner not in SIGMAS:
         raise MeasureError(f"no mismatch sigmas for corner {corner}")
     if not os.path.isfile(os.path.join(folder, PARAMETER_FILE)):
