@@ -78,7 +78,7 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector` and `make offset` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
+`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise) and `make yield` (the model's search over 10,000 offset draws at each corner, written to `build/yield.txt`).
 
 The project needs these tools on the machine:
 

@@ -197,6 +197,42 @@ Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads hi
 - **Wrong waveform after a measure.** A measure named like a node (code4) replaced that node's vector. Measures have their own names.
 - **Icarus warning about an inherited timescale.** Both RTL files set their own timescale.
 
+## Model
+
+rtl/cupit_model.sv is a real-number model of the analog path. The DAC current is the fixed block plus the bits that are set, the peak is that current times a gain that is a straight line in current, and it appears at PEAK one delay after the trigger's rising edge. An impulse outside reset sets the held difference to the detector gain times the peak's distance from the detector's trip point, and the strobe's rising edge turns CMP to 1 when that difference exceeds the comparator's offset. GAIN_SCALE scales the gain for the logic bench, and a testbench can set detector_mismatch and comparator_mismatch between searches.
+
+The model bench (`make model`, a command bench) takes every parameter from its own runs at the bench's corner, with the drawn blocks from their extraction:
+
+- benches/model_dac.sp, operating points of the DAC with S held at 0.35 V, for the fixed block and each bit alone, checked against full scale;
+- benches/codes.sp, whose peaks at codes 0, 8, 16, 24 and 31 give the gain line and whose delay at code 16 gives the delay;
+- benches/detector.sp for the trip point and the detector gain, and benches/offset.sp for the comparator's offset.
+
+The model then runs over the 32 codes in Icarus (benches/model_codes.sv) and peak_error_pct is its largest difference from the codes deck's peaks. The parameters are written to model_parameters.svh in the run folder, which `make yield` reads.
+
+| corner | fixed block (mA) | bit 0 (uA) | gain at code 16 (ohm) | delay (ps) | trip point (mV) | detector gain | comparator offset (mV) | peak error (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.903 | 118.7 | 39.91 | 345.9 | 147.58 | 0.709 | -0.005 | 0.98 at code 16 |
+| ss_cold | 1.803 | 112.5 | 38.61 | 401.6 | 144.96 | 0.724 | 0.288 | 0.70 at code 12 |
+| ff_hot | 2.003 | 124.9 | 39.08 | 316.9 | 147.75 | 0.663 | -0.005 | 0.21 at code 16 |
+| ss_hot | 1.926 | 119.9 | 38.18 | 419.4 | 151.68 | 0.616 | -0.005 | 0.46 at code 4 |
+| ff_cold | 1.893 | 118.2 | 40.92 | 281.7 | 146.97 | 0.756 | 0.005 | 1.10 at code 12 |
+
+The error left is the gain's curvature, within about 1 % over the range. The bench takes 130 to 170 s of ngspice CPU a corner, most of it in the codes deck (85 to 129 s), with the detector deck at 28 to 37 s and the offset deck at 7 to 11 s. These were timed with two runs sharing the machine.
+
+`make yield` runs the model with rtl/cupit_cal.sv (benches/model_yield.sv) over 10,000 draws (seed 1) of the detector's trip point and the comparator's offset. The sigmas are the thirty-sample figures of the detector bench (2.08 mV at the port at tt, 2.61 mV at ss_hot) and of the offset bench (1.37 mV at the holds at tt). Mismatch is run only at tt and ss_hot, so the other corners take the larger detector figure.
+
+| corner | mean (mV) | sigma (mV) | min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside 127.5 to 172.5 mV |
+|---|---|---|---|---|---|---|---|
+| tt | 145.34 | 3.15 | 134.33 | 156.05 | 135.91 | 154.78 | 100 % |
+| ss_cold | 143.39 | 3.45 | 131.30 | 158.08 | 133.03 | 153.75 | 100 % |
+| ff_hot | 145.36 | 3.61 | 133.19 | 160.90 | 134.52 | 156.19 | 100 % |
+| ss_hot | 149.67 | 3.65 | 134.93 | 161.99 | 138.71 | 160.62 | 100 % |
+| ff_cold | 144.67 | 3.46 | 132.46 | 159.25 | 134.29 | 155.05 | 100 % |
+
+Every search ended on the code that the model predicts (the largest code whose peak is below the trip level). The mean sits about half an LSB under each corner's trip point, because the search keeps the largest code below it. These figures hold the model's offsets alone, and leave out the system's hold settling and the comparator's kick on the holds.
+
+The planted fault replica_follower_half_width draws the replica's follower at 20 um against 40 um. On a patched copy the detector bench's trip point fell from 147.6 to 62.5 mV at tt and from 151.7 to 31.6 mV at ss_hot, so the trip_point row fails. The model bench runs the same deck for its DETECTOR_TRIP.
+
 ## Layout
 
 The switch, the DAC and the ladder capacitors are drawn by one script each under layout/. A script runs Magic's device generators in batch for the kit's transistors, capacitors, resistor and deep n-well, then places and wires them with klayout.db and writes build/gds/CELL.gds. The sizes and counts sit at the top of each script. `make layout` builds all three, and `make pictures` redraws the plots below. Each block has its own configuration of kind analog (signoff/CELL.toml) with one row at five corners, and its layout key in signoff/cupit.toml, so every bench of the models configuration simulates its extraction.
