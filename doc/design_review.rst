@@ -278,7 +278,7 @@ The runs that compared the system bench with the detector bench, the comparator'
      - system bench at ss_cold, comparator nodes saved (design notes)
      - fixed: every decision follows the held difference at five corners; calibrated peak 143.3 mV at ss_cold, 2.3 mV under the trip point
    * - C5
-     - the crossings of `make crossed-corners`: the trip point spans 142.2 (sf_hot) to 157.3 mV (fs_hot) over fifteen corners, and the DAC keeps 49.5 mV of headroom at fs_hot
+     - the crossings of `make crossed-corners`: the trip point spans 143.5 (sf_cold) to 163.2 mV (fs_hot) over fifteen corners, and the DAC keeps 49.5 mV of headroom at fs_hot
      - the skewed corners move the window's width
      - none kept; a PMOS-limited close stage cut the sf-to-fs spread from 15 to 10 mV but moved tt by 13 mV
      - `make crossed-corners`, once, outside CI (design notes, Crossed corners)

@@ -204,20 +204,20 @@ Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads hi
 
 ### Crossed corners
 
-`make crossed-corners` runs each block's short bench once at ten crossings that the specification's conditions allow beside the five locked corners (benches/crossed/corners.toml): ss at -40 C and 1.9 V, ff at 125 C and 1.7 V, the slow and fast corners with their resistors and capacitors at the other end (rc_low, rc_high), and the skewed processes sf and fs, each at 125 C and 1.7 V and at -40 C and 1.9 V with typical passives. In the kit's sf corner the NMOS is fast and the PMOS slow, and in fs the other way round, with the NMOS threshold raised by 27 mV against 15 mV in ss. The drawn blocks are simulated from their extraction. The detector and offset benches ran on the final design. The impulse, codes, switch, DAC and capacitor benches ran before the window switches' body moved to VSS and the comparator's bench moved to 80 fF holds, changes that these benches do not see.
+`make crossed-corners` runs each block's short bench once at ten crossings that the specification's conditions allow beside the five locked corners (benches/crossed/corners.toml): ss at -40 C and 1.9 V, ff at 125 C and 1.7 V, the slow and fast corners with their resistors and capacitors at the other end (rc_low, rc_high), and the skewed processes sf and fs, each at 125 C and 1.7 V and at -40 C and 1.9 V with typical passives. In the kit's sf corner the NMOS is fast and the PMOS slow, and in fs the other way round, with the NMOS threshold raised by 27 mV against 15 mV in ss. The drawn blocks are simulated from their extraction. The detector and offset benches ran on the final design, with VCM at 1.5 V and the target level at 119.8 mV. The impulse, codes, switch, DAC and capacitor benches ran before the window switches' body moved to VSS, the comparator's bench moved to 80 fF holds and VCM rose to 1.5 V, changes that these benches do not see.
 
 | corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) | decision (ns) |
 |---|---|---|---|---|---|
-| ss_cold_1v9 | 148.2 | 0.75 | 3.6 | 0.45 | 3.37 |
-| ff_hot_1v7 | 148.0 | 0.64 | 6.9 | 0.42 | 1.84 |
-| ss_cold_rc_low | 145.8 | 0.73 | 4.1 | 0.25 | 4.25 |
-| ss_hot_rc_low | 152.1 | 0.63 | 6.7 | 0.34 | 2.72 |
-| ff_hot_rc_high | 147.3 | 0.66 | 5.9 | 0.62 | 1.63 |
-| ff_cold_rc_high | 146.3 | 0.75 | 4.0 | 0.52 | 1.95 |
-| sf_hot | 142.2 | 0.66 | 6.9 | 0.39 | 1.89 |
-| sf_cold | 142.5 | 0.77 | 4.2 | 0.50 | 2.20 |
-| fs_hot | 157.3 | 0.59 | 6.8 | 0.35 | 2.41 |
-| fs_cold | 154.3 | 0.73 | 4.1 | 0.46 | 3.71 |
+| ss_cold_1v9 | 149.5 | 0.74 | 3.7 | 0.40 | 2.67 |
+| ff_hot_1v7 | 152.0 | 0.61 | 7.5 | 0.36 | 1.68 |
+| ss_cold_rc_low | 146.4 | 0.73 | 4.7 | 0.20 | 3.25 |
+| ss_hot_rc_low | 155.9 | 0.60 | 7.6 | 0.29 | 2.44 |
+| ff_hot_rc_high | 149.6 | 0.64 | 6.0 | 0.56 | 1.48 |
+| ff_cold_rc_high | 147.9 | 0.75 | 4.1 | 0.46 | 1.61 |
+| sf_hot | 144.8 | 0.64 | 7.6 | 0.33 | 1.74 |
+| sf_cold | 143.5 | 0.77 | 4.3 | 0.44 | 1.86 |
+| fs_hot | 163.2 | 0.56 | 7.5 | 0.30 | 2.13 |
+| fs_cold | 156.2 | 0.72 | 4.2 | 0.41 | 2.83 |
 | limit (project) | 142.5 to 157.5 | 0.75 | 0.5 | 0.15 | 5 |
 
 | corner | peak at code 16 (mV) | step error (% of an LSB) | recharge (%) | codes 0 and 31 (mV) | headroom (mV) | switch drop (mV) | DAC at code 31 (mA) | ladder capacitors (pF) |
@@ -236,11 +236,11 @@ Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads hi
 
 Every block works at every crossing. These rows are missed there:
 
-- **Trip point at sf_hot, 142.2 mV.** Over the fifteen corners the trip point spans 142.2 to 157.3 mV, as wide as the 15 mV that the row allows, so no target level centres it. The window's width counts three NMOS-limited edges against two PMOS-limited ones, and the skewed corners move it, which moves how much of the impulse's fall the holds average. A close stage whose rising edge is PMOS-limited (a 0.5 um PMOS in DLY2) brought the sf-to-fs spread from 15 to 10 mV but moved the trip point 13 mV up at tt, and closing the window from B2 instead of A4 put fs_hot at 175 mV. Neither was kept. The target level is set for the five locked corners, and the miss stands in signoff/pending.
+- **Trip point at fs_hot, 163.2 mV.** Over the fifteen corners the trip point spans 143.5 (sf_cold) to 163.2 mV (fs_hot), wider than the 15 mV that the row allows, so no target level centres it. The window's width counts three NMOS-limited edges against two PMOS-limited ones, and the skewed corners move it, which moves how much of the impulse's fall the holds average. In the kit's fs corner the NMOS threshold also rises further than in ss, and the gain falls to 0.56. A close stage whose rising edge is PMOS-limited (a 0.5 um PMOS in DLY2) brought the sf-to-fs spread from 15 to 10 mV but moved the trip point 13 mV up at tt, and closing the window from B2 instead of A4 put fs_hot at 175 mV (both with VCM at 1.45 V). Neither was kept. The target level is set for the five locked corners, and the miss stands in signoff/pending. With VCM at 1.45 V the same corners spanned 142.2 to 157.3 mV.
 - **DAC headroom at fs_hot, 49.5 mV.** The switch's cascode drops 1499 mV there at 5.9 mA, which leaves S at 0.2 V, and the bit units keep 49.5 mV over their Vdsat at code 31. A wider cascode would raise S, but a 50 % wider pair raised the recharge swing to 15 % at ff_cold (Impulse path). The miss stands in signoff/pending.
-- **Hold settling** misses at every crossing, and the gain at all but ff_cold_rc_high and sf_cold, as at the locked corners (signoff/pending).
+- **Hold settling** misses at every crossing, and the gain at all but sf_cold, as at the locked corners (signoff/pending).
 
-The switch's drop at fs_hot meets its 1500 mV by 1 mV, and the comparator's decision takes 4.25 ns at ss_cold_rc_low against 5 ns.
+The switch's drop at fs_hot meets its 1500 mV by 1 mV, and the comparator's decision takes 3.25 ns at ss_cold_rc_low against 5 ns.
 
 ## Logic and co-simulation
 
