@@ -13,13 +13,13 @@ module cupit_model #(
 
     // CURRENT TO PEAK
     parameter real MID_CURRENT = 3.80283e-3,         // A at code 16, model bench's DAC deck at tt
-    parameter real GAIN_MID = 39.9064,               // ohm at MID_CURRENT, model bench's codes deck at tt
-    parameter real GAIN_SLOPE = -961.733,            // ohm per A, same run
-    parameter real DELAY = 0.345936,                 // ns from the trigger crossing at code 16, same run
+    parameter real GAIN_MID = 39.9471,               // ohm at MID_CURRENT, model bench's codes deck at tt
+    parameter real GAIN_SLOPE = -970.637,            // ohm per A, same run
+    parameter real DELAY = 0.345831,                 // ns from the trigger crossing at code 16, same run
 
     // DETECTOR AND COMPARATOR
-    parameter real DETECTOR_TRIP = 0.147579,         // V, peak that balances the holds, model bench's detector deck at tt
-    parameter real DETECTOR_GAIN = 0.708754,         // held difference per volt of peak, same run
+    parameter real DETECTOR_TRIP = 0.149224,         // V, peak that balances the holds, model bench's detector deck at tt
+    parameter real DETECTOR_GAIN = 0.697669,         // held difference per volt of peak, same run
     parameter real COMPARATOR_OFFSET = -4.88281e-6   // V of held difference, model bench's offset deck at tt
 ) (
     input  logic       TRIG,
