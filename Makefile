@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl logic flow packages layout pictures detector-budget $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
+.PHONY: all sim test rtl logic flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
 
 all: sim
 
@@ -59,6 +59,18 @@ detector-budget: packages $(VVP) $(GDS)
 	signoff sim benches/detector_budget.toml detector_budget --corner ss_hot --samples 0 --out build/budget_ss_hot
 	signoff sim benches/detector_budget.toml hold_noise --corner tt --samples 0 --out build/noise_tt
 	signoff sim benches/detector_budget.toml hold_noise --corner ss_hot --samples 0 --out build/noise_ss_hot
+
+# JITTER ESTIMATE
+# .noise at the switch's gate with the edge chain held at the switch's threshold, at tt and ss_hot
+jitter: packages $(GDS)
+	signoff sim benches/jitter.toml jitter_noise --corner tt --samples 0 --out build/jitter_tt
+	signoff sim benches/jitter.toml jitter_noise --corner ss_hot --samples 0 --out build/jitter_ss_hot
+
+# DATASHEET PLOTS
+# From the data files of a signoff run at the five corners (system and codes benches)
+RUNS ?= build/signoff/cupit
+datasheet-plots: packages
+	$(PYTHON) doc/plot_datasheet.py $(RUNS) doc
 
 # TESTS AND SIGN-OFF
 test: packages $(VVP) $(GDS)

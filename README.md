@@ -1,6 +1,6 @@
 # CUPIT
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 230 ps into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak is 150 mV.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 230 ps into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak is 150 mV.
 
 ```
             IREF                                     VCM  VTGT
