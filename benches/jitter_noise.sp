@@ -31,15 +31,16 @@ save v(TRIG) v(trig_src) v(xdut.GSW) v(xdut.S) @m.xprobe.msky130_fd_pr__nfet_01v
 * EDGE AT THE SWITCH
 * The second rising edge, at 25 ns, so the ladder has settled from the operating point
 tran 10p 27n 0 5p
-meas tran vdd_now find v(xdut.GSW) at=24.9n
+meas tran gsw_top find v(xdut.GSW) at=24.9n
 meas tran source_level find v(xdut.S) at=24.9n
 meas tran threshold_step find @m.xprobe.msky130_fd_pr__nfet_01v8[vth] at=24.9n
 let threshold = source_level + threshold_step
-let trig_half = vdd_now / 2
+* TRIG's crossing is taken at half of GSW's high level, which sits about 2 % under VDD
+let trig_half = gsw_top / 2
 meas tran trig_time when v(TRIG)=trig_half rise=2
 meas tran gsw_time when v(xdut.GSW)=threshold fall=2
-let gsw_high = 0.9 * vdd_now
-let gsw_low = 0.1 * vdd_now
+let gsw_high = 0.9 * gsw_top
+let gsw_low = 0.1 * gsw_top
 meas tran fall_start when v(xdut.GSW)=gsw_high fall=2
 meas tran fall_end when v(xdut.GSW)=gsw_low fall=2
 let trig_slope_v = deriv(v(TRIG))
@@ -66,7 +67,7 @@ save all
 * with the switch's state, which is positive feedback at DC and leaves no operating point near the threshold.
 alter rbond_vdd = 1u
 set low_text = 0
-set high_text = "$&vdd_now"
+set high_text = "$&gsw_top"
 repeat 24
   let middle = ($low_text + $high_text) / 2
   set middle_text = "$&middle"
