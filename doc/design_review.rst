@@ -23,8 +23,8 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - codes 0 and 31: X charges through the cascode's overdrive before the release, which moves the peak by 15 to 24 ps and the gain between the end codes
      - risk to delay_spread and model_agreement
      - switch and cascode share the node X; a PMOS lifts X to VDD at the release, so the cascode stops at once
-     - codes bench prints delay_spread_ps and the delay at codes 0, 16 and 31 at every corner; the model bench is not built yet
-     - met: 3.5 to 10.6 ps over five corners; model part open (pending row model_agreement)
+     - codes bench prints delay_spread_ps and the delay at codes 0, 16 and 31 at every corner; the model bench compares the model with the transistors over 32 codes (model_agreement)
+     - met: 3.5 to 10.6 ps over five corners; the model within 0.22 to 1.10 % of the transistors over five corners
    * - 3
      - every corner: the gated followers settle well below the impulse's top, so a target of 150 mV plus half an LSB calibrates far too high
      - breaks peak_calibrated
@@ -53,14 +53,14 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - ff_hot, a pause of a few microseconds inside a bit: leakage charges the floating holds and the bit is kept whatever the code
      - breaks the function when the trigger pauses during a search
      - the port table requires TRIG without a gap from RST_N to DONE; a gap needs a new RST_N pulse
-     - `make sweep-gap`: 5 us gap after R2 of bit 1 at ff_hot, on the schematic
-     - recorded: the search ends at code 18 (169.6 mV) against 16 (159.5 mV) without the gap, so the rule stands
+     - `make sweep-gap`: 5 us gap after R2 of bit 1 at ff_hot, drawn blocks extracted
+     - recorded: the search ends at code 13 (142.7 mV) against 14 (147.1 mV) without the gap, so the rule stands
    * - 8
      - a part whose right code is 0 or 31: "all decisions equal" flags good parts and clipped parts alike
      - CLIP cannot be trusted
      - CLIP means that the search ended at code 0 or 31 (rtl/cupit_cal.sv)
      - logic bench cases with gains of 0.66, 0.69, 1.95 and 2.05 times typical, checking CODE and CLIP
-     - open: the logic bench is not built yet (pending item logic_bench)
+     - met: the logic bench ends on the expected code and CLIP at all five gains (codes 31, 31, 15, 0, 0), with restarts and at 20 % duty; 0 failures
    * - 9
      - every corner: an inductor modelled with a series resistance for its Q leaves a same-sign shoulder that a lobe figure may miss
      - risk to lobe
@@ -223,8 +223,8 @@ Before the detector and the DAC bias were rebuilt, their revised description was
      - ss_hot, references and reset released together: the 93 kohm gate resistors are 5 to 26 mV from settled at the first strobe
      - major
      - RST_N must stay low for 2 us after VCM, VTGT and IREF are valid (port table)
-     - `make sweep-startup`: references ramp from 0 V over 100 ns and RST_N follows 2 us later at ss_hot, on the schematic
-     - recorded: the same final code (19) as with settled references
+     - `make sweep-startup`: references ramp from 0 V over 100 ns and RST_N follows 2 us later at ss_hot, drawn blocks extracted
+     - recorded: @@R6@@
    * - R7
      - any code: with the dump fully on before the switch opens, S cannot stay still at the release
      - major

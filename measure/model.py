@@ -219,20 +219,27 @@ def worst_error(model, transistors):
     return worst, where
 
 
-def run_model(folder):
-    folder = os.path.abspath(folder)
-    binary = os.path.join(folder, "model_codes.vvp")
-    compile_command = ["iverilog", "-g2012", "-Wall", "-I", folder, "-s", "cupit_model_codes", "-o", binary,
-                       os.path.join(ROOT, "benches/model_codes.sv"), os.path.join(ROOT, "rtl/cupit_model.sv")]
-    result = subprocess.run(compile_command, capture_output=True, text=True)
+def icarus(folder, top, sources, log_name, parameters=()):
+    """Compiles the sources with the folder's parameter include and runs top; returns what it printed."""
+    binary = os.path.join(folder, top + ".vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-I", folder, "-s", top, "-o", binary,
+               *[f"-P{top}.{name}={value}" for name, value in parameters],
+               *[os.path.join(ROOT, source) for source in sources]]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "model_codes.log"), "w") as handle:
+    with open(os.path.join(folder, log_name), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"vvp exited with {result.returncode}")
-    return model_codes(result.stdout)
+    return result.stdout
+
+
+def run_model(folder):
+    folder = os.path.abspath(folder)
+    output = icarus(folder, "cupit_model_codes", ["benches/model_codes.sv", "rtl/cupit_model.sv"], "model_codes.log")
+    return model_codes(output)
 
 
 def main():

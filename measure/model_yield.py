@@ -2,13 +2,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from measure.model import icarus  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,11 +21,11 @@ HIGH_LIMIT = 172.5   # mV
 # bench, 30 samples), in mV. Mismatch runs only at tt and ss_hot, so the other corners take the larger
 # of the two detector figures.
 SIGMAS = {
-    "tt": (2.08, 1.37),
-    "ss_cold": (2.61, 1.37),
-    "ff_hot": (2.61, 1.37),
-    "ss_hot": (2.61, 1.37),
-    "ff_cold": (2.61, 1.37),
+    "tt": (2.17, 1.39),
+    "ss_cold": (3.00, 1.39),
+    "ff_hot": (3.00, 1.39),
+    "ss_hot": (3.00, 1.39),
+    "ff_cold": (3.00, 1.39),
 }
 
 DRAW_LINE = re.compile(r"^draw (\d+) code (\d+) expected (\d+) clip ([01xz]) done ([01xz]) periods (\d+) "
@@ -82,22 +82,14 @@ def run_corner(corner, folder, draws, seed):
     if not os.path.isfile(os.path.join(folder, PARAMETER_FILE)):
         raise MeasureError(f"{corner}: no {PARAMETER_FILE} in {folder}")
     detector_sigma, comparator_sigma = SIGMAS[corner]
-    binary = os.path.join(folder, "model_yield.vvp")
-    command = ["iverilog", "-g2012", "-Wall", "-I", folder, "-s", "cupit_model_yield", "-o", binary,
-               f"-Pcupit_model_yield.DRAWS={draws}", f"-Pcupit_model_yield.SEED={seed}",
-               f"-Pcupit_model_yield.DETECTOR_SIGMA={detector_sigma * 1e-3}",
-               f"-Pcupit_model_yield.COMPARATOR_SIGMA={comparator_sigma * 1e-3}",
-               os.path.join(ROOT, "benches/model_yield.sv"), os.path.join(ROOT, "rtl/cupit_model.sv"),
-               os.path.join(ROOT, "rtl/cupit_cal.sv")]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"{corner}: iverilog failed: {result.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "model_yield.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"{corner}: vvp exited with {result.returncode}")
-    peaks, failures = draws_from_log(result.stdout, draws)
+    parameters = [("DRAWS", draws), ("SEED", seed), ("DETECTOR_SIGMA", detector_sigma * 1e-3),
+                  ("COMPARATOR_SIGMA", comparator_sigma * 1e-3)]
+    try:
+        output = icarus(folder, "cupit_model_yield", ["benches/model_yield.sv", "rtl/cupit_model.sv", "rtl/cupit_cal.sv"],
+                        "model_yield.log", parameters)
+    except MeasureError as error:
+        raise MeasureError(f"{corner}: {error}") from None
+    peaks, failures = draws_from_log(output, draws)
     return distribution(peaks), failures
 
 

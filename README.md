@@ -1,6 +1,6 @@
 # CUPIT
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 230 ps into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak is 150 mV.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak lies near 150 mV at every corner.
 
 ```
             IREF                                     VCM  VTGT
@@ -16,7 +16,7 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 18 min on 8 cores shared with other runs, 14 min alone before the last detector change), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, and the model, the logic bench and the flow are not built yet, all listed in `signoff/pending`.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 18 min on 8 cores shared with other runs), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, both listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS.
 
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
@@ -46,12 +46,15 @@ Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.
 | detector gain | detector | 0.698 | 0.716 | 0.653 | 0.590 | 0.751 | 0.75 (project) |
 | hold settling, fourth window (mV) | detector | 5.13 | 4.31 | 6.56 | 6.92 | 4.38 | 0.5 (project) |
 | window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
+| model against transistors, worst of 32 codes (%) | model | 0.99 | 0.74 | 0.22 | 0.47 | 1.10 | 10 |
+| failed checks of the logic bench, unknown outputs after reset | logic | 0, 0 |  |  |  |  | 0, 0 |
+| routing violations, setup and hold slack (ns) | flow | 0, 0.532, 0.103 |  |  |  |  | 0, 0, 0 |
 
 The loop ends within one LSB under the detector bench's trip point at every corner. The hold-settling row is missed because the comparator's input pair drags both holds between strobes, and the trip point's sigma at ss_hot meets its 3 mV with nothing to spare (2.997 mV). Both are described in the design notes. The system bench's trigger-to-peak delay runs from 286 ps at ff_cold to 422 ps at ss_hot. The crossed corners that the conditions allow beside these five (`make crossed-corners`) are in the design notes.
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 
-The plot is the last impulse of `make sim`, the whole circuit at tt after calibration, with the drawn blocks from their extraction (151.6 mV at code 16).
+The plot is the last impulse of the CI run's system bench at tt, the whole circuit after calibration with the drawn blocks from their extraction (146.8 mV at code 15). `make sim` makes the same run and redraws it.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 

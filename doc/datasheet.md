@@ -47,7 +47,7 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 12
 
 ## Performance
 
-The figures below come from one CI run of `signoff run signoff/cupit.toml` on the design with VCM at 1.5 V and a target level of 119.8 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics. signoff labels such a mixed netlist "schematic", and the tables below say "mixed". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches.
+The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 18 min on 8 cores shared with other runs) on the design with VCM at 1.5 V and a target level of 119.8 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics. signoff labels such a mixed netlist "schematic", and the tables below say "mixed". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches.
 
 ### Impulse and calibration (system bench, whole circuit with its logic, mixed)
 
@@ -96,16 +96,18 @@ Figures in bold miss their limit. The trip point's sigma at ss_hot is 2.997 mV a
 
 ### Model (model bench, mixed)
 
-The model bench was not part of the CI run above. Its figures come from `make model` and `make yield` runs recorded in the design notes (section Model), made before VCM moved from 1.45 to 1.5 V and the target level from 118.8 to 119.8 mV. They have not been run again at the new levels.
+The model bench ran in the same CI run. It takes the model's parameters from its own block runs at each corner and compares the model's peak with the transistors' over the 32 codes. The yield row is `make yield`'s model search over 10,000 draws (seed 1) of the detector's and the comparator's offsets, with those parameters and the CI run's thirty-sample sigmas (2.17 mV at tt and 3.00 mV elsewhere at the port for the detector, 1.39 mV at the holds for the comparator). It is a model figure.
 
 | row | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| model against transistors, worst of 32 codes (%) | 0.98 | 0.70 | 0.21 | 0.46 | 1.10 | 10 |
-| calibrated peak over 10,000 offset draws, model (mV) | 134.3 to 156.1 | 131.3 to 158.1 | 133.2 to 160.9 | 134.9 to 162.0 | 132.5 to 159.3 | 127.5 to 172.5 |
+| model against transistors, worst of 32 codes (%) | 0.99 | 0.74 | 0.22 | 0.47 | 1.10 | 10 |
+| calibrated peak over 10,000 offset draws, model, min to max (mV) | 134.5 to 160.5 | 127.9 to 158.6 | 133.3 to 161.0 | 139.3 to 169.7 | 132.6 to 159.4 | 127.5 to 172.5 |
+| same, mean and 3 sigma (mV) | 147.0, 9.7 | 143.7, 11.4 | 147.6, 11.8 | 153.5, 12.0 | 146.1, 11.3 | |
+| draws inside 127.5 to 172.5 mV (%) | 100 | 100 | 100 | 100 | 100 | |
 
 ### Logic (logic bench and flow, no corner)
 
-These come from `make logic` and `make flow`, recorded in the design notes (section Logic bench and flow), and were not part of the CI run above.
+These ran in the same CI run, as the command benches logic and flow.
 
 | row | figure | limit |
 |---|---|---|
@@ -114,6 +116,8 @@ These come from `make logic` and `make flow`, recorded in the design notes (sect
 | routing, antenna and design-rule violations | 0 | 0 |
 | worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | 0.532 | 0 |
 | worst hold slack, same corners (ns) | 0.103 | 0 |
+
+The four planted faults are caught in that run: the DAC's steering labels swapped (LVS) and bit 4 built with eight units (its full-scale row) in the DAC's configuration, and the replica's follower at half width (trip point) and the logic keeping a bit on the wrong decision (logic bench) in the main one.
 
 ### Drawn blocks (each block's own configuration, extracted)
 
@@ -177,13 +181,12 @@ Both runs are `make jitter` (about 75 s of ngspice CPU a corner). The estimate i
 These are copied from signoff/pending, the list that CI prints:
 
 - **Detector gain**, 0.59 at ss_hot (0.70 tt, 0.72 ss_cold, 0.65 ff_hot, 0.75 ff_cold) against 0.75. The window switch's resistance leaves the holds partly averaging the source node. A first cut, body-on-source followers with a divided replica, and a narrow window with small holds were tried (3 attempts).
-- **Hold settling**, 6.9 mV at ss_hot (5.1 tt, 4.3 ss_cold, 6.6 ff_hot, 4.4 ff_cold) against 0.5 mV. After each strobe the comparator's tail creeps up through its input pair and drags both holds by 4 to 6 mV over a bit, while their difference moves 0.2 to 0.8 mV. A lower reset level, seven and nine sink units, a wider window NOR, the tail precharged to VDD, an NMOS tail precharge and PMOS input followers were tried (6 attempts).
-- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 142.2 mV at sf_hot against 142.5 mV (157.3 mV at fs_hot, 0.2 mV inside), and the DAC headroom 49.5 mV at fs_hot against 50 mV. The skewed corners move the detector window's width through its NMOS-to-PMOS balance.
+- **Hold settling**, 6.9 mV at ss_hot (5.1 tt, 4.3 ss_cold, 6.6 ff_hot, 4.4 ff_cold) against 0.5 mV. After each strobe the comparator's tail creeps up through its input pair and drags both holds by 4 to 7 mV over a bit, while their difference moves 0.2 to 0.8 mV. A lower reset level, seven and nine sink units, a wider window NOR, the tail precharged to VDD, an NMOS tail precharge and PMOS input followers were tried (6 attempts).
+- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 163.2 mV at fs_hot against 157.5 mV (143.5 mV at sf_cold), and the DAC headroom 49.5 mV at fs_hot against 50 mV. The skewed corners move the detector window's width through its NMOS-to-PMOS balance. A PMOS-limited close stage and a close from B2 were tried (2 attempts).
 
 The loop still ends within one LSB under the detector's trip point at every corner, and the calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners.
 
 Not built or not run in the figures above:
 
-- The model, logic and flow rows were not in the CI run of the performance tables, and the model's figures predate the present VCM and target level.
 - The detector, the comparator and the edge chain are not drawn, so no figure here is from a fully extracted core.
-- The mismatch samples of the system bench were run at tt only in CI. Eight samples each at ss_hot and ff_cold ran on the schematic (`make mismatch-corners`, design notes, section Recorded runs).
+- The mismatch samples of the system bench run at tt in CI. Eight samples each at ss_hot and ff_cold give 148.4 to 155.9 mV and 143.9 to 149.4 mV (`make mismatch-corners`, design notes, section Recorded runs).

@@ -170,37 +170,37 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 
 ## Recorded runs
 
-These runs are longer than CI allows and are make targets. They run on the schematic, where a system run takes half the time of the extraction. The drawn blocks' schematics carry no wire loads now, so the schematic reads a few mV higher than the extraction (157.2 against 152.4 mV calibrated at tt, and 163.9 against 155.6 mV at ss_hot).
+These runs are longer than CI allows and are make targets. They run with the switch, the DAC and the ladder capacitors from their extraction, as CI does, on the design with VCM at 1.5 V and a target level of 119.8 mV. Runs of earlier versions on the schematic, which had lost the drawn blocks' wire loads and read 4 to 8 mV high, are replaced by these.
 
 `make sweeps`, whole circuit with its logic (system bench), one run each:
 
 | run | corner | calibrated peak (mV) | final code | periods to DONE | missed impulses | supply (mA) |
 |---|---|---|---|---|---|---|
-| VDD 1.7 V | tt | 157.19 | 18 | 28 | 0 | 8.22 |
-| VDD 1.8 V | tt | 157.17 | 17 | 28 | 0 | 8.41 |
-| VDD 1.9 V | tt | 161.53 | 17 | 28 | 0 | 8.58 |
-| VDD 1.7 V | ff_hot | 157.36 | 17 | 28 | 0 | 8.55 |
-| VDD 1.8 V | ff_hot | 161.04 | 17 | 28 | 0 | 8.73 |
-| VDD 1.9 V | ff_hot | 159.48 | 16 | 28 | 0 | 8.89 |
-| VDD 1.7 V | ss_hot | 163.27 | 19 | 28 | 0 | 8.38 |
-| VDD 1.8 V | ss_hot | 163.85 | 18 | 28 | 0 | 8.56 |
-| VDD 1.9 V | ss_hot | 163.38 | 17 | 28 | 0 | 8.72 |
-| TRIG at 20 % duty | tt | 156.52 | 17 | 27 | 0 | 8.38 |
-| 5 us gap after R2 of bit 1 | ff_hot | 169.63 | 18 | (gap) | 0 | 8.89 |
-| IREF at 80 % | tt | 164.23 | 27 | 28 | 0 | 6.78 |
-| IREF at 120 % | tt | 153.45 | 11 | 28 | 0 | 10.00 |
-| VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | 162.82 | 19 | 28 | 0 | 8.38 |
+| VDD 1.7 V | tt | 142.81 | 15 | 28 | 0 | 8.23 |
+| VDD 1.8 V | tt | 146.85 | 15 | 28 | 0 | 8.42 |
+| VDD 1.9 V | tt | 146.04 | 14 | 28 | 0 | 8.59 |
+| VDD 1.7 V | ff_hot | 145.49 | 15 | 28 | 0 | 8.57 |
+| VDD 1.8 V | ff_hot | 148.79 | 15 | 28 | 0 | 8.74 |
+| VDD 1.9 V | ff_hot | 147.15 | 14 | 28 | 0 | 8.91 |
+| VDD 1.7 V | ss_hot | 151.68 | 17 | 28 | 0 | 8.39 |
+| VDD 1.8 V | ss_hot | 147.82 | 15 | 28 | 0 | 8.57 |
+| VDD 1.9 V | ss_hot | 151.42 | 15 | 28 | 0 | 8.73 |
+| TRIG at 20 % duty | tt | 145.02 | 15 | 27 | 0 | 8.39 |
+| 5 us gap after R2 of bit 1 | ff_hot | 142.70 | 13 | (gap) | 0 | 8.91 |
+| IREF at 80 % | tt | 151.72 | 24 | 28 | 0 | 6.79 |
+| IREF at 120 % | tt | 141.42 | 9 | 28 | 0 | 10.01 |
+| VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | @@STARTUP@@ |
 
-Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends two codes above the run without a gap (18 against 16, 169.6 against 159.5 mV), as the design review's finding 7 expects from leakage onto the floating holds. The port table therefore keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 27, inside the range. The power-up run ends on the same code as the run with settled references, so 2 us from valid references to the release of RST_N is enough for the 93 kohm gate resistors at ss_hot. The 20 % duty run counts 27 periods against 28, and we did not look into why.
+Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends one code under the run without a gap (13 against 14, 142.7 against 147.1 mV). With the window switches' body on VSS the floating holds now drift the other way, so the design review's finding 7 still stands, and the port table keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 24, inside the range. The 20 % duty run counts 27 periods against 28, because DONE rises at a falling edge, which comes 6 ns earlier in the period at 20 % duty.
 
-`make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and at ff_cold, on the schematic:
+`make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and at ff_cold:
 
 | corner | calibrated peak without mismatch (mV) | eight samples (mV) | final codes | missed impulses |
 |---|---|---|---|---|
-| ss_hot | 163.25 | 158.04 to 165.47 | 18 to 20 | 0 |
-| ff_cold | 151.46 | 150.32 to 156.55 | 15 to 16 | 0 |
+| ss_hot | 151.68 | 148.36 to 155.93 | 16 to 18 | 0 |
+| ff_cold | 144.69 | 143.93 to 149.41 | 14 to 15 | 0 |
 
-Every sample meets the specification's 127.5 to 172.5 mV. The schematic reads higher than the extraction at ss_hot (163.3 against 155.9 mV without mismatch). The samples were not run on the extraction.
+Every sample meets the specification's 127.5 to 172.5 mV and the stretch row's 139.5 to 160.5 mV. The runs without mismatch give the same figures as the CI run.
 
 ### Crossed corners
 
@@ -279,27 +279,27 @@ The model then runs over the 32 codes in Icarus (benches/model_codes.sv) and pea
 
 | corner | fixed block (mA) | bit 0 (uA) | gain at code 16 (ohm) | delay (ps) | trip point (mV) | detector gain | comparator offset (mV) | peak error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.903 | 118.7 | 39.91 | 345.9 | 147.58 | 0.709 | -0.005 | 0.98 at code 16 |
-| ss_cold | 1.803 | 112.5 | 38.61 | 401.6 | 144.96 | 0.724 | 0.288 | 0.70 at code 12 |
-| ff_hot | 2.003 | 124.9 | 39.08 | 316.9 | 147.75 | 0.663 | -0.005 | 0.21 at code 16 |
-| ss_hot | 1.926 | 119.9 | 38.18 | 419.4 | 151.68 | 0.616 | -0.005 | 0.46 at code 4 |
-| ff_cold | 1.893 | 118.2 | 40.92 | 281.7 | 146.97 | 0.756 | 0.005 | 1.10 at code 12 |
+| tt | 1.903 | 118.7 | 39.95 | 345.8 | 149.22 | 0.698 | -0.005 | 0.99 at code 16 |
+| ss_cold | 1.803 | 112.5 | 38.75 | 401.0 | 145.57 | 0.716 | 0.093 | 0.74 at code 12 |
+| ff_hot | 2.003 | 124.9 | 39.10 | 316.9 | 149.96 | 0.653 | -0.005 | 0.22 at code 7 |
+| ss_hot | 1.926 | 119.9 | 38.28 | 419.2 | 155.48 | 0.590 | -0.005 | 0.47 at code 6 |
+| ff_cold | 1.893 | 118.2 | 40.95 | 281.7 | 148.42 | 0.751 | -0.005 | 1.10 at code 12 |
 
-The error left is the gain's curvature, within about 1 % over the range. The bench takes 130 to 170 s of ngspice CPU a corner, most of it in the codes deck (85 to 129 s), with the detector deck at 28 to 37 s and the offset deck at 7 to 11 s. These were timed with two runs sharing the machine.
+These come from the model bench in the CI run of `signoff run signoff/cupit.toml`, with VCM at 1.5 V and a target level of 119.8 mV. The error left is the gain's curvature, within about 1 % over the range. The bench takes 130 to 170 s of ngspice CPU a corner, most of it in the codes deck (85 to 129 s), with the detector deck at 28 to 37 s and the offset deck at 7 to 11 s. These were timed with two runs sharing the machine.
 
-`make yield` runs the model with rtl/cupit_cal.sv (benches/model_yield.sv) over 10,000 draws (seed 1) of the detector's trip point and the comparator's offset. The sigmas are the thirty-sample figures of the detector bench (2.08 mV at the port at tt, 2.61 mV at ss_hot) and of the offset bench (1.37 mV at the holds at tt). Mismatch is run only at tt and ss_hot, so the other corners take the larger detector figure.
+`make yield` runs the model with rtl/cupit_cal.sv (benches/model_yield.sv) over 10,000 draws (seed 1) of the detector's trip point and the comparator's offset. The sigmas are the thirty-sample figures of the same CI run, from the detector bench (2.17 mV at the port at tt, 3.00 mV at ss_hot) and the offset bench (1.39 mV at the holds at tt). Mismatch is run only at tt and ss_hot, so the other corners take the larger detector figure. Each corner's parameters are the CI run's model_parameters.svh (`python3 measure/model_yield.py --draws 10000 --seed 1 --out build/yield.txt CORNER=FOLDER ...`, as `make yield` calls it).
 
 | corner | mean (mV) | sigma (mV) | min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside 127.5 to 172.5 mV |
 |---|---|---|---|---|---|---|---|
-| tt | 145.34 | 3.15 | 134.33 | 156.05 | 135.91 | 154.78 | 100 % |
-| ss_cold | 143.39 | 3.45 | 131.30 | 158.08 | 133.03 | 153.75 | 100 % |
-| ff_hot | 145.36 | 3.61 | 133.19 | 160.90 | 134.52 | 156.19 | 100 % |
-| ss_hot | 149.67 | 3.65 | 134.93 | 161.99 | 138.71 | 160.62 | 100 % |
-| ff_cold | 144.67 | 3.46 | 132.46 | 159.25 | 134.29 | 155.05 | 100 % |
+| tt | 146.98 | 3.22 | 134.48 | 160.47 | 137.34 | 156.63 | 100 % |
+| ss_cold | 143.71 | 3.79 | 127.87 | 158.62 | 132.34 | 155.08 | 100 % |
+| ff_hot | 147.59 | 3.94 | 133.29 | 161.00 | 135.78 | 159.40 | 100 % |
+| ss_hot | 153.49 | 4.01 | 139.31 | 169.74 | 141.44 | 165.53 | 100 % |
+| ff_cold | 146.10 | 3.77 | 132.59 | 159.39 | 134.78 | 157.42 | 100 % |
 
 Every search ended on the code that the model predicts (the largest code whose peak is below the trip level). The mean sits about half an LSB under each corner's trip point, because the search keeps the largest code below it. These figures hold the model's offsets alone, and leave out the system's hold settling and the comparator's kick on the holds.
 
-The planted fault replica_follower_half_width draws the replica's follower at 20 um against 40 um. On a patched copy the detector bench's trip point fell from 147.6 to 62.5 mV at tt and from 151.7 to 31.6 mV at ss_hot, so the trip_point row fails. The model bench runs the same deck for its DETECTOR_TRIP.
+The planted fault replica_follower_half_width draws the replica's follower at 20 um against 40 um. On a patched copy, with VCM at 1.45 V, the detector bench's trip point fell from 147.6 to 62.5 mV at tt and from 151.7 to 31.6 mV at ss_hot, so the trip_point row fails. In the CI run signoff's faults check catches it, and the logic fault cal_keep_inverted too (faults, 2 of 2). The model bench runs the same deck for its DETECTOR_TRIP.
 
 ## Layout
 
