@@ -224,7 +224,7 @@ Before the detector and the DAC bias were rebuilt, their revised description was
      - major
      - RST_N must stay low for 2 us after VCM, VTGT and IREF are valid (port table)
      - `make sweep-startup`: references ramp from 0 V over 100 ns and RST_N follows 2 us later at ss_hot, drawn blocks extracted
-     - recorded: @@R6@@
+     - recorded: one code over the run with settled references (18 against 17, 155.2 against 151.7 mV), inside the specification; a longer wait was not run
    * - R7
      - any code: with the dump fully on before the switch opens, S cannot stay still at the release
      - major

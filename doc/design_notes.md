@@ -189,9 +189,9 @@ These runs are longer than CI allows and are make targets. They run with the swi
 | 5 us gap after R2 of bit 1 | ff_hot | 142.70 | 13 | (gap) | 0 | 8.91 |
 | IREF at 80 % | tt | 151.72 | 24 | 28 | 0 | 6.79 |
 | IREF at 120 % | tt | 141.42 | 9 | 28 | 0 | 10.01 |
-| VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | @@STARTUP@@ |
+| VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | 155.16 | 18 | 28 | 0 | 8.39 |
 
-Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends one code under the run without a gap (13 against 14, 142.7 against 147.1 mV). With the window switches' body on VSS the floating holds now drift the other way, so the design review's finding 7 still stands, and the port table keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 24, inside the range. The 20 % duty run counts 27 periods against 28, because DONE rises at a falling edge, which comes 6 ns earlier in the period at 20 % duty.
+Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends one code under the run without a gap (13 against 14, 142.7 against 147.1 mV). With the window switches' body on VSS the floating holds now drift the other way, so the design review's finding 7 still stands, and the port table keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 24, inside the range. The power-up run ends one code over the run with settled references (18 against 17, 155.2 against 151.7 mV), inside the specification, so at ss_hot the detector's 93 kohm gate resistors are still a little short of settled 2 us after the references. A longer wait was not run. The 20 % duty run counts 27 periods against 28, because DONE rises at a falling edge, which comes 6 ns earlier in the period at 20 % duty.
 
 `make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and at ff_cold:
 
