@@ -82,7 +82,7 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives) and `make detector-budget` (the trip point's mismatch by device group, and the holds' noise).
+`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives) `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make yield` (the model's search over 10,000 offset draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
 
 The project needs these tools on the machine:
 
@@ -115,9 +115,10 @@ TRIG must run without a gap from the release of RST_N until DONE rises. A gap le
 |---|---|
 | layout/ | the scripts that draw the switch, the DAC and the ladder capacitors, and the one that plots them |
 | spice/ | one block a file: cupit_edge, cupit_switch, cupit_dac, cupit_ladder_caps, cupit_detector, cupit_comparator, and the levels above them (cupit_ladder, cupit_analog, cupit) |
-| rtl/ | the calibration logic and its wrapper for d_cosim |
-| benches/ | ngspice decks, the shared bench conditions and the time grid |
-| measure/ | the measurement scripts that the benches run after ngspice |
+| rtl/ | the calibration logic, its wrapper for d_cosim, and the real-number model of the analog path |
+| benches/ | ngspice decks, the shared bench conditions and the time grid, the model's and the logic's SystemVerilog benches, and the crossed corners |
+| measure/ | the measurement scripts that the benches run after ngspice, and the model bench's and the yield's scripts |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | measurement tests, test inputs and the planted faults |
-| doc/ | design notes, the design review and the impulse plot |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the calibration logic |
+| doc/ | the datasheet, design notes, the design review and the plots with their scripts |
