@@ -224,7 +224,7 @@ Before the detector and the DAC bias were rebuilt, their revised description was
      - major
      - RST_N must stay low for 2 us after VCM, VTGT and IREF are valid (port table)
      - `make sweep-startup`: references ramp from 0 V over 100 ns and RST_N follows 2 us later at ss_hot, drawn blocks extracted
-     - recorded: one code over the run with settled references (18 against 17, 155.2 against 151.7 mV), inside the specification; a longer wait was not run
+     - recorded: code 18 (155.2 mV) against 17 (151.7 mV) with settled references, and code 18 again with a 4 us wait; code 18 sits on the trip point (held difference -0.18 against +0.30 mV), so the 2 us wait stands
    * - R7
      - any code: with the dump fully on before the switch opens, S cannot stay still at the release
      - major

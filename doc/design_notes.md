@@ -191,7 +191,7 @@ These runs are longer than CI allows and are make targets. They run with the swi
 | IREF at 120 % | tt | 141.42 | 9 | 28 | 0 | 10.01 |
 | VCM and VTGT from 0 V over 100 ns, RST_N 2 us later | ss_hot | 155.16 | 18 | 28 | 0 | 8.39 |
 
-Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends one code under the run without a gap (13 against 14, 142.7 against 147.1 mV). With the window switches' body on VSS the floating holds now drift the other way, so the design review's finding 7 still stands, and the port table keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 24, inside the range. The power-up run ends one code over the run with settled references (18 against 17, 155.2 against 151.7 mV), inside the specification, so at ss_hot the detector's 93 kohm gate resistors are still a little short of settled 2 us after the references. A longer wait was not run. The 20 % duty run counts 27 periods against 28, because DONE rises at a falling edge, which comes 6 ns earlier in the period at 20 % duty.
+Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 periods. The 5 us gap inside bit 1 at ff_hot ends one code under the run without a gap (13 against 14, 142.7 against 147.1 mV). With the window switches' body on VSS the floating holds now drift the other way, so the design review's finding 7 still stands, and the port table keeps the rule that a gap before DONE needs a new RST_N pulse. With 80 % of IREF the DAC's LSB shrinks and the search ends at code 24, inside the range. The power-up run ends one code over the run with settled references (18 against 17, 155.2 against 151.7 mV). That is a decision on the edge, not a short wait: code 18 sits on the trip point at ss_hot, with a held difference of -0.18 mV after power-up and +0.30 mV with settled references, and the same run with RST_N released 4 us after the references (`signoff sim signoff/cupit.toml system --corner ss_hot --at ref_ramp=100n --at rst_release=4.012u --samples 0`) ends on the same code 18 at 155.16 mV. Both lie within an LSB of the trip point. The 20 % duty run counts 27 periods against 28, because DONE rises at a falling edge, which comes 6 ns earlier in the period at 20 % duty.
 
 `make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and at ff_cold:
 
