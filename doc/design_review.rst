@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
      - CI time
      - mismatch samples at tt (and the detector's at ss_hot); the DAC drawn with one finger a unit, so its extraction simulates in about two thirds of the time; faults aimed at short benches
      - CI prints each bench's run time
-     - met: .ci/run in a clean clone took 14 min 13 s on 8 cores (96 CPU minutes) with nothing else running, and 18 min 24 s (100 CPU minutes) with other runs beside it; the 13 system runs take about 2100 s and the 65 detector runs about 2200 s
+     - met: .ci/run in a clean clone took 14 min 13 s on 8 cores (96 CPU minutes) with nothing else running, and 17 min 4 s (108 CPU minutes) once the model, logic and flow benches were added; the 13 system runs take about 2100 s and the 65 detector runs about 2200 s
    * - D1
      - ss at 1.7 V and 125 C: a window set by gate delays and a larger nVt add up, so the trip point moves out of the 15 %
      - risk to peak_calibrated outside the three first corners

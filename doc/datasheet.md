@@ -47,7 +47,7 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 12
 
 ## Performance
 
-The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 18 min on 8 cores shared with other runs) on the design with VCM at 1.5 V and a target level of 119.8 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics. signoff labels such a mixed netlist "schematic", and the tables below say "mixed". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches.
+The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 17 min on 8 cores) on the design with VCM at 1.5 V and a target level of 119.8 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics. signoff labels such a mixed netlist "schematic", and the tables below say "mixed". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches.
 
 ### Impulse and calibration (system bench, whole circuit with its logic, mixed)
 
