@@ -27,6 +27,7 @@ Ccode1 CODE1 0 5f
 Ccode0 CODE0 0 5f
 
 .save v(TRIG) v(OUT) v(RST_N) v(DONE) v(CLIP) v(xdut.STROBE) v(xdut.xanalog.VDET) v(xdut.xanalog.VREP)
+.save v(xdut.xanalog.xcomparator.clock)
 .save v(vdd_bond) v(VDD) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 
 .control
@@ -43,6 +44,7 @@ let out = v(OUT)
 let rst_n = v(RST_N)
 let done = v(DONE)
 let strobe = v(xdut.STROBE)
+let clock = v(xdut.xanalog.xcomparator.clock)
 let vdet = v(xdut.xanalog.VDET)
 let vrep = v(xdut.xanalog.VREP)
 let ivdd = (v(vdd_bond) - v(VDD)) / 0.2
@@ -53,6 +55,6 @@ let code1 = v(CODE1)
 let code0 = v(CODE0)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt trig out rst_n done strobe vdet vrep ivdd code4 code3 code2 code1 code0
+wrdata system.txt trig out rst_n done strobe clock vdet vrep ivdd code4 code3 code2 code1 code0
 .endc
 .end

@@ -8,7 +8,7 @@ from measure import waveform  # noqa: E402
 from measure.post import run  # noqa: E402
 
 BITS = ["code4", "code3", "code2", "code1", "code0"]
-COLUMNS = ["trig", "out", "rst_n", "done", "strobe", "vdet", "vrep", "ivdd"] + BITS
+COLUMNS = ["trig", "out", "rst_n", "done", "strobe", "clock", "vdet", "vrep", "ivdd"] + BITS
 
 
 def done_time(record):
@@ -48,10 +48,12 @@ def supply(record):
 
 
 def hold(record):
-    shifts = waveform.hold_shifts(record.time, record["trig"], record["strobe"],
-                                  record["vdet"], record["vrep"], record.vdd)
+    levels = (record.time, record["trig"], record["clock"], record["vdet"], record["vrep"], record.vdd)
+    shifts = waveform.hold_shifts(*levels)
     yield "hold_shift_mv", max(abs(shift) for shift in shifts) * 1e3
     yield "hold_shift_count", len(shifts)
+    settles = waveform.difference_settles(*levels)
+    yield "difference_settle_mv", max(abs(change) for change in settles) * 1e3
 
 
 if __name__ == "__main__":

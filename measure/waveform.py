@@ -422,17 +422,37 @@ def supply_current(t, ivdd, edges, done):
     return mean_between(t, ivdd, after[0], after[-1])
 
 
-def hold_shifts(t, trig, strobe, vdet, vrep, vdd):
-    """Change of VDET - VREP from 1 ns before F4 to each strobe rise."""
-    difference = vdet - vrep
+def strobe_times(t, trig, clock, vdd):
+    """F4 and R4 of each bit: the trigger's last fall and the rise before it, ahead of each clock rise."""
+    rises = crossings(t, trig, vdd / 2, "rising")
     falls = crossings(t, trig, vdd / 2, "falling")
-    shifts = []
-    for rise in crossings(t, strobe, vdd / 2, "rising"):
-        earlier = falls[falls < rise]
-        if earlier.size == 0 or earlier[-1] - HOLD_LEAD < t[0]:
+    times = []
+    for strobe in crossings(t, clock, vdd / 2, "rising"):
+        fall = falls[falls < strobe]
+        if fall.size == 0:
             continue
-        before = value_at(t, difference, earlier[-1] - HOLD_LEAD)
-        shifts.append(value_at(t, difference, rise) - before)
-    if not shifts:
-        raise MeasureError("no strobe rise with a trigger fall before it")
+        rise = rises[rises < fall[-1]]
+        if rise.size == 0 or rise[-1] - HOLD_LEAD < t[0]:
+            continue
+        times.append((strobe, fall[-1], rise[-1]))
+    if not times:
+        raise MeasureError("no comparator clock rise with a whole trigger period before it")
+    return times
+
+
+def hold_shifts(t, trig, clock, vdet, vrep, vdd):
+    """Change of VDET - VREP from 1 ns before F4 to 1 ns after each rise of the comparator's own clock."""
+    difference = vdet - vrep
+    shifts = []
+    for strobe, fall, _ in strobe_times(t, trig, clock, vdd):
+        if strobe + HOLD_LEAD > t[-1]:
+            raise MeasureError("the record ends within 1 ns of a comparator clock rise")
+        shifts.append(value_at(t, difference, strobe + HOLD_LEAD) - value_at(t, difference, fall - HOLD_LEAD))
     return shifts
+
+
+def difference_settles(t, trig, clock, vdet, vrep, vdd):
+    """Change of VDET - VREP over the fourth window of each bit, from 1 ns before R4 to 1 ns before F4."""
+    difference = vdet - vrep
+    return [value_at(t, difference, fall - HOLD_LEAD) - value_at(t, difference, rise - HOLD_LEAD)
+            for _, fall, rise in strobe_times(t, trig, clock, vdd)]

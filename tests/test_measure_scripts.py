@@ -262,7 +262,7 @@ DONE = RELEASE + 27.3 * PERIOD
 FINAL_CODE = 19
 
 
-def system_record(folder, shifts_mv, calibrated=True, settled=True):
+def system_record(folder, shifts_mv, calibrated=True, settled=True, settles_mv=(0.05, -0.15, 0.1, 0.0, 0.02)):
     count = 36
     edges = [edge_time(index) for index in range(count)]
     stop = edges[-1] + 1 * NS
@@ -284,22 +284,27 @@ def system_record(folder, shifts_mv, calibrated=True, settled=True):
     for edge in after:
         ivdd += np.interp(t, [edge + 0.1 * NS, edge + 0.6 * NS, edge + 1.1 * NS], [0, 2e-3, 0])
 
-    # strobes after the fall that ends each bit, VDET - VREP moving around them
+    # strobes after the fall that ends each bit, the comparator's clock 0.2 ns later, VDET - VREP moving
+    # inside each fourth window (settles) and around the clock (shifts)
     falls = [edge + 10 * NS for edge in edges[6:30:5]]
     strobe = np.zeros_like(t)
+    clock = np.zeros_like(t)
     difference = np.zeros_like(t)
-    for fall, shift in zip(falls, shifts_mv):
+    for fall, shift, settle in zip(falls, shifts_mv, settles_mv):
         strobe += VDD * np.clip((t - fall - 0.3 * NS) / (100 * PS), 0, 1)
         strobe -= VDD * np.clip((t - fall - 10 * NS) / (100 * PS), 0, 1)
-        difference += 5 * MV * np.clip((t - fall + 3 * NS) / (50 * PS), 0, 1)
+        clock += VDD * np.clip((t - fall - 0.5 * NS) / (100 * PS), 0, 1)
+        clock -= VDD * np.clip((t - fall - 10.2 * NS) / (100 * PS), 0, 1)
+        difference += 5 * MV * np.clip((t - fall + 13 * NS) / (50 * PS), 0, 1)
+        difference += settle * MV * np.clip((t - fall + 9.6 * NS) / (50 * PS), 0, 1)
         difference += 0.5 * shift * MV * np.clip((t - fall + 0.5 * NS) / (50 * PS), 0, 1)
-        difference += 0.5 * shift * MV * np.clip((t - fall - 0.1 * NS) / (50 * PS), 0, 1)
-        difference += 7 * MV * np.clip((t - fall - 1.5 * NS) / (50 * PS), 0, 1)
+        difference += 0.5 * shift * MV * np.clip((t - fall - 1.1 * NS) / (50 * PS), 0, 1)
+        difference += 7 * MV * np.clip((t - fall - 2.5 * NS) / (50 * PS), 0, 1)
     common = 0.8 + 0.05 * np.sin(t / (60 * NS))
 
     search = [0] * 2 + [16] * 5 + [24] * 5 + [20] * 5 + [18] * 5 + [19] * 5 + [FINAL_CODE] * 9
     columns = {"time": t, "trig": trigger(t), "out": out, "rst_n": rst_n, "done": done,
-               "strobe": strobe, "vdet": common + difference, "vrep": common, "ivdd": ivdd}
+               "strobe": strobe, "clock": clock, "vdet": common + difference, "vrep": common, "ivdd": ivdd}
     for bit in range(4, -1, -1):
         columns[f"code{bit}"] = bit_levels(t, search, bit)
     write_record(folder / "system.txt", columns)
@@ -319,6 +324,7 @@ def test_system_bench(runs, name):
     assert figures["supply_ma"] == pytest.approx(6 + 0.5 * 2 * 1 * NS / PERIOD, rel=1e-3)
     assert figures["hold_shift_mv"] == pytest.approx(0.45, abs=0.002)
     assert figures["hold_shift_count"] == 5
+    assert figures["difference_settle_mv"] == pytest.approx(0.15, abs=0.002)
 
 
 def test_system_bench_peak_still_moving(runs):
@@ -388,7 +394,7 @@ def small_record(folder, bench):
     columns = {
         "impulse": ["trig", "out", "s", "b4", "b3", "b2", "b1", "b0"],
         "codes": ["trig", "out", "b4", "b3", "b2", "b1", "b0"],
-        "system": ["trig", "out", "rst_n", "done", "strobe", "vdet", "vrep", "ivdd",
+        "system": ["trig", "out", "rst_n", "done", "strobe", "clock", "vdet", "vrep", "ivdd",
                    "code4", "code3", "code2", "code1", "code0"],
     }[bench]
     t = time_grid(60 * NS, [])

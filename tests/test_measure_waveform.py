@@ -394,21 +394,28 @@ def test_supply_over_whole_periods():
 
 # HOLD SHIFT
 
-def hold_record(shifts_mv):
-    """Strobe 0.3 ns after each trigger fall, VDET - VREP stepping between them."""
+def hold_record(shifts_mv, settles_mv=None, clock_lead=0.5 * NS, stop=20 * NS):
+    """The comparator's clock 0.5 ns after each trigger fall (F4), VDET - VREP stepping around it.
+
+    Each bit's difference moves by its settle inside the fourth window (from R4), by half its shift before
+    the clock and half after it, and by decoy steps outside both spans."""
+    settles_mv = settles_mv or [0.0] * len(shifts_mv)
     falls = 15.05 * NS + 100 * NS * np.arange(len(shifts_mv))
-    t = uneven_grid(0, falls[-1] + 20 * NS, 20 * PS)
-    trig = VDD * (((t - 5 * NS) % (20 * NS)) < 10 * NS) * (t > 5 * NS)
-    strobe = np.zeros_like(t)
+    t = uneven_grid(0, falls[-1] + stop, 20 * PS)
+    trig = VDD * (((t - 5.05 * NS) % (20 * NS)) < 10 * NS) * (t > 5 * NS)
+    clock = np.zeros_like(t)
     difference = np.zeros_like(t)
-    for fall, shift in zip(falls, shifts_mv):
-        strobe += VDD * ((t > fall + 0.3 * NS) & (t < fall + 5 * NS))
-        difference += 5 * MV * (t > fall - 3 * NS)
+    for fall, shift, settle in zip(falls, shifts_mv, settles_mv):
+        rise = fall - 10 * NS
+        strobe = fall + clock_lead
+        clock += VDD * ((t > strobe) & (t < fall + 5 * NS))
+        difference += 5 * MV * (t > rise - 3 * NS)
+        difference += settle * MV * (t > rise + 0.3 * NS)
         difference += 0.5 * shift * MV * (t > fall - 0.5 * NS)
-        difference += 0.5 * shift * MV * (t > fall + 0.1 * NS)
-        difference += 7 * MV * (t > fall + 1.3 * NS)
+        difference += 0.5 * shift * MV * (t > strobe + 0.6 * NS)
+        difference += 7 * MV * (t > strobe + 1.3 * NS)
     common = 0.8 + 0.05 * np.sin(t / (30 * NS))
-    return t, trig, strobe, common + difference, common
+    return t, trig, clock, common + difference, common
 
 
 @pytest.mark.parametrize("shifts", [[0.2, -0.45, 0.1, 0.3], [0.3, 0.1, 0.2, -0.45], [-0.45, 0.1, 0.3, 0.2]])
@@ -417,6 +424,33 @@ def test_hold_shift_worst_in_any_place(shifts):
     assert len(measured) == len(shifts)
     assert max(abs(shift) for shift in measured) == pytest.approx(0.45 * MV, abs=1e-3 * MV)
     assert measured == pytest.approx([shift * MV for shift in shifts], abs=1e-3 * MV)
+
+
+def test_hold_shift_counts_the_kick_after_the_clock():
+    # half of each shift comes 0.6 ns after the clock rise, where a reading at the rise would miss it
+    measured = waveform.hold_shifts(*hold_record([0.4, 0.4], clock_lead=0.2 * NS), VDD)
+    assert measured == pytest.approx([0.4 * MV, 0.4 * MV], abs=1e-3 * MV)
+
+
+@pytest.mark.parametrize("settles", [[0.15, -0.3, 0.05, 0.1, 0.0], [0.0, 0.05, 0.1, 0.15, -0.3],
+                                     [-0.3, 0.0, 0.15, 0.05, 0.1]])
+def test_difference_settle_worst_in_any_place(settles):
+    measured = waveform.difference_settles(*hold_record([0.45] * 5, settles), VDD)
+    assert measured == pytest.approx([settle * MV for settle in settles], abs=1e-3 * MV)
+    assert max(abs(change) for change in measured) == pytest.approx(0.3 * MV, abs=1e-3 * MV)
+
+
+def test_hold_shift_needs_a_clock_rise():
+    t, trig, clock, vdet, vrep = hold_record([0.1, 0.2])
+    with pytest.raises(MeasureError, match="no comparator clock rise"):
+        waveform.hold_shifts(t, trig, np.zeros_like(t), vdet, vrep, VDD)
+    with pytest.raises(MeasureError, match="no comparator clock rise"):
+        waveform.difference_settles(t, trig, np.zeros_like(t), vdet, vrep, VDD)
+
+
+def test_hold_shift_needs_the_record_after_the_clock():
+    with pytest.raises(MeasureError, match="within 1 ns"):
+        waveform.hold_shifts(*hold_record([0.1, 0.2], stop=1.2 * NS), VDD)
 
 
 @pytest.mark.parametrize("peaks, expected", [
