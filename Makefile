@@ -5,7 +5,7 @@ PYTHON ?= python3
 RTL := rtl/cupit_cal.sv rtl/cupit_cal_cosim.sv
 VVP := build/rtl/cupit_cal.vvp
 BENCHES := impulse codes system detector offset model
-SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref sweep-startup
+SWEEPS := sweep-supply sweep-duty sweep-gap sweep-iref sweep-startup sweep-detector-supply sweep-short-high sweep-short-low
 DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -84,7 +84,8 @@ test: packages $(VVP) $(GDS)
 # its table, so make goes on past it.
 mismatch-corners: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot,ff_cold --samples 8 -j 8 --out build/mismatch_corners
-	cat build/mismatch_corners/spec/table.md
+	-signoff sim $(CONFIG) detector --corner ss_cold,ff_hot,ff_cold --samples 30 -j 8 --out build/mismatch_detector
+	cat build/mismatch_corners/spec/table.md build/mismatch_detector/spec/table.md
 
 # Each block's short bench once at the crossings in benches/crossed/corners.toml, beside the locked corners
 CROSSED := ss_cold_1v9,ff_hot_1v7,ss_cold_rc_low,ss_hot_rc_low,ff_hot_rc_high,ff_cold_rc_high,sf_hot,sf_cold,fs_hot,fs_cold
@@ -95,7 +96,9 @@ crossed-corners: packages $(VVP) $(GDS)
 		config=$${run%%:*}; bench=$${run##*:}; \
 		signoff sim benches/crossed/$$config.toml $$bench --corner $(CROSSED) --samples 0 -j 8 --out build/crossed_$$bench; \
 	done
+	-signoff sim benches/crossed/cupit.toml system --corner fs_hot,sf_cold --samples 0 -j 2 --out build/crossed_system
 	for run in $(CROSSED_RUNS); do cat build/crossed_$${run##*:}/spec/table.md; done
+	cat build/crossed_system/spec/table.md
 
 sweeps: $(SWEEPS)
 	for sweep in $(SWEEPS); do echo "== $$sweep"; cat build/$$sweep/spec/table.md; done
@@ -108,6 +111,21 @@ sweep-duty: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner tt --at thigh=3.9n --samples 0 --out build/$@
 
 # 5 us without a trigger after R2 of bit 1, the twentieth rising edge
+# The shortest high and low phases that the port table allows, 3 ns and 7 ns at VDD/2 with 100 ps edges
+sweep-short-high: packages $(VVP) $(GDS)
+	-signoff sim $(CONFIG) system --corner ss_hot,ss_cold --at thigh=2.9n --samples 0 -j 2 --out build/$@
+	-signoff sim $(CONFIG) detector --corner ss_hot,ss_cold --at thigh=2.9n --samples 0 -j 2 --out build/$@_detector
+	cat build/$@_detector/spec/table.md
+
+sweep-short-low: packages $(VVP) $(GDS)
+	-signoff sim $(CONFIG) system --corner ss_hot,ss_cold --at thigh=12.9n --samples 0 -j 2 --out build/$@
+	-signoff sim $(CONFIG) detector --corner ss_hot,ss_cold --at thigh=12.9n --samples 0 -j 2 --out build/$@_detector
+	cat build/$@_detector/spec/table.md
+
+# The detector bench at both ends of the supply at the four outer corners
+sweep-detector-supply: packages $(VVP) $(GDS)
+	-signoff sim $(CONFIG) detector --corner ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.7,1.9 --samples 0 -j 8 --out build/$@
+
 sweep-gap: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ff_hot --at gap_edge=20 --at gap_length=5u --samples 0 --out build/$@
 
