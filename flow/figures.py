@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import sys
 
@@ -23,6 +24,8 @@ def report_values(text, source):
             values[key] = float(found[key])
         except ValueError:
             raise ValueError(f"{source}: {key} reads {found[key]!r}") from None
+        if not math.isfinite(values[key]):
+            raise ValueError(f"{source}: {key} reads {found[key]!r}, not a finite number")
 
     # OpenSTA gives a huge slack when no path is timed, which would read as a pass
     for key in ("setup_slack_ns", "hold_slack_ns"):

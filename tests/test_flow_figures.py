@@ -67,6 +67,12 @@ def test_garbled_figure_fails():
         flow_figures(ROUTE, "0", {"slow": report("nan?", 0.1)})
 
 
+def test_slack_of_nan_fails():
+    for setup, hold in (("nan", 0.1), (0.5, "NaN"), ("-nan", 0.1), ("inf", 0.1)):
+        with pytest.raises(ValueError, match="finite"):
+            flow_figures(ROUTE, "0", {"slow": report(setup, hold), "fast": report(2.9, 0.1)})
+
+
 def test_untimed_design_fails():
     with pytest.raises(ValueError, match="no path was timed"):
         flow_figures(ROUTE, "0", {"slow": report("1000000000000000019884624838656.000", 0.1)})
