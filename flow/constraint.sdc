@@ -1,9 +1,9 @@
 current_design cupit_cal
 
 # CLOCK
-# CLK is the buffered trigger at its tightest duty, high 4 ns of 20 ns. Both edges launch and
-# capture, so the rising-to-falling paths get 4 ns.
-create_clock -name CLK -period 20.0 -waveform {0.0 4.0} [get_ports CLK]
+# CLK is the buffered trigger at its tightest duty, high 3 ns of 20 ns as the port table allows. Both edges
+# launch and capture, so the rising-to-falling paths get 3 ns.
+create_clock -name CLK -period 20.0 -waveform {0.0 3.0} [get_ports CLK]
 set_clock_uncertainty 0.2 [get_clocks CLK]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -16,14 +16,14 @@ module cupit_cal (
     localparam logic [2:0] FINISHED = 3'd7;
 
     logic       reset_meta;
-    logic       reset_n;         // synchronised reset, async assertion
+    logic       reset_n;         // synchronised reset of the rising-edge flops, async assertion
+    logic       reset_fall_n;    // the same for the falling-edge flops
     logic [2:0] phase;           // trigger period within a bit, 0 from R0
     logic [2:0] bit_index;       // bit on trial, FINISHED after the last decision
-    logic       keep;            // decision sampled at R0
-    logic       first_period;    // high from R0 to R1
+    logic [4:0] next_code;       // code for the next F0, with the decision sampled at R0
+    logic       first_period;    // high from R0 to R1, so phase 0 without a decode
     logic       reset_released;  // high from F0 to F1
     logic       strobe_raised;   // high from F4 to F0
-    logic [4:0] final_code;
 
     // RESET SYNCHRONISER
     always_ff @(posedge CLK or negedge RST_N)
@@ -35,21 +35,33 @@ module cupit_cal (
             reset_n <= reset_meta;
         end
 
+    // The falling-edge flops take their reset from a falling edge, so its recovery is timed over a whole
+    // period and not over the high phase. It is released at the falling edge after reset_meta rises, which
+    // these flops still meet in reset, so they start at F0 of bit 4 as before.
+    always_ff @(negedge CLK or negedge RST_N)
+        if (!RST_N)
+            reset_fall_n <= 1'b0;
+        else
+            reset_fall_n <= reset_meta;
+
     // RISING EDGES
-    // Reset leaves the logic as if R0 of bit 4 had passed, so the first
-    // falling edge after the synchroniser is F0 of bit 4.
+    // Reset leaves the logic as if R0 of bit 4 had passed, so the first falling edge after the synchroniser
+    // is F0 of bit 4. The code for F0 is prepared at R0, so the falling-edge flops only copy it and the
+    // high phase, 3 ns at the shortest, holds no decode.
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
             phase <= 3'd0;
             bit_index <= 3'd4;
-            keep <= 1'b0;
             first_period <= 1'b1;
+            next_code <= MID_CODE;
         end else if (bit_index != FINISHED) begin
             if (phase == LAST_PHASE) begin
                 phase <= 3'd0;
                 bit_index <= bit_index - 3'd1;
-                keep <= !CMP;
                 first_period <= 1'b1;
+                next_code[bit_index] <= !CMP;
+                if (bit_index != 3'd0)
+                    next_code[bit_index - 3'd1] <= 1'b1;
             end else begin
                 phase <= phase + 3'd1;
                 first_period <= 1'b0;
@@ -57,31 +69,21 @@ module cupit_cal (
         end
 
     // FALLING EDGES
-    assign final_code = {CODE[4:1], keep};
-
-    always_ff @(negedge CLK or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(negedge CLK or negedge reset_fall_n)
+        if (!reset_fall_n) begin
             CODE <= MID_CODE;
             reset_released <= 1'b0;
             strobe_raised <= 1'b0;
             DONE <= 1'b0;
             CLIP <= 1'b0;
         end else if (!DONE) begin
-            reset_released <= (phase == 3'd0) && (bit_index != FINISHED);
+            reset_released <= first_period && (bit_index != FINISHED);
             strobe_raised <= (phase == LAST_PHASE);
+            CODE <= next_code;
 
-            if (phase == 3'd0) begin
-                if (bit_index == FINISHED) begin
-                    CODE <= final_code;
-                    DONE <= 1'b1;
-                    CLIP <= (&final_code) || !(|final_code);
-                end else begin
-                    for (int i = 0; i < 4; i++)
-                        if (bit_index == 3'(i)) begin
-                            CODE[i + 1] <= keep;
-                            CODE[i] <= 1'b1;
-                        end
-                end
+            if (first_period && bit_index == FINISHED) begin
+                DONE <= 1'b1;
+                CLIP <= (&next_code) || !(|next_code);
             end
         end
 
