@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl logic flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
+.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
 
 all: sim
 
@@ -28,6 +28,10 @@ $(VVP): $(RTL)
 # takes the model from rtl/cupit_model.sv unless MODEL names another file.
 logic:
 	bash benches/logic/run.sh $(MODEL)
+
+# Each deliberate slip in tests/cases/slip_*.patch on a copy of the logic, against the bench
+logic-slips:
+	bash benches/logic/slips.sh $(wildcard tests/cases/slip_*.patch)
 
 flow:
 	bash flow/run.sh
@@ -120,11 +124,13 @@ sweep-startup: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@
 
 # CALIBRATION YIELD
-# The model with the calibration logic over 10,000 offset draws, with each corner's parameters from the
-# model bench at that corner. A corner whose bench misses a row still leaves its parameters, so make goes on.
+# The model with the calibration logic over 10,000 offset draws and a noise draw at every decision, with each
+# corner's parameters from the model bench at that corner and its sigmas from measure/yield_sigmas.toml. A corner
+# whose bench misses a row still leaves its parameters, so make goes on.
 YIELD_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
-MODEL_SOURCES := measure/model.py benches/model_dac.sp benches/model_codes.sv benches/codes.sp \
-	benches/detector.sp benches/offset.sp benches/conditions.inc rtl/cupit_model.sv $(wildcard spice/*.spice)
+MODEL_SOURCES := measure/model.py benches/model_dac.sp benches/model_ladder.sp benches/model_codes.sv \
+	benches/model_yield.sv benches/codes.sp benches/detector.sp benches/offset.sp benches/conditions.inc \
+	rtl/cupit_model.sv rtl/cupit_cal.sv $(wildcard spice/*.spice)
 model_parameters = build/model_$(1)/spec/model/$(1)/model_parameters.svh
 
 define model_run
@@ -134,6 +140,7 @@ $(call model_parameters,$(1)): $(MODEL_SOURCES) $(GDS) | packages
 endef
 $(foreach corner,$(YIELD_CORNERS),$(eval $(call model_run,$(corner))))
 
-yield: $(foreach corner,$(YIELD_CORNERS),$(call model_parameters,$(corner))) rtl/cupit_cal.sv benches/model_yield.sv
-	$(PYTHON) measure/model_yield.py --draws 10000 --seed 1 --out build/yield.txt \
+yield: $(foreach corner,$(YIELD_CORNERS),$(call model_parameters,$(corner))) rtl/cupit_cal.sv benches/model_yield.sv \
+		measure/yield_sigmas.toml
+	$(PYTHON) measure/model_yield.py --draws 10000 --seed 1 --sigmas measure/yield_sigmas.toml --out build/yield.txt \
 		$(foreach corner,$(YIELD_CORNERS),$(corner)=$(dir $(call model_parameters,$(corner))))

@@ -17,6 +17,7 @@ module cupit_cal_reset_tb;
     logic       CLIP;
     int         samples = 0;
     int         unknown_outputs = 0;
+    int         failures = 0;
 
     cupit_cal calibration (.CLK, .RST_N, .CMP, .CODE, .DET_RST, .STROBE, .DONE, .CLIP);
 
@@ -62,10 +63,13 @@ module cupit_cal_reset_tb;
         #7 RST_N = 1'b1;
         repeat (RUN_PERIODS) @(posedge CLK);
         #2;
-        if (DONE !== 1'b1)
-            $display("DONE is %b %0d periods after the release", DONE, RUN_PERIODS);
+        if (DONE !== 1'b1) begin
+            failures++;
+            $display("FAIL DONE is %b %0d periods after the release", DONE, RUN_PERIODS);
+        end
         $display("%0d samples", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("failures = %0d", failures);
         $finish;
     end
 

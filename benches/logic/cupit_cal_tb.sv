@@ -1,5 +1,68 @@
-// Self-checking bench of the calibration logic against the real-number model at five gains.
+// Self-checking bench of the calibration logic against the real-number model at seven gains.
 `timescale 1ns / 1ps
+
+module cupit_cal_protocol (
+    input logic TRIG,
+    input logic RST_N,
+    input logic DET_RST,
+    input logic STROBE,
+    input logic DONE
+);
+
+    localparam int SYNC_EDGES = 2;       // rising edges through the reset synchroniser, the second is R0 of bit 4
+    localparam int BIT_PERIODS = 5;
+    localparam int SEARCH_BITS = 5;
+    localparam int REPORTED = 4;         // messages printed, the rest only counted
+
+    int edges = -1;                      // rising edges since the release of RST_N, -1 in reset
+    int failures = 0;
+
+    always @(negedge RST_N)
+        edges = -1;
+
+    always @(posedge RST_N)
+        edges = 0;
+
+    always @(posedge TRIG)
+        if (RST_N === 1'b1)
+            edges++;
+
+    // EXPECTED SEQUENCE
+    // From R0 of bit 4 each bit takes five periods: the detector reset from R0 to F0, four impulses, and the
+    // strobe from F4 to the next R0. The reset state and the finished search hold the detector in reset.
+    task automatic expect_levels(input logic high_phase, output logic reset, output logic strobe, output logic done);
+        int last = SYNC_EDGES + SEARCH_BITS * BIT_PERIODS;
+        int phase;
+
+        reset = 1'b1;
+        strobe = 1'b0;
+        done = 1'b0;
+        if (edges >= SYNC_EDGES && edges < last) begin
+            phase = (edges - SYNC_EDGES) % BIT_PERIODS;
+            reset = high_phase && phase == 0;
+            strobe = !high_phase && phase == BIT_PERIODS - 1;
+        end else if (edges > last || (edges == last && !high_phase)) begin
+            done = 1'b1;
+        end
+    endtask
+
+    // CHECKS
+    // 1 ns after each edge, where the outputs of the edge have settled at either duty
+    always @(TRIG) begin
+        logic reset, strobe, done;
+
+        #1;
+        expect_levels(TRIG, reset, strobe, done);
+        if (DET_RST !== reset || STROBE !== strobe || DONE !== done) begin
+            failures++;
+            if (failures <= REPORTED)
+                $display("PROTOCOL at %.1f ns, %0d rising edges after the release, %s phase: DET_RST %b, STROBE %b, DONE %b, expected %b, %b, %b",
+                         $realtime, edges, TRIG ? "high" : "low", DET_RST, STROBE, DONE, reset, strobe, done);
+        end
+    end
+
+endmodule
+
 
 module cupit_cal_case #(
     parameter real GAIN_SCALE = 1.0
@@ -38,6 +101,14 @@ module cupit_cal_case #(
         .CLIP(CLIP)
     );
 
+    cupit_cal_protocol protocol (
+        .TRIG(TRIG),
+        .RST_N(RST_N),
+        .DET_RST(DET_RST),
+        .STROBE(STROBE),
+        .DONE(DONE)
+    );
+
     // EXPECTED RESULT
     // The largest code whose peak stays below the trip point, 0 when none does
     function automatic int expected_code();
@@ -56,6 +127,12 @@ module cupit_cal_case #(
     endfunction
 
     // CHECKS
+    function automatic int total_failures();
+        if (protocol.failures > 0)
+            $display("FAIL gain %.2f, %0d protocol errors", GAIN_SCALE, protocol.failures);
+        return failures + protocol.failures;
+    endfunction
+
     task automatic fail(input string message);
         failures++;
         $display("FAIL gain %.2f, %s", GAIN_SCALE, message);
@@ -101,9 +178,14 @@ module cupit_cal_tb;
 
     real  high_time = 10.0;
     logic TRIG = 1'b0;
-    logic RST_N = 1'b0;
+    logic RST_N;
     real  release_time;
     int   failures;
+
+    // RST_N goes from unknown to low at 1 ns, as the pin does while the supply ramps, so the asynchronous
+    // resets see an edge
+    initial
+        #1 RST_N = 1'b0;
 
     // TRIGGER
     initial begin
@@ -117,14 +199,18 @@ module cupit_cal_tb;
     end
 
     // CASES
+    // Gains that end on codes 31, 30, 1 and 0 at both sides of each end, and one near the middle
     cupit_cal_case #(.GAIN_SCALE(0.66)) gain_066 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(0.69)) gain_069 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(0.70)) gain_070 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(1.00)) gain_100 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(1.79)) gain_179 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(1.95)) gain_195 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(2.05)) gain_205 (.TRIG(TRIG), .RST_N(RST_N));
 
     function automatic logic all_done();
-        return gain_066.DONE && gain_069.DONE && gain_100.DONE && gain_195.DONE && gain_205.DONE;
+        return gain_066.DONE && gain_069.DONE && gain_070.DONE && gain_100.DONE && gain_179.DONE && gain_195.DONE
+            && gain_205.DONE;
     endfunction
 
     // SEQUENCE STEPS
@@ -135,7 +221,9 @@ module cupit_cal_tb;
         #1;
         gain_066.check_reset(run);
         gain_069.check_reset(run);
+        gain_070.check_reset(run);
         gain_100.check_reset(run);
+        gain_179.check_reset(run);
         gain_195.check_reset(run);
         gain_205.check_reset(run);
         repeat (2) @(posedge TRIG);
@@ -158,26 +246,32 @@ module cupit_cal_tb;
 
         gain_066.check_result(run, periods);
         gain_069.check_result(run, periods);
+        gain_070.check_result(run, periods);
         gain_100.check_result(run, periods);
+        gain_179.check_result(run, periods);
         gain_195.check_result(run, periods);
         gain_205.check_result(run, periods);
-        $display("%s: codes %0d %0d %0d %0d %0d, DONE %.1f periods after the release", run,
-                 gain_066.CODE, gain_069.CODE, gain_100.CODE, gain_195.CODE, gain_205.CODE, periods);
+        $display("%s: codes %0d %0d %0d %0d %0d %0d %0d, DONE %.1f periods after the release", run, gain_066.CODE,
+                 gain_069.CODE, gain_070.CODE, gain_100.CODE, gain_179.CODE, gain_195.CODE, gain_205.CODE, periods);
     endtask
 
     task automatic check_held(input string run);
-        logic [4:0] codes [5];
-        logic       clips [5];
+        logic [4:0] codes [7];
+        logic       clips [7];
 
-        codes = '{gain_066.CODE, gain_069.CODE, gain_100.CODE, gain_195.CODE, gain_205.CODE};
-        clips = '{gain_066.CLIP, gain_069.CLIP, gain_100.CLIP, gain_195.CLIP, gain_205.CLIP};
+        codes = '{gain_066.CODE, gain_069.CODE, gain_070.CODE, gain_100.CODE, gain_179.CODE, gain_195.CODE,
+                  gain_205.CODE};
+        clips = '{gain_066.CLIP, gain_069.CLIP, gain_070.CLIP, gain_100.CLIP, gain_179.CLIP, gain_195.CLIP,
+                  gain_205.CLIP};
         repeat (HELD_PERIODS) @(posedge TRIG);
         #0.1;
         gain_066.check_held(run, codes[0], clips[0]);
         gain_069.check_held(run, codes[1], clips[1]);
-        gain_100.check_held(run, codes[2], clips[2]);
-        gain_195.check_held(run, codes[3], clips[3]);
-        gain_205.check_held(run, codes[4], clips[4]);
+        gain_070.check_held(run, codes[2], clips[2]);
+        gain_100.check_held(run, codes[3], clips[3]);
+        gain_179.check_held(run, codes[4], clips[4]);
+        gain_195.check_held(run, codes[5], clips[5]);
+        gain_205.check_held(run, codes[6], clips[6]);
     endtask
 
     // SEARCHES
@@ -200,7 +294,9 @@ module cupit_cal_tb;
     initial begin
         gain_066.describe();
         gain_069.describe();
+        gain_070.describe();
         gain_100.describe();
+        gain_179.describe();
         gain_195.describe();
         gain_205.describe();
 
@@ -214,7 +310,9 @@ module cupit_cal_tb;
         search("20 % duty, restart after DONE");
         interrupted_search("20 % duty, restart during the search");
 
-        failures = gain_066.failures + gain_069.failures + gain_100.failures + gain_195.failures + gain_205.failures;
+        failures = gain_066.total_failures() + gain_069.total_failures() + gain_070.total_failures()
+            + gain_100.total_failures() + gain_179.total_failures() + gain_195.total_failures()
+            + gain_205.total_failures();
         $display("failures = %0d", failures);
         $finish;
     end
