@@ -43,8 +43,8 @@ module cupit_model_codes;
             #(PERIOD / 2) trig = 1'b1;
             strobe = 1'b0;
             det_rst = 1'b1;
-            $display("code %0d peak %.9e function %.9e delay %.6f cmp %b", index, peak,
-                     model.peak_at(index), delay, cmp);
+            $display("code %0d peak %.9e function %.9e current %.9e delay %.6f cmp %b", index, peak,
+                     model.peak_at(index), model.stored_current(index), delay, cmp);
         end
         $finish;
     end

@@ -1,10 +1,11 @@
-// Testbench that runs the calibration logic against the CUPIT model over seeded mismatch draws.
+// Testbench that runs the calibration logic against the CUPIT model over seeded mismatch and noise draws.
 `timescale 1ns / 1ps
 module cupit_model_yield #(
     parameter int DRAWS = 10000,
     parameter int SEED = 1,
     parameter real DETECTOR_SIGMA = 2.08e-3,    // V at the port
-    parameter real COMPARATOR_SIGMA = 1.37e-3   // V at the holds
+    parameter real COMPARATOR_SIGMA = 1.37e-3,  // V at the holds
+    parameter real NOISE_SIGMA = 0.0            // V rms at the holds, each decision
 );
 
     localparam real PERIOD = 20.0;      // ns, 50 MHz trigger
@@ -59,6 +60,8 @@ module cupit_model_yield #(
     int periods;
 
     initial begin
+        model.decision_noise = NOISE_SIGMA;
+        model.noise_seed = SEED + 7919;
         for (int draw = 0; draw < DRAWS; draw++) begin
             model.detector_mismatch = DETECTOR_SIGMA * MICRO * $dist_normal(seed, 0, 1000000);
             model.comparator_mismatch = COMPARATOR_SIGMA * MICRO * $dist_normal(seed, 0, 1000000);

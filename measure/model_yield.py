@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
+import tomllib
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.model import icarus  # noqa: E402
+from measure.model import DRAW_LINE, icarus  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,26 +16,37 @@ PARAMETER_FILE = "model_parameters.svh"
 LOW_LIMIT = 127.5    # mV, 150 mV within 15 %
 HIGH_LIMIT = 172.5   # mV
 
-# MISMATCH SIGMAS
-# Detector trip point at the port (detector bench, 30 samples) and comparator offset at the holds (offset
-# bench, 30 samples), in mV. Mismatch runs only at tt and ss_hot, so the other corners take the larger
-# of the two detector figures.
-SIGMAS = {
-    "tt": (2.17, 1.39),
-    "ss_cold": (3.00, 1.39),
-    "ff_hot": (3.00, 1.39),
-    "ss_hot": (3.00, 1.39),
-    "ff_cold": (3.00, 1.39),
-}
+SIGMA_FILE = os.path.join(ROOT, "measure", "yield_sigmas.toml")
+SIGMA_NAMES = ("detector", "comparator", "noise")
 
-DRAW_LINE = re.compile(r"^draw (\d+) code (\d+) expected (\d+) clip ([01xz]) done ([01xz]) periods (\d+) "
-                       r"peak (\S+) trip (\S+)$")
+
+def read_sigmas(path):
+    """Each corner's detector and comparator sigmas and hold noise in mV, from the table that the CI run fills."""
+    with open(path, "rb") as handle:
+        try:
+            table = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    sigmas = {}
+    for corner, row in table.items():
+        if not isinstance(row, dict) or set(row) != set(SIGMA_NAMES):
+            raise MeasureError(f"{path}: corner {corner} needs exactly {', '.join(SIGMA_NAMES)}")
+        values = []
+        for name in SIGMA_NAMES:
+            value = row[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+                raise MeasureError(f"{path}: {corner}.{name} = {value!r} is not a sigma in mV")
+            values.append(float(value))
+        sigmas[corner] = tuple(values)
+    return sigmas
 
 
 def draws_from_log(text, count):
-    """Calibrated peaks in mV, and the draws whose search missed DONE or the expected code."""
+    """Calibrated peaks in mV, the draws whose search missed DONE, and those that ended off the code that the
+    draw's trip level gives without noise."""
     peaks = {}
     failures = 0
+    off_codes = 0
     for line in text.splitlines():
         match = DRAW_LINE.match(line.strip())
         if not match:
@@ -50,11 +61,13 @@ def draws_from_log(text, count):
         if draw in peaks:
             raise MeasureError(f"draw {draw} appears twice")
         peaks[draw] = peak
-        if match.group(5) != "1" or match.group(2) != match.group(3):
+        if match.group(5) != "1":
             failures += 1
+        elif match.group(2) != match.group(3):
+            off_codes += 1
     if sorted(peaks) != list(range(count)):
         raise MeasureError(f"{len(peaks)} draws in the log against {count}")
-    return np.array([peaks[draw] for draw in range(count)]), failures
+    return np.array([peaks[draw] for draw in range(count)]), failures, off_codes
 
 
 def distribution(peaks):
@@ -75,39 +88,41 @@ def distribution(peaks):
     }
 
 
-def run_corner(corner, folder, draws, seed):
+def run_corner(corner, folder, draws, seed, sigmas):
     folder = os.path.abspath(folder)
-    if corner not in SIGMAS:
+    if corner not in sigmas:
         raise MeasureError(f"no mismatch sigmas for corner {corner}")
     if not os.path.isfile(os.path.join(folder, PARAMETER_FILE)):
         raise MeasureError(f"{corner}: no {PARAMETER_FILE} in {folder}")
-    detector_sigma, comparator_sigma = SIGMAS[corner]
+    detector_sigma, comparator_sigma, noise = sigmas[corner]
     parameters = [("DRAWS", draws), ("SEED", seed), ("DETECTOR_SIGMA", detector_sigma * 1e-3),
-                  ("COMPARATOR_SIGMA", comparator_sigma * 1e-3)]
+                  ("COMPARATOR_SIGMA", comparator_sigma * 1e-3), ("NOISE_SIGMA", noise * 1e-3)]
     try:
         output = icarus(folder, "cupit_model_yield", ["benches/model_yield.sv", "rtl/cupit_model.sv", "rtl/cupit_cal.sv"],
                         "model_yield.log", parameters)
     except MeasureError as error:
         raise MeasureError(f"{corner}: {error}") from None
-    peaks, failures = draws_from_log(output, draws)
-    return distribution(peaks), failures
+    peaks, failures, off_codes = draws_from_log(output, draws)
+    return distribution(peaks), failures, off_codes
 
 
-def table(rows, draws, seed):
+def table(rows, draws, seed, sigmas):
     lines = [
-        f"Calibrated peak over {draws} draws of the detector's and the comparator's offsets (seed {seed}),",
+        f"Calibrated peak over {draws} draws of the detector's and the comparator's offsets and of the holds' "
+        f"noise at each decision (seed {seed}),",
         "model with the calibration logic in Icarus, parameters from the model bench at each corner",
         "",
-        "| corner | detector sigma (mV) | comparator sigma (mV) | mean (mV) | sigma (mV) | min (mV) | max (mV) "
-        f"| mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside {LOW_LIMIT} to {HIGH_LIMIT} mV (%) | search errors |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | detector sigma (mV) | comparator sigma (mV) | hold noise (mV rms) | mean (mV) | sigma (mV) "
+        "| min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) "
+        f"| inside {LOW_LIMIT} to {HIGH_LIMIT} mV (%) | codes moved by noise | searches without DONE |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner, result, failures in rows:
-        detector_sigma, comparator_sigma = SIGMAS[corner]
+    for corner, result, failures, off_codes in rows:
+        detector_sigma, comparator_sigma, noise = sigmas[corner]
         lines.append(
-            f"| {corner} | {detector_sigma:.2f} | {comparator_sigma:.2f} | {result['mean']:.2f} "
+            f"| {corner} | {detector_sigma:.2f} | {comparator_sigma:.2f} | {noise:.2f} | {result['mean']:.2f} "
             f"| {result['sigma']:.2f} | {result['min']:.2f} | {result['max']:.2f} | {result['low_3sigma']:.2f} "
-            f"| {result['high_3sigma']:.2f} | {result['inside_pct']:.2f} | {failures} |")
+            f"| {result['high_3sigma']:.2f} | {result['inside_pct']:.2f} | {off_codes} | {failures} |")
     return "\n".join(lines) + "\n"
 
 
@@ -117,27 +132,29 @@ def main():
                         help="a corner and the model bench's run folder at it")
     parser.add_argument("--draws", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--sigmas", default=SIGMA_FILE, help="table of sigmas and hold noise by corner")
     parser.add_argument("--out", required=True, help="text table to write")
     arguments = parser.parse_args()
 
     rows = []
     try:
+        sigmas = read_sigmas(arguments.sigmas)
         for run in arguments.runs:
             corner, separator, folder = run.partition("=")
             if not separator or not corner or not folder:
                 raise MeasureError(f"{run!r} is not CORNER=FOLDER")
-            result, failures = run_corner(corner, folder, arguments.draws, arguments.seed)
-            rows.append((corner, result, failures))
+            result, failures, off_codes = run_corner(corner, folder, arguments.draws, arguments.seed, sigmas)
+            rows.append((corner, result, failures, off_codes))
     except (MeasureError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
-    text = table(rows, arguments.draws, arguments.seed)
+    text = table(rows, arguments.draws, arguments.seed, sigmas)
     os.makedirs(os.path.dirname(os.path.abspath(arguments.out)), exist_ok=True)
     with open(arguments.out, "w") as handle:
         handle.write(text)
     print(text, end="")
-    return 1 if any(failures for _, _, failures in rows) else 0
+    return 1 if any(failures for _, _, failures, _ in rows) else 0
 
 
 if __name__ == "__main__":

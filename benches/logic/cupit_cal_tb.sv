@@ -202,14 +202,14 @@ module cupit_cal_tb;
     // Gains that end on codes 31, 30, 1 and 0 at both sides of each end, and one near the middle
     cupit_cal_case #(.GAIN_SCALE(0.66)) gain_066 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(0.69)) gain_069 (.TRIG(TRIG), .RST_N(RST_N));
-    cupit_cal_case #(.GAIN_SCALE(0.70)) gain_070 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(0.71)) gain_071 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(1.00)) gain_100 (.TRIG(TRIG), .RST_N(RST_N));
-    cupit_cal_case #(.GAIN_SCALE(1.79)) gain_179 (.TRIG(TRIG), .RST_N(RST_N));
+    cupit_cal_case #(.GAIN_SCALE(1.71)) gain_171 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(1.95)) gain_195 (.TRIG(TRIG), .RST_N(RST_N));
     cupit_cal_case #(.GAIN_SCALE(2.05)) gain_205 (.TRIG(TRIG), .RST_N(RST_N));
 
     function automatic logic all_done();
-        return gain_066.DONE && gain_069.DONE && gain_070.DONE && gain_100.DONE && gain_179.DONE && gain_195.DONE
+        return gain_066.DONE && gain_069.DONE && gain_071.DONE && gain_100.DONE && gain_171.DONE && gain_195.DONE
             && gain_205.DONE;
     endfunction
 
@@ -221,9 +221,9 @@ module cupit_cal_tb;
         #1;
         gain_066.check_reset(run);
         gain_069.check_reset(run);
-        gain_070.check_reset(run);
+        gain_071.check_reset(run);
         gain_100.check_reset(run);
-        gain_179.check_reset(run);
+        gain_171.check_reset(run);
         gain_195.check_reset(run);
         gain_205.check_reset(run);
         repeat (2) @(posedge TRIG);
@@ -246,30 +246,30 @@ module cupit_cal_tb;
 
         gain_066.check_result(run, periods);
         gain_069.check_result(run, periods);
-        gain_070.check_result(run, periods);
+        gain_071.check_result(run, periods);
         gain_100.check_result(run, periods);
-        gain_179.check_result(run, periods);
+        gain_171.check_result(run, periods);
         gain_195.check_result(run, periods);
         gain_205.check_result(run, periods);
         $display("%s: codes %0d %0d %0d %0d %0d %0d %0d, DONE %.1f periods after the release", run, gain_066.CODE,
-                 gain_069.CODE, gain_070.CODE, gain_100.CODE, gain_179.CODE, gain_195.CODE, gain_205.CODE, periods);
+                 gain_069.CODE, gain_071.CODE, gain_100.CODE, gain_171.CODE, gain_195.CODE, gain_205.CODE, periods);
     endtask
 
     task automatic check_held(input string run);
         logic [4:0] codes [7];
         logic       clips [7];
 
-        codes = '{gain_066.CODE, gain_069.CODE, gain_070.CODE, gain_100.CODE, gain_179.CODE, gain_195.CODE,
+        codes = '{gain_066.CODE, gain_069.CODE, gain_071.CODE, gain_100.CODE, gain_171.CODE, gain_195.CODE,
                   gain_205.CODE};
-        clips = '{gain_066.CLIP, gain_069.CLIP, gain_070.CLIP, gain_100.CLIP, gain_179.CLIP, gain_195.CLIP,
+        clips = '{gain_066.CLIP, gain_069.CLIP, gain_071.CLIP, gain_100.CLIP, gain_171.CLIP, gain_195.CLIP,
                   gain_205.CLIP};
         repeat (HELD_PERIODS) @(posedge TRIG);
         #0.1;
         gain_066.check_held(run, codes[0], clips[0]);
         gain_069.check_held(run, codes[1], clips[1]);
-        gain_070.check_held(run, codes[2], clips[2]);
+        gain_071.check_held(run, codes[2], clips[2]);
         gain_100.check_held(run, codes[3], clips[3]);
-        gain_179.check_held(run, codes[4], clips[4]);
+        gain_171.check_held(run, codes[4], clips[4]);
         gain_195.check_held(run, codes[5], clips[5]);
         gain_205.check_held(run, codes[6], clips[6]);
     endtask
@@ -291,12 +291,27 @@ module cupit_cal_tb;
         check_held(run);
     endtask
 
+    // The end codes are reached with the model's defaults, and a change of them may move a case off its code
+    task automatic check_end_codes();
+        int reached [4] = '{gain_066.expected_code(), gain_071.expected_code(), gain_171.expected_code(),
+                            gain_205.expected_code()};
+        int wanted [4] = '{31, 30, 1, 0};
+
+        for (int index = 0; index < 4; index++)
+            if (reached[index] != wanted[index]) begin
+                failures++;
+                $display("FAIL a case meant for code %0d ends on code %0d", wanted[index], reached[index]);
+            end
+    endtask
+
     initial begin
+        failures = 0;
+        check_end_codes();
         gain_066.describe();
         gain_069.describe();
-        gain_070.describe();
+        gain_071.describe();
         gain_100.describe();
-        gain_179.describe();
+        gain_171.describe();
         gain_195.describe();
         gain_205.describe();
 
@@ -310,8 +325,8 @@ module cupit_cal_tb;
         search("20 % duty, restart after DONE");
         interrupted_search("20 % duty, restart during the search");
 
-        failures = gain_066.total_failures() + gain_069.total_failures() + gain_070.total_failures()
-            + gain_100.total_failures() + gain_179.total_failures() + gain_195.total_failures()
+        failures += gain_066.total_failures() + gain_069.total_failures() + gain_071.total_failures()
+            + gain_100.total_failures() + gain_171.total_failures() + gain_195.total_failures()
             + gain_205.total_failures();
         $display("failures = %0d", failures);
         $finish;
