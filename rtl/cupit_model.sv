@@ -89,7 +89,7 @@ module cupit_model #(
     endfunction
 
     // STORED CURRENT
-    // The DAC's current at the S level that the switch leaves for that same current. The loop gain is about
+    // The DAC's current at the S level that the switch leaves for that same current. The loop gain is under
     // a tenth, so a few passes settle it.
     function automatic real stored_current(input int code);
         stored_current = dac_current(code, DAC_LEVEL);

@@ -319,11 +319,11 @@ module cupit_cal_tb;
         search("50 % duty, restart after DONE");
         interrupted_search("50 % duty, restart during the search");
 
-        // 20 % duty: high 4 ns of the 20 ns period
+        // 15 % duty: high 3 ns of the 20 ns period, the shortest that the port table allows
         @(negedge TRIG);
-        high_time = 4.0;
-        search("20 % duty, restart after DONE");
-        interrupted_search("20 % duty, restart during the search");
+        high_time = 3.0;
+        search("15 % duty, restart after DONE");
+        interrupted_search("15 % duty, restart during the search");
 
         failures += gain_066.total_failures() + gain_069.total_failures() + gain_071.total_failures()
             + gain_100.total_failures() + gain_171.total_failures() + gain_195.total_failures()
