@@ -1,13 +1,24 @@
-.subckt cupit_comparator VDET VREP STROBE CMP VDD VSS
+.subckt cupit_comparator VDET VREP STROBE NBIAS CMP VDD VSS
+
+* PREAMPLIFIER
+* Always biased, so the holds see the same gate load between strobes and at the strobe.
+Xpre_tail pre_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ four detector sink units, 100 uA
+Xpre_det pre_drain_det VDET pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 um2 for 0.38 mV sigma
+Xpre_rep pre_drain_rep VREP pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as Xpre_det
+* The cascodes keep the latch's kick on the outputs away from the input pair's drains, whose
+* gate-drain capacitance would carry it back to the holds.
+Xcascode_det pre_out_n VDD pre_drain_det VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ longer isolates better but its gate capacitance slows the settling
+Xcascode_rep pre_out_p VDD pre_drain_rep VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as Xcascode_det
+Xload_n VDD pre_out_n VSS sky130_fd_pr__res_high_po w=2.85 l=50 $ wide, so its mismatch stays under 0.2 %
+Xload_p VDD pre_out_p VSS sky130_fd_pr__res_high_po w=2.85 l=50 $ as Xload_n
 
 * CLOCK BUFFER
 Xclock STROBE VSS VSS VDD VDD clock sky130_fd_sc_hd__buf_4 $ drives the tail and four precharge gates
 
 * TAIL AND INPUT PAIR
 Xtail tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast pull-down of the pair's sources
-* Low threshold because the holds sit near 0.8 V at ss_cold and drop by about 0.1 V when the tail opens.
-Xin_det node_det VDET tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2 for 1.4 mV sigma
-Xin_rep node_rep VREP tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as Xin_det
+Xin_det node_det pre_out_p tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small for a small kick, its offset divided by the preamplifier's gain
+Xin_rep node_rep pre_out_n tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xin_det
 
 * LATCH
 Xlatch_ndet out_det out_rep node_det VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, short for regeneration
