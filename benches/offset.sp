@@ -2,8 +2,9 @@ comparator offset, decision time and preamplifier from the detector's hold capac
 .include $ROOT/benches/conditions.inc
 
 * DETECTOR FOR THE HOLD LEVEL
-* The replica hold settles, with WIN held open, at the level that the holds reach near the trip point.
-* Nothing kicks the holds at the strobe, so the comparator decides at that level.
+* The holds are driven at the detector's reset level, which lies within 3 mV of VREP at the strobe in the
+* system bench. The replica's own level with WIN held open is 13 to 19 mV higher, because a gated hold
+* settles below its follower's DC level.
 Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the DAC's diode unit
 Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
@@ -41,12 +42,12 @@ Cdecouple VDD VSS 100p
 
 .control
 set num_threads=1
-save CMP STROBE hold_det hold_rep VSS level_rep vdd_ext xcomparator.pre_out_p xcomparator.pre_out_n
+save CMP STROBE hold_det hold_rep VSS xdetector.level_reset vdd_ext xcomparator.pre_out_p xcomparator.pre_out_n
 save @m.xcomparator.xpre_tail.msky130_fd_pr__nfet_01v8[id]
 
 * hold level at this corner
 op
-let level = v(level_rep)
+let level = v(xdetector.level_reset)
 let supply = v(vdd_ext)
 setplot const
 let level_hold = op1.level
