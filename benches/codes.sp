@@ -41,6 +41,13 @@ Xdump_casc VDD casc_g dump_s dump_s sky130_fd_pr__nfet_g5v0d10v5 w=256 l=0.5 nf=
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
 tran 100p 655n
 
 * CODE 31 HEADROOM

@@ -35,6 +35,13 @@ Ccmp CMP 0 5f
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
 save v(TRIG) v(OUT) v(B4) v(B3) v(B2) v(B1) v(B0) v(xdut.S)
 tran 100p 930n
 let trig = v(TRIG)

@@ -26,6 +26,13 @@ Xprobe PG PG PS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.73 as=0.8 pd=6.25 ps
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
 save v(TRIG) v(trig_src) v(xdut.GSW) v(xdut.S) @m.xprobe.msky130_fd_pr__nfet_01v8[vth]
 
 * EDGE AT THE SWITCH

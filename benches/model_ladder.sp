@@ -46,6 +46,13 @@ Xgrid_high grid_high grid_window delay=160n
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdetector.xwell_rst:diodeint[rs] = 900
 tran 100p 168n
 let half = 0.5 * v(vdd_ext)[0]
 

@@ -43,6 +43,13 @@ Cdecouple VDD VSS 100p
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdetector.xwell_rst:diodeint[rs] = 900
 save CMP STROBE hold_det hold_rep VSS xdetector.level_reset vdd_ext xcomparator.pre_out_p xcomparator.pre_out_n
 save @m.xcomparator.xpre_tail.msky130_fd_pr__nfet_01v8[id]
 

@@ -32,6 +32,13 @@ Ccode0 CODE0 0 5f
 
 .control
 set num_threads=1
+
+* WELL DIODES
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
+altermod @xdut.xanalog.xdetector.xwell_det:diodeint[rs] = 900
+altermod @xdut.xanalog.xdetector.xwell_rep:diodeint[rs] = 900
+altermod @xdut.xanalog.xdetector.xwell_rst:diodeint[rs] = 900
 * A gap or a late release runs with a 2 ns step limit, because the steps that grow over a quiet
 * microsecond end in a time step too small.
 if gap gt 0
