@@ -25,8 +25,8 @@ Ccmp CMP 0 5f
 set num_threads=1
 
 * WELL DIODES
-* The kit's p-well diode carries rs = 9e-10 ohm um2, about 4e-12 ohm at these areas, and its internal node
-* then leaves microamps of rounding error, so the transient stalls. rs goes back to the kit's own 900.
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
 altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
@@ -143,48 +143,26 @@ let restored = @m.xdut.xdetector.xsink_rep7.msky130_fd_pr__nfet_01v8[delvto] - 1
 alter @m.xdut.xdetector.xsink_rep7.msky130_fd_pr__nfet_01v8[delvto] = $&restored
 
 * WINDOW DET
-let shifted = @m.xdut.xdetector.xwindown_det.msky130_fd_pr__nfet_01v8_lvt[delvto] + 1m
-alter @m.xdut.xdetector.xwindown_det.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
+let shifted = @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[delvto] + 1m
+alter @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
 tran 100p 196n
 meas tran det_window_det find v(xdut.VDET) at=194n
 meas tran rep_window_det find v(xdut.VREP) at=194n
 let shift = -(det_window_det - rep_window_det - const.base_kept) / const.gain_kept * 1e3
 echo "trip_shift_per_mv_window_det = $&shift"
-let restored = @m.xdut.xdetector.xwindown_det.msky130_fd_pr__nfet_01v8_lvt[delvto] - 1m
-alter @m.xdut.xdetector.xwindown_det.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&restored
+let restored = @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[delvto] - 1m
+alter @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&restored
 
 * WINDOW REP
-let shifted = @m.xdut.xdetector.xwindown_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] + 1m
-alter @m.xdut.xdetector.xwindown_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
+let shifted = @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] + 1m
+alter @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
 tran 100p 196n
 meas tran det_window_rep find v(xdut.VDET) at=194n
 meas tran rep_window_rep find v(xdut.VREP) at=194n
 let shift = -(det_window_rep - rep_window_rep - const.base_kept) / const.gain_kept * 1e3
 echo "trip_shift_per_mv_window_rep = $&shift"
-let restored = @m.xdut.xdetector.xwindown_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] - 1m
-alter @m.xdut.xdetector.xwindown_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&restored
-
-* WINDOW PMOS DET
-let shifted = @m.xdut.xdetector.xwindowp_det.msky130_fd_pr__pfet_01v8_lvt[delvto] + 1m
-alter @m.xdut.xdetector.xwindowp_det.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shifted
-tran 100p 196n
-meas tran det_windowp_det find v(xdut.VDET) at=194n
-meas tran rep_windowp_det find v(xdut.VREP) at=194n
-let shift = -(det_windowp_det - rep_windowp_det - const.base_kept) / const.gain_kept * 1e3
-echo "trip_shift_per_mv_windowp_det = $&shift"
-let restored = @m.xdut.xdetector.xwindowp_det.msky130_fd_pr__pfet_01v8_lvt[delvto] - 1m
-alter @m.xdut.xdetector.xwindowp_det.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&restored
-
-* WINDOW PMOS REP
-let shifted = @m.xdut.xdetector.xwindowp_rep.msky130_fd_pr__pfet_01v8_lvt[delvto] + 1m
-alter @m.xdut.xdetector.xwindowp_rep.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shifted
-tran 100p 196n
-meas tran det_windowp_rep find v(xdut.VDET) at=194n
-meas tran rep_windowp_rep find v(xdut.VREP) at=194n
-let shift = -(det_windowp_rep - rep_windowp_rep - const.base_kept) / const.gain_kept * 1e3
-echo "trip_shift_per_mv_windowp_rep = $&shift"
-let restored = @m.xdut.xdetector.xwindowp_rep.msky130_fd_pr__pfet_01v8_lvt[delvto] - 1m
-alter @m.xdut.xdetector.xwindowp_rep.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&restored
+let restored = @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] - 1m
+alter @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&restored
 
 * RESET DET
 let shifted = @m.xdut.xdetector.xreset_det.msky130_fd_pr__nfet_01v8_lvt[delvto] + 1m

@@ -6,17 +6,16 @@ CUPIT hold noise with the window held open
 Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the DAC's diode unit
 Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
-Vwindow_bar WINB 0 0
 Vreset DET_RST 0 0
-Xdetector OUT VCM VTGT WIN WINB DET_RST IREF hold_det hold_rep VDD VSS cupit_detector
+Xdetector OUT VCM VTGT WIN DET_RST IREF hold_det hold_rep VDD VSS cupit_detector
 Cdecouple VDD VSS 100p
 
 .control
 set num_threads=1
 
 * WELL DIODES
-* The kit's p-well diode carries rs = 9e-10 ohm um2, about 4e-12 ohm at these areas, and its internal node
-* then leaves microamps of rounding error, so the transient stalls. rs goes back to the kit's own 900.
+* The kit's p-well diode's series resistance comes out near 4e-12 ohm and stalls the transient at t = 0,
+* so it goes back to the kit's own 900 as in the detector bench.
 altermod @xdetector.xwell_det:diodeint[rs] = 900
 altermod @xdetector.xwell_rep:diodeint[rs] = 900
 altermod @xdetector.xwell_rst:diodeint[rs] = 900

@@ -6,7 +6,7 @@ CUPIT ladder: peak, delay and S level at three DC currents into S, for the model
 * IMPULSE PATH
 * The bench's own current stands in for the DAC at S. One copy of the DAC makes NBIAS, with its output on VDD.
 * A second copy without a reference loads S with the DAC's own capacitance and carries no current.
-Xedge TRIG NBIAS GSW GDUMP WIN WINB CLK VDD VSS cupit_edge
+Xedge TRIG NBIAS GSW GDUMP WIN CLK VDD VSS cupit_edge
 Xswitch GSW GDUMP S D VDD VSS cupit_switch
 Xladder VDD D OUT VSS cupit_ladder
 Cout OUT VSS 40f $ wire load to the pad, as in cupit_analog
@@ -15,7 +15,7 @@ Xdac_load VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD S NBIAS_OFF VDD VSS cupit_
 
 * DETECTOR
 * Its coupling capacitor loads OUT as in the codes bench, and it stays in reset
-Xdetector OUT VCM VTGT WIN WINB VDD NBIAS VDET VREP VDD VSS cupit_detector
+Xdetector OUT VCM VTGT WIN VDD NBIAS VDET VREP VDD VSS cupit_detector
 Cclk CLK VSS 5f
 
 * SUPPLY DECOUPLING

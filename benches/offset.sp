@@ -8,9 +8,8 @@ comparator offset, decision time and preamplifier from the detector's hold capac
 Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the DAC's diode unit
 Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
-Vwindow_bar WINB 0 0
 Vreset DET_RST 0 0
-Xdetector OUT VCM VTGT WIN WINB DET_RST IREF level_det level_rep VDD VSS cupit_detector
+Xdetector OUT VCM VTGT WIN DET_RST IREF level_det level_rep VDD VSS cupit_detector
 
 * HOLD CAPACITORS AND THEIR SOURCES
 * Each input gets a precondition level first and then its test level, both set from .control.

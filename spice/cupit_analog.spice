@@ -1,14 +1,14 @@
 .subckt cupit_analog VDD VSS TRIG OUT IREF VCM VTGT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP
 
 * IMPULSE PATH
-Xedge TRIG NBIAS GSW GDUMP WIN WINB CLK VDD VSS cupit_edge
+Xedge TRIG NBIAS GSW GDUMP WIN CLK VDD VSS cupit_edge
 Xswitch GSW GDUMP S D VDD VSS cupit_switch
 Xdac IREF BB4 BB3 BB2 BB1 BB0 BN4 BN3 BN2 BN1 BN0 S NBIAS VDD VSS cupit_dac
 Xladder VDD D OUT VSS cupit_ladder
 Cout OUT VSS 40f $ wire load to the pad
 
 * CALIBRATION PATH
-Xdetector OUT VCM VTGT WIN WINB RSTB NBIAS VDET VREP VDD VSS cupit_detector
+Xdetector OUT VCM VTGT WIN RSTB NBIAS VDET VREP VDD VSS cupit_detector
 Xcomparator VDET VREP STRB NBIAS CMPI VDD VSS cupit_comparator
 
 * LOGIC INTERFACE

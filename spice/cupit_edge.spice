@@ -1,4 +1,4 @@
-.subckt cupit_edge TRIG NBIAS GSW GDUMP WIN WINB CLK VDD VSS
+.subckt cupit_edge TRIG NBIAS GSW GDUMP WIN CLK VDD VSS
 
 * INPUT TAPER
 Xin1n A1 TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ first stage about 4 fF on TRIG
@@ -63,22 +63,6 @@ Xwn2 WIN DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xwp1 WM AW3 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ series pair wide enough that WIN reaches its top and the holds settle at ss_hot
 Xwp2 WIN DLY2 WM VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* WINDOW COMPLEMENT
-* WINB is a NAND of the inverted NOR inputs, so it takes two fast stages where WIN takes one slow one
-* into the window switches. A weak cross-coupled pair holds the two complementary while they switch.
-Xwbi_awn AWB AW3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xwbi_awp AWB AW3 VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xwbi_dlyn DLYB DLY2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xwbi_dlyp DLYB DLY2 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xwbn1 WINB AWB WBM VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sized for the least skew to WIN over the five corners
-Xwbn2 WBM DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xwbp1 WINB AWB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xwbp2 WINB DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xkeep_wn WINB WIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xkeep_wp WINB WIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xkeep_bn WIN WINB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xkeep_bp WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * CLOCK BUFFER
 Xclk1n CB A2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 Xclk1p CB A2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -88,7 +72,5 @@ Xclk2p CLK CB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * WIRE LOADS
 Cgsw_wire GSW VSS 15f
 Cgdump_wire GDUMP VSS 15f
-Cwin_wire WIN VSS 30f $ route to both window switch pairs
-Cwinb_wire WINB VSS 30f
 
 .ends
