@@ -29,8 +29,9 @@ Xwindow_rep source_rep WIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3
 Xwell_rep source_rep VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=78.6 perim=38.2 $ as the detector
 Xhold_rep VREP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ as the detector
 Xreset_rep VREP DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the detector
-* Eight units against the detector's six lower the replica by nVt ln(4/3). That trims the
-* detector's temperature term, which the fixed target level cannot follow.
+* Nine units against the detector's six lower the replica by nVt ln(3/2). That trims the
+* detector's temperature term, which the fixed target level cannot follow. Eight left the hot
+* corners 10 mV over the cold ones once the preamplifier loaded the holds.
 Xsink_rep0 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ as the detector's units
 Xsink_rep1 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rep2 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -39,6 +40,7 @@ Xsink_rep4 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=
 Xsink_rep5 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rep6 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rep7 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+Xsink_rep8 source_rep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * RESET LEVEL
 * A DC copy of the replica puts both holds near the level that they settle to at the trip point.
@@ -55,5 +57,6 @@ Xsink_rst6 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as
 Xsink_rst7 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst8 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst9 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+Xsink_rst10 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 .ends
