@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from the run folder of `signoff run signoff/cupit.toml`."""
+"""Writes the results table of README.md and the datasheet from the run folder of `signoff run signoff/cupit.toml`."""
 import argparse
 import csv
 import re
@@ -13,8 +13,8 @@ START = "<!-- results table, written by doc/results.py -->"
 END = "<!-- end of results table -->"
 
 # TABLE
-# label, bench, figure, format, corners, limit; a figure of the form "row:NAME" is a mismatch statistic
-# of that row from values.csv
+# label, bench, figure, format, corners, limit; a figure "row:NAME" is a mismatch statistic of that row
+# from values.csv, and "value:NAME" that row's value at the corner
 ROWS = [
     ("calibrated peak (mV)", "system", "peak_mv", "{:.1f}", CORNERS, "127.5 to 172.5 (stretch 139.5 to 160.5)"),
     ("final code", "system", "final_code", "{:.0f}", CORNERS, ""),
@@ -25,6 +25,7 @@ ROWS = [
     ("calibration (trigger periods)", "system", "calibration_periods", "{:.0f}", CORNERS, "32"),
     ("missed impulses after calibration", "system", "missed_impulses", "{:.0f}", CORNERS, "0"),
     ("supply current once calibrated (mA)", "system", "supply_ma", "{:.2f}", ["tt"], "12 at tt"),
+    ("trigger-to-peak delay (ps)", "system", "delay_ps", "{:.0f}", CORNERS, ""),
     ("hold shift at the strobe (mV)", "system", "hold_shift_mv", "{:.3f}", CORNERS, "0.5 (project)"),
     ("held difference over the fourth window (mV)", "system", "difference_settle_mv", "{:.3f}", CORNERS,
      "0.2 (project)"),
@@ -50,6 +51,12 @@ ROWS = [
     ("model against transistors, worst of 32 codes (%)", "model", "peak_error_pct", "{:.2f}", CORNERS, "10"),
     ("model's own search, final code", "model", "model_final_code", "{:.0f}", CORNERS, ""),
     ("model's own search, calibrated peak (mV)", "model", "model_calibrated_mv", "{:.1f}", CORNERS, ""),
+    ("failed checks of the logic bench and the reset test", "logic", "value:logic_bench", "{:.0f}", ["tt"], "0"),
+    ("unknown outputs after reset", "logic", "value:logic_reset", "{:.0f}", ["tt"], "0"),
+    ("routing, antenna and design-rule violations", "flow", "value:flow_violations", "{:.0f}", ["tt"], "0"),
+    ("worst setup slack, slow and fast Liberty with 5 % derate (ns)", "flow", "value:flow_setup_slack", "{:.3f}",
+     ["tt"], "0"),
+    ("worst hold slack, same corners (ns)", "flow", "value:flow_hold_slack", "{:.3f}", ["tt"], "0"),
 ]
 
 
@@ -76,19 +83,26 @@ def run_figures(folder):
 
 
 def statistics(spec):
-    """Mismatch figures of values.csv by row: the samples' range, or the one sigma figure."""
-    rows = {}
+    """Figures of values.csv by row and corner: every sample's, or the one value at a corner."""
+    samples, values = {}, {}
     with open(spec / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             if "sample" in record["where"]:
                 corner = record["where"].replace(",", " ").split()[0]
-                rows.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    return rows
+                samples.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+            else:
+                values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+    return samples, values
 
 
 def cell(spec, stats, bench, figure, form, corner):
+    if figure.startswith("value:"):
+        value = stats[1].get(figure[6:], {}).get(corner)
+        if value is None:
+            raise MissingFigure(f"no value of row {figure[6:]} at {corner}")
+        return form.format(value)
     if figure.startswith("row:"):
-        values = stats.get(figure[4:], {}).get(corner)
+        values = stats[0].get(figure[4:], {}).get(corner)
         if not values:
             raise MissingFigure(f"no mismatch figure of row {figure[4:]} at {corner}")
         if len(values) == 1:
@@ -113,24 +127,24 @@ def table(spec):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder of signoff/cupit.toml, for example build/signoff/cupit")
-    parser.add_argument("--readme", help="write the table into this file between its markers")
+    parser.add_argument("--into", action="append", default=[],
+                        help="write the table into this file between its markers (again for more files)")
     arguments = parser.parse_args()
     try:
         text = table(Path(arguments.run) / "spec")
     except (MissingFigure, OSError, ValueError, KeyError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    if not arguments.readme:
+    if not arguments.into:
         print(text)
-        return 0
-    readme = Path(arguments.readme)
-    content = readme.read_text()
-    if content.count(START) != 1 or content.count(END) != 1:
-        print(f"results: {readme} has no single pair of table markers", file=sys.stderr)
-        return 1
-    head, rest = content.split(START)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{START}\n{text}\n{END}{tail}")
+    for path in map(Path, arguments.into):
+        content = path.read_text()
+        if content.count(START) != 1 or content.count(END) != 1:
+            print(f"results: {path} has no single pair of table markers", file=sys.stderr)
+            return 1
+        head, rest = content.split(START)
+        _, tail = rest.split(END)
+        path.write_text(f"{head}{START}\n{text}\n{END}{tail}")
     return 0
 
 
