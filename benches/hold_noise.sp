@@ -8,6 +8,11 @@ Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
 Vreset DET_RST 0 0
 Xdetector OUT VCM VTGT WIN DET_RST IREF hold_det hold_rep VDD VSS cupit_detector
+
+* COMPARATOR BETWEEN STROBES
+* Its preamplifier's gates load the holds as in the circuit
+Vstrobe STROBE 0 0
+Xcomparator hold_det hold_rep STROBE IREF CMP VDD VSS cupit_comparator
 Cdecouple VDD VSS 100p
 
 .control
