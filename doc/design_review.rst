@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and the findings below were fixed in the plan. A second reading of the plan added two cases (D1 and D2) after the first cut was running. The first cut was then run at five corners, which gave findings 11 to 22, and the revised detector and DAC bias were read once more before they were built (R1 to R8). Each finding has the bench or test that prints its figure. Unless a row says otherwise, its status comes from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors simulated from their extraction and the other blocks from their schematics.
+The plan was reviewed before any circuit was drawn, and the findings below were fixed in the plan. A second reading of the plan added two cases (D1 and D2) after the first cut was running. The first cut was then run at five corners, which gave findings 11 to 22, and the revised detector and DAC bias were read once more before they were built (R1 to R8). Each finding has the bench or test that prints its figure. Unless a row says otherwise, its status comes from the CI run of `signoff run signoff/cupit.toml`, with the switch, the DAC and the ladder capacitors simulated from their extraction and the other blocks from their schematics. The rows that the front end with a preamplifier changed (3, 4 and C3, and 23 to 40) carry the figures of the CI run after that change. The other rows keep the figures of the run before it, on blocks that did not change.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +28,15 @@ The plan was reviewed before any circuit was drawn, and the findings below were 
    * - 3
      - every corner: the gated followers settle well below the impulse's top, so a target of 150 mV plus half an LSB calibrates far too high
      - breaks peak_calibrated
-     - target level measured on the detector bench and fixed in benches/conditions.inc (119.8 mV above a VCM of 1.5 V); the replica carries the same follower and sink units as the detector
+     - target level measured on the detector bench and fixed in benches/conditions.inc (122.4 mV above a VCM of 1.5 V, so the trip point sits half an LSB over 150 mV at tt); the replica carries the same followers as the detector and nine sink units against six
      - detector bench prints trip_mv (project row trip_point, 150 mV within 5 %); system bench at every corner and the tt mismatch run
-     - met: trip point 145.6 to 155.5 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
+     - met: trip point 146.5 to 152.6 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
    * - 4
      - ss_cold: holds near 0.6 V leave an NMOS StrongARM pair near its threshold, so it does not decide before R0
      - breaks the function at ss_cold
      - VCM at 1.5 V since C4; holds near 0.8 to 0.9 V over corners with regular followers; low-threshold input pair of 40 um2
      - offset bench prints offset_mv and decision_ns from hold capacitors at each corner's hold level (project row decision_time at ss_cold)
-     - met: 1.39 mV sigma over 30 samples at tt, decision in 2.87 ns at ss_cold, both on the detector's 80 fF holds (C2)
+     - met: 0.90 mV sigma over 30 samples at tt, decision in 1.30 ns at ss_cold, with the preamplifier on the detector's 80 fF holds (C2, 24)
    * - 5
      - a bit change at F0: series bit switches leave units in triode, and closing them disturbs NBIAS so the first impulse is off by 2 to 10 %
      - breaks the search
@@ -106,7 +106,7 @@ The first cut was run again at ss at 1.7 V and 125 C and at ff at 1.9 V and -40 
      - breaks peak_calibrated at ss_hot
      - window narrowed around the top; regular followers with their body on their source; replica with two more 25 uA sink units than the detector (eight against six)
      - detector and system benches at five corners (project row trip_point)
-     - met: trip point 145.6 to 155.5 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
+     - met: trip point 146.5 to 152.6 mV over five corners; calibrated peak 143.3 to 151.7 mV over five corners
    * - 12
      - every corner: neither hold settles in four windows, so the held difference is a race
      - breaks trip_point
@@ -270,7 +270,7 @@ The runs that compared the system bench with the detector bench, the comparator'
      - breaks hold_settle; the held difference moves by 0.2 to 0.8 mV
      - the detector bench strobes as the logic does; a tail precharge to VDD, one to VDD less a threshold, and PMOS input followers were tried and not kept (design notes)
      - detector bench hold_settle_mv at five corners
-     - open: 4.3 to 6.9 mV (pending row hold_settle)
+     - the drag is gone with the preamplifier (24); the holds now settle by 0.98 to 1.39 mV behind its gate load (pending row hold_settle)
    * - C4
      - ss_cold, VCM at 1.45 V: the holds sit at 0.74 V and the strobe pulls them to 0.57 V, so the comparator's latch parts only 9.5 ns after the strobe; its first decision (CMP high from power-up) flips at R0, as the logic samples it, and bit 4 is dropped at a held difference of -3.3 mV, so the loop ends at code 15, 10.1 mV under the trip point
      - cost 10 mV of the budget at ss_cold
@@ -283,3 +283,127 @@ The runs that compared the system bench with the detector bench, the comparator'
      - none kept; a PMOS-limited close stage cut the sf-to-fs spread from 15 to 10 mV but moved tt by 13 mV
      - `make crossed-corners`, once, outside CI (design notes, Crossed corners)
      - open: listed under crossed_corners in signoff/pending
+
+Review of the specification as built
+------------------------------------
+
+Once the whole specification stood at five corners, the tree was run again in a clean clone and read as netlists, waveforms and layouts, one reading on the calibration path, one on the drawn blocks and one on the strength of the checks. The findings are numbered as in the plan (23 to 35), followed by the review of plan revision 4 (36 to 40). Findings 23, 35, 36 and 37 concern blocks that are drawn, or built, in later steps, and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 24 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 23
+     - every corner, code 31: the DAC's only VSS pin sits about 290 um from its array, and a resistance extraction gives 4.39 mA at tt and 4.55 mA at ss_hot against 5.58 and 5.64 mA from the capacitance-only extraction
+     - a fifth of the DAC's range hidden; range and headroom rows optimistic
+     - VSS and S strapped over the array with their pins at the array (next step, with the other blocks' drawing)
+     - `make wiring`, the DC rows on a resistance extraction at five corners
+     - open: not built in this step
+   * - 24
+     - every bit after the first: the StrongARM's tail creeps back through its input pair and drags both 80 fF holds by 21 to 37 mV a bit, and the strobe's kick pulls them about 255 mV down
+     - decisions move by up to 0.2 LSB; hold_settle missed
+     - a preamplifier between the holds and the latch
+     - rows hold_settle (detector bench) and difference_settle (system bench)
+     - partly fixed: the drag and the kick are gone (hold_shift 0.001 to 0.013 mV), but each hold still moves 1.0 to 1.4 mV and the difference 1.3 to 1.7 mV over the fourth window behind the preamplifier's gate load; hold_settle and difference_settle pending
+   * - 25
+     - bit 4 at every corner: no strobe precedes it, so its trip point is 1.5 to 2.7 mV under the other bits'
+     - up to 0.65 LSB on the low side
+     - the preamplifier keeps the latch's charge off the holds
+     - difference_settle covers bit 4
+     - open: bit 4 now sees the same gate load as the other bits, but the fourth window still moves the difference by more than 0.2 mV (difference_settle pending)
+   * - 26
+     - every corner: hold_shift was read at the logic STROBE's crossing, about 0.2 ns before the comparator's clock, and hold_settle judges each hold alone
+     - two rows did not see what they guard
+     - hold_shift read 1 ns after the comparator's own clock rises; difference_settle judges the held difference
+     - system bench; tests of measure/waveform.py with a kick after the clock rise
+     - fixed: both rows now read what they guard, hold_shift 0.001 to 0.013 mV (met) and difference_settle 1.29 to 1.66 mV (pending)
+   * - 27
+     - every corner with mismatch: the model's search over 10,000 offset draws gave a 3 sigma band of 132.3 to 165.5 mV, and the search truncated the peak half an LSB under the trip point
+     - the stretch row at 3 sigma; little margin to 15 %
+     - target level centred half an LSB over 150 mV; followers and sinks four times larger; the preamplifier's offset
+     - `make yield`; rows centre and trip_sigma (1.2 mV)
+     - partly met: the target is centred (149.9 mV less half an LSB at tt) and the band is now 135.2 to 162.1 mV (`make yield`), inside 15 % but not 7 % at 3 sigma; centre and trip_sigma pending (the larger followers and sinks were built, and not kept, because their well diodes spread the trip point over 23 mV)
+   * - 28
+     - fs_hot, sf_cold and the supply ends: WIN's top is VDD and the NMOS window switch has 0.19 to 0.28 V of overdrive at the slow corners, so gain and trip point follow VDD and the process skew
+     - the corner term of the budget
+     - complementary window switch driven by WIN and its complement
+     - `make crossed-corners` with the system bench at fs_hot and sf_cold; `make sweep-detector-supply`
+     - open: the complementary window was built, spread the trip point over 33 mV and missed its 10 ps skew at three corners, so it is not kept; the trip point spans 138.4 to 165.1 mV over the crossings and rises 7 to 9 mV from 1.7 to 1.9 V at the cold corners; the loop calibrates to 159.7 mV at fs_hot and 144.2 mV at sf_cold (crossed_corners pending)
+   * - 29
+     - the model bench at every corner: the gain line was fitted on five codes of the run it is judged on, and the stored current at code 31 was 10.7 to 11.8 % under the DAC bench's full scale at the slow corners
+     - model_agreement did not test the model
+     - each parameter from a block run that is not the judged run; the DAC's output conductance at the S level of a ladder bench
+     - model bench (model_agreement), its own search beside the system's in the datasheet
+     - fixed: model_agreement 0.82 to 2.64 % at five corners with every parameter from block runs; the model's own search ends on the system's code at four corners and one code high at ss_cold
+   * - 30
+     - the logic bench: its model set the held level at once, so two impulses a bit, DET_RST tied low, an early strobe and CLIP at codes 30 or 1 all passed it
+     - sequence faults reached the transistors unseen
+     - a peak-hold model settling over four windows, a protocol checker, gains ending on codes 1 and 30
+     - `make logic-slips`, the five slips against the bench
+     - fixed: each of the five slips fails the bench (5 of 5 caught; the old bench passed all five)
+   * - 31
+     - TRIG high for 3 ns: the flow timed a 4 ns high phase, and at 3 ns the routed logic had -0.468 ns of setup slack at ss_n40C_1v60
+     - the logic fails at an allowed trigger
+     - flow constrained with a 3 ns high phase and closed
+     - flow bench (flow_setup_slack, flow_hold_slack)
+     - fixed: 0 violations, setup slack 0.273 ns, hold slack 0.108 ns with TRIG high for 3 ns
+   * - 32
+     - measure/model.py: a halved trip point, a flipped offset sign or a doubled delay passed every test
+     - a slip reaches `make yield` unseen
+     - known-answer test of the parameter extraction
+     - pytest, tests/test_model_bench.py
+     - fixed: the test failed against a halved trip point, a flipped offset sign and a doubled delay
+   * - 33
+     - the offset bench: its holds sat 30 to 40 mV over the system's held level, and its operating point converged only through ngspice's transient fallback
+     - decision time judged at the wrong level
+     - held level from the replica, as the system shows at each corner, and a chosen start
+     - offset bench (comparator_offset, decision_time)
+     - fixed: holds at the reset level, 0.857 V at tt against VREP of 0.856 to 0.858 V at the strobes in the system bench; a nodeset start, and no run reaches the transient fallback
+   * - 34
+     - the whole CI run: 40 min on one 8-core machine, 17 min on another, against the aim of 30 min
+     - the specification's CI aim
+     - the named cuts
+     - the run-time table of `.ci/run`, starting and final tree on the same machine (design notes)
+     - open: 23 min 36 s on 8 cores, run-time table 8,961 s against 10,228 s for the starting tree on the same machine (ci_time pending)
+   * - 35
+     - the switch's X strips and the DAC's dump copy carry 0.48 to 0.74 mA a via1 cut against about 0.29 mA allowed
+     - electromigration, invisible to DRC and LVS
+     - more cuts a strip (next step)
+     - `make wiring`
+     - open: not built in this step
+   * - 36
+     - the delay bench: GSW's rising edge is the slow return, and 0.5 mV of solver noise moves it by 0.9 ps
+     - every delay-line row
+     - time TRIG's rise to GSW's falling crossing of the switch's threshold
+     - delay bench
+     - open: the delay line is a later step
+   * - 37
+     - the drawn detector: Magic extracts no junction between an isolated p-well and its deep n-well, and it loads the detector's source and not the replica's
+     - trip point optimistic on every extraction
+     - each follower's p-well junction is the kit's p-well diode in the schematic, sized from the well
+     - detector bench; LVS once the detector is drawn
+     - in the schematic: each follower's well is the kit's p-well diode (78.6 um2, 38.2 um), which raised the trip point by 2.5 to 5 mV; LVS once the detector is drawn
+   * - 38
+     - TRIG high for 3 ns or low for 7 ns at ss_hot: F4 comes 3 ns after the fourth window, DET_RST lasts 3 ns, a code has under 7 ns before R1
+     - calibrated peak at allowed triggers
+     - preamplifier settled in 2.5 ns, reset in 3 ns, steering settled before R1
+     - `make sweep-short-high` and `make sweep-short-low`
+     - partly met: with TRIG high for 3 ns the search ends within one code of the 50 % run at ss_cold and ss_hot; with TRIG low for 7 ns the impulse itself is short (99.0 against 139.3 mV at code 16 at ss_cold) and the search ends at code 31 with CLIP (pending item short_low_trigger)
+   * - 39
+     - the error budget's terms added to 10.52 mV against 10.5, and the centre row allowed 3.75 mV where the budget took 2.5
+     - the 7 % claim
+     - centre row at 147.5 to 152.5 mV, trip_sigma at 1.2 mV, comparator near 0.6 mV
+     - `make yield`; error budget in the design notes
+     - open: the budget restated with measured terms adds to 19.5 mV at ss_hot (design notes, Error budget with the preamplifier), against 10.3 mV aimed at
+   * - 40
+     - CPU time: the plan aimed at three quarters of the CPU while adding runs and naming none to remove
+     - the CI aim
+     - named cuts, and a run-time table per bench
+     - run-time table
+     - open: three cuts tried, each moved a figure that a row reads (pending row ci_time)

@@ -1,60 +1,82 @@
 # CUPIT
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak lies near 150 mV at every corner.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a comparator (a preamplifier ahead of a StrongARM latch) sets the DAC code, so the calibrated peak lies near 150 mV at every corner.
 
 ```
             IREF                                     VCM  VTGT
              |                                        |    |
 TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
            |   |                      | S                 |
-           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> comparator
-           CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                |  ^ STROBE
-           +--> calibration logic ---------------------+-----------------+------------------------+  |
-                     |         <-------------------------------- CMP -------------------------------+
+           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> preamp + latch
+           CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                     |  ^ STROBE
+           +--> calibration logic ---------------------+-----------------+-----------------------------+  |
+                     |         <------------------------------------- CMP -------------------------------+
                      +--> DONE, CLIP, CODE[4:0]
 ```
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 17 min on 8 cores), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: the detector's gain and its hold settling are missed, both listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 23 min 36 s, 154 CPU minutes on 8 cores), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: every row that misses its limit is listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS. The table is written from that run's folder by `python3 doc/results.py build/signoff/cupit --into README.md --into doc/datasheet.md`.
 
+<!-- results table, written by doc/results.py -->
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 146.8 | 143.3 | 147.1 | 151.7 | 144.7 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
-| final code | system | 15 | 17 | 14 | 17 | 14 |  |
-| calibrated peak, 8 mismatch samples (mV) | system | 143.2 to 148.9 |  |  |  |  | 127.5 to 172.5 |
-| width at half maximum (ps) | system | 202.1 | 215.2 | 201.6 | 209.9 | 195.3 | 600 (stretch 400) |
-| largest lobe within 2 ns (%) | system | 9.7 | 7.8 | 11.3 | 10.1 | 10.2 | 20 |
+| calibrated peak (mV) | system | 151.0 | 143.3 | 147.0 | 151.7 | 148.9 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 16 | 17 | 14 | 17 | 15 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 144.4 to 155.6 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 203.2 | 215.7 | 202.0 | 210.5 | 196.3 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 9.6 | 7.7 | 11.2 | 9.9 | 10.1 | 20 |
 | calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
 | missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current once calibrated (mA) | system | 8.42 |  |  |  |  | 12 at tt |
-| hold shift at the strobe (mV) | system | 0.023 | 0.018 | 0.021 | 0.012 | 0.024 | 0.5 (project) |
-| peak at code 16 before calibration (mV) | impulse | 151.3 | 139.3 | 156.4 | 147.6 | 153.8 | 127.5 to 172.5 (stretch) |
-| step error after a code step (% of an LSB) | impulse | 6.9 | 16.5 | 9.6 | 16.4 | 11.7 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 1.34 | 1.48 | 0.92 | 0.17 | 1.10 | 25 (project) |
-| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 5.8 | 6.0 | 7.6 | 10 (project) |
-| delay spread over 32 codes (ps) | codes | 7.4 | 10.6 | 3.5 | 6.4 | 7.0 | 25 |
-| peak at code 0 (mV) | codes | 80.3 | 74.1 | 80.8 | 79.4 | 81.7 | 110 (project) |
-| peak at code 16 (mV) | codes | 150.4 |  |  |  |  | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 214.9 | 194.7 | 222.9 | 199.9 | 219.7 | 190 (project) |
-| DAC headroom at code 31 (mV) | codes | 273.8 | 174.8 | 307.6 | 66.9 | 482.5 | 50 (project) |
-| smallest code step (mV) | codes | 3.71 | 3.09 | 4.02 | 2.87 | 3.70 | 0 (project) |
-| comparator offset, sigma of 30 (mV) | offset | 1.39 |  |  |  |  | 2 |
-| comparator decision for 2 mV (ns) | offset |  | 2.87 |  |  |  | 5 at ss_cold (project) |
-| detector trip point (mV) | detector | 149.2 | 145.6 | 150.0 | 155.5 | 148.4 | 142.5 to 157.5 (project) |
-| trip point, sigma of 30 (mV) | detector | 2.17 |  |  | 3.00 |  | 3 (project) |
-| detector gain | detector | 0.698 | 0.716 | 0.653 | 0.590 | 0.751 | 0.75 (project) |
-| hold settling, fourth window (mV) | detector | 5.13 | 4.31 | 6.56 | 6.92 | 4.38 | 0.5 (project) |
+| supply current once calibrated (mA) | system | 8.56 |  |  |  |  | 12 at tt |
+| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 423 | 286 |  |
+| hold shift at the strobe (mV) | system | 0.003 | 0.001 | 0.006 | 0.013 | 0.010 | 0.5 (project) |
+| held difference over the fourth window (mV) | system | 1.590 | 1.354 | 1.401 | 1.285 | 1.656 | 0.2 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.0 | 139.3 | 156.1 | 147.6 | 153.4 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.8 | 16.2 | 9.6 | 17.1 | 11.6 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.43 | 0.93 | 0.06 | 1.10 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 6.1 | 6.0 | 7.6 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 7.3 | 11.2 | 3.6 | 6.4 | 4.9 | 25 |
+| peak at code 0 (mV) | codes | 80.2 | 74.3 | 80.7 | 79.5 | 81.6 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.2 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.5 | 194.6 | 222.4 | 199.9 | 219.1 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.7 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.70 | 3.10 | 4.00 | 2.87 | 3.69 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 0.90 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 1.30 |  |  |  | 5 at ss_cold (project) |
+| detector trip point (mV) | detector | 152.1 | 146.5 | 149.6 | 152.6 | 151.5 | 142.5 to 157.5 (project) |
+| trip point less half an LSB (mV) | detector | 149.9 | 144.6 | 147.4 | 150.7 | 149.3 | 147.5 to 152.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 2.21 |  |  | 2.94 |  | 1.2 (project) |
+| detector gain | detector | 0.556 | 0.568 | 0.512 | 0.423 | 0.620 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 0.98 | 1.00 | 1.39 | 1.37 | 1.13 | 0.5 (project) |
 | window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
-| model against transistors, worst of 32 codes (%) | model | 0.99 | 0.74 | 0.22 | 0.47 | 1.10 | 10 |
-| failed checks of the logic bench, unknown outputs after reset | logic | 0, 0 |  |  |  |  | 0, 0 |
-| routing violations, setup and hold slack (ns) | flow | 0, 0.532, 0.103 |  |  |  |  | 0, 0, 0 |
+| model against transistors, worst of 32 codes (%) | model | 0.91 | 1.25 | 0.82 | 2.64 | 1.17 | 10 |
+| model's own search, final code | model | 16 | 18 | 14 | 17 | 15 |  |
+| model's own search, calibrated peak (mV) | model | 149.9 | 145.7 | 146.1 | 149.6 | 149.3 |  |
+| failed checks of the logic bench and the reset test | logic | 0 |  |  |  |  | 0 |
+| unknown outputs after reset | logic | 0 |  |  |  |  | 0 |
+| routing, antenna and design-rule violations | flow | 0 |  |  |  |  | 0 |
+| worst setup slack, slow and fast Liberty with 5 % derate (ns) | flow | 0.273 |  |  |  |  | 0 |
+| worst hold slack, same corners (ns) | flow | 0.108 |  |  |  |  | 0 |
+<!-- end of results table -->
 
-The loop ends within one LSB under the detector bench's trip point at every corner. The hold-settling row is missed because the comparator's input pair drags both holds between strobes, and the trip point's sigma at ss_hot meets its 3 mV with nothing to spare (2.997 mV). Both are described in the design notes. The system bench's trigger-to-peak delay runs from 286 ps at ff_cold to 422 ps at ss_hot. The crossed corners that the conditions allow beside these five (`make crossed-corners`) are in the design notes.
+The loop calibrates to 143.3 to 151.7 mV at the five corners, inside the specification's 15 % and the stretch 7 %. The comparator's preamplifier took the latch's kick and creep off the holds (hold shift under 0.02 mV), but its 80 um2 gates slow the holds' settling, so the detector's gain, hold settling, the held difference's settling, the centre and the trip point's sigma miss their project rows. The trials are in the design notes, under Front end with a preamplifier.
+
+The 3 sigma band of the calibrated peak over 10,000 draws of the detector's and the comparator's offsets and the holds' noise comes from the model (`make yield`, with the CI run's model parameters and sigmas), not from the transistors:
+
+| corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | min to max of 10,000 (mV) | inside 127.5 to 172.5 mV |
+|---|---|---|---|---|---|---|
+| tt | 149.94 | 3.06 | 140.75 | 159.13 | 137.30 to 162.53 | 100 % |
+| ss_cold | 144.68 | 3.16 | 135.19 | 154.18 | 134.08 to 157.22 | 100 % |
+| ff_hot | 147.31 | 3.15 | 137.86 | 156.76 | 137.04 to 159.69 | 100 % |
+| ss_hot | 150.49 | 3.88 | 138.86 | 162.12 | 137.59 to 165.53 | 100 % |
+| ff_cold | 149.34 | 2.65 | 141.39 | 157.30 | 140.58 to 157.90 | 100 % |
+
+The sigmas are the detector bench's thirty-sample trip point (2.21 mV at tt and 2.94 mV at ss_hot from the CI run, 2.44, 2.17 and 1.78 mV at ss_cold, ff_hot and ff_cold from `make mismatch-corners`), the offset bench's 0.90 mV at the holds from the CI run, and 0.25 mV rms of hold noise from .noise, an estimate. Every draw meets the specification's 15 %. The 7 % stretch (139.5 to 160.5 mV) holds at 3 sigma at tt and ff_cold only: the band reaches 135.2 mV at ss_cold and 162.1 mV at ss_hot.
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 
-The plot is the last impulse of the CI run's system bench at tt, the whole circuit after calibration with the drawn blocks from their extraction (146.8 mV at code 15). `make sim` makes the same run and redraws it.
+The plot is the last impulse of the CI run's system bench at tt, the whole circuit after calibration with the drawn blocks from their extraction (151.0 mV at code 16). `make sim` makes the same run and redraws it.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -82,7 +104,7 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives) `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make yield` (the model's search over 10,000 offset draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
+`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, `make logic-slips` runs the bench against five deliberate slips of the logic, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up, the detector at both supply ends, TRIG high for 3 ns and low for 7 ns), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold, thirty detector samples at ss_cold, ff_hot and ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives, and the system at fs_hot and sf_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make yield` (the model's search over 10,000 offset and noise draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
 
 The project needs these tools on the machine:
 
@@ -102,7 +124,7 @@ The project needs these tools on the machine:
 | OUT | output | antenna port, 50 ohm to VSS outside the block |
 | IREF | input | 125 uA reference current sunk into the block |
 | VCM | input | detector bias level, 1.5 V |
-| VTGT | input | replica gate level; VTGT - VCM is the target level, 118.8 mV |
+| VTGT | input | replica gate level; VTGT - VCM is the target level, 122.4 mV |
 | DONE | output | the search has finished and the code is held |
 | CLIP | output | the search ended at code 0 or 31, so the target may lie outside the DAC's range |
 | CODE[4:0] | output | DAC code |

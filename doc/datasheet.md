@@ -1,16 +1,16 @@
 # CUPIT datasheet
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder. Each rising trigger edge cuts off a cascode current switch, and the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. At every power-up a successive-approximation loop with a gated peak detector and a StrongARM comparator sets the DAC code, so the calibrated peak sits near 150 mV at every corner.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder. Each rising trigger edge cuts off a cascode current switch, and the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. At every power-up a successive-approximation loop with a gated peak detector and a comparator (a preamplifier ahead of a StrongARM latch) sets the DAC code, so the calibrated peak sits near 150 mV at every corner.
 
 ```
             IREF                                     VCM  VTGT
              |                                        |    |
 TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
            |   |                      | S                 |
-           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> comparator
-           CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                |  ^ STROBE
-           +--> calibration logic ---------------------+-----------------+------------------------+  |
-                     |         <-------------------------------- CMP -------------------------------+
+           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> preamp + latch
+           CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                     |  ^ STROBE
+           +--> calibration logic ---------------------+-----------------+-----------------------------+  |
+                     |         <------------------------------------- CMP -------------------------------+
                      +--> DONE, CLIP, CODE[4:0]
 ```
 
@@ -41,83 +41,71 @@ TRIG must run without a gap from the release of RST_N until DONE rises. A gap le
 | load | 50 ohm to VSS with a 150 fF pad |
 | IREF | 125 uA |
 | VCM | 1.5 V |
-| target level (VTGT - VCM) | 119.8 mV |
+| target level (VTGT - VCM) | 122.4 mV |
 
 The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 125 C), ss_hot (1.7 V, 125 C) and ff_cold (1.9 V, -40 C), with the kit's resistors and capacitors at their high end in the slow corners and their low end in the fast ones.
 
 ## Performance
 
-The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 17 min on 8 cores) on the design with VCM at 1.5 V and a target level of 119.8 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics. signoff labels such a mixed netlist "schematic", and the tables below say "mixed". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches.
+The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 23 min 36 s on 8 cores) on the design with VCM at 1.5 V and a target level of 122.4 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics, a mixed netlist that signoff labels "schematic". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches. The model rows come from the model bench of the same run, which takes its parameters from block runs and compares the model's 32 peaks with the codes bench's. The logic and flow rows come from the logic bench and the flow of the same run, which have no corner. The table is written from the run's folder by doc/results.py.
 
-### Impulse and calibration (system bench, whole circuit with its logic, mixed)
+<!-- results table, written by doc/results.py -->
+| figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|---|
+| calibrated peak (mV) | system | 151.0 | 143.3 | 147.0 | 151.7 | 148.9 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 16 | 17 | 14 | 17 | 15 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 144.4 to 155.6 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 203.2 | 215.7 | 202.0 | 210.5 | 196.3 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 9.6 | 7.7 | 11.2 | 9.9 | 10.1 | 20 |
+| calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
+| missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current once calibrated (mA) | system | 8.56 |  |  |  |  | 12 at tt |
+| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 423 | 286 |  |
+| hold shift at the strobe (mV) | system | 0.003 | 0.001 | 0.006 | 0.013 | 0.010 | 0.5 (project) |
+| held difference over the fourth window (mV) | system | 1.590 | 1.354 | 1.401 | 1.285 | 1.656 | 0.2 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.0 | 139.3 | 156.1 | 147.6 | 153.4 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.8 | 16.2 | 9.6 | 17.1 | 11.6 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.43 | 0.93 | 0.06 | 1.10 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 6.1 | 6.0 | 7.6 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 7.3 | 11.2 | 3.6 | 6.4 | 4.9 | 25 |
+| peak at code 0 (mV) | codes | 80.2 | 74.3 | 80.7 | 79.5 | 81.6 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.2 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.5 | 194.6 | 222.4 | 199.9 | 219.1 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.7 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.70 | 3.10 | 4.00 | 2.87 | 3.69 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 0.90 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 1.30 |  |  |  | 5 at ss_cold (project) |
+| detector trip point (mV) | detector | 152.1 | 146.5 | 149.6 | 152.6 | 151.5 | 142.5 to 157.5 (project) |
+| trip point less half an LSB (mV) | detector | 149.9 | 144.6 | 147.4 | 150.7 | 149.3 | 147.5 to 152.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 2.21 |  |  | 2.94 |  | 1.2 (project) |
+| detector gain | detector | 0.556 | 0.568 | 0.512 | 0.423 | 0.620 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 0.98 | 1.00 | 1.39 | 1.37 | 1.13 | 0.5 (project) |
+| window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
+| model against transistors, worst of 32 codes (%) | model | 0.91 | 1.25 | 0.82 | 2.64 | 1.17 | 10 |
+| model's own search, final code | model | 16 | 18 | 14 | 17 | 15 |  |
+| model's own search, calibrated peak (mV) | model | 149.9 | 145.7 | 146.1 | 149.6 | 149.3 |  |
+| failed checks of the logic bench and the reset test | logic | 0 |  |  |  |  | 0 |
+| unknown outputs after reset | logic | 0 |  |  |  |  | 0 |
+| routing, antenna and design-rule violations | flow | 0 |  |  |  |  | 0 |
+| worst setup slack, slow and fast Liberty with 5 % derate (ns) | flow | 0.273 |  |  |  |  | 0 |
+| worst hold slack, same corners (ns) | flow | 0.108 |  |  |  |  | 0 |
+<!-- end of results table -->
 
-| row | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
+The rows that miss their limits are the detector's gain, its hold settling, the held difference's settling over the fourth window, the centre and the trip point's sigma, all project rows, and all listed under Not met below.
+
+### Calibrated peak with mismatch and noise (model)
+
+`make yield` runs the model's own search over 10,000 draws (seed 1) of the detector's trip point, the comparator's offset and the holds' noise at each decision, with each corner's model parameters from the CI run's model bench and the sigmas in measure/yield_sigmas.toml. These are model figures, not transistor figures.
+
+| corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | min to max of 10,000 (mV) | inside 127.5 to 172.5 mV |
 |---|---|---|---|---|---|---|
-| calibrated peak (mV) | 146.8 | 143.3 | 147.1 | 151.7 | 144.7 | 127.5 to 172.5 |
-| calibrated peak, stretch (mV) | 146.8 | 143.3 | 147.1 | 151.7 | 144.7 | 139.5 to 160.5 (stretch) |
-| calibrated peak, 8 mismatch samples (mV) | 143.2 to 148.9 | | | | | 127.5 to 172.5 |
-| final code | 15 | 17 | 14 | 17 | 14 | |
-| width at half maximum (ps) | 202.1 | 215.2 | 201.6 | 209.9 | 195.3 | 600 (stretch 400) |
-| largest lobe within 2 ns (% of the peak) | 9.7 | 7.8 | 11.3 | 10.1 | 10.2 | 20 |
-| calibration (trigger periods) | 28 | 28 | 28 | 28 | 28 | 32 |
-| missed impulses after calibration | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current once calibrated (mA) | 8.42 | | | | | 12 at tt |
-| trigger-to-peak delay (ps) | 348 | 402 | 319 | 422 | 286 | |
-| hold shift at the strobe (mV) | 0.023 | 0.018 | 0.021 | 0.012 | 0.024 | 0.5 (project) |
+| tt | 149.94 | 3.06 | 140.75 | 159.13 | 137.30 to 162.53 | 100 % |
+| ss_cold | 144.68 | 3.16 | 135.19 | 154.18 | 134.08 to 157.22 | 100 % |
+| ff_hot | 147.31 | 3.15 | 137.86 | 156.76 | 137.04 to 159.69 | 100 % |
+| ss_hot | 150.49 | 3.88 | 138.86 | 162.12 | 137.59 to 165.53 | 100 % |
+| ff_cold | 149.34 | 2.65 | 141.39 | 157.30 | 140.58 to 157.90 | 100 % |
 
-### Impulse path (impulse and codes benches, mixed)
-
-| row | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| peak at code 16 before calibration (mV) | 151.3 | 139.3 | 156.4 | 147.6 | 153.8 | 127.5 to 172.5 (stretch) |
-| delay spread over 32 codes (ps) | 7.4 | 10.6 | 3.5 | 6.4 | 7.0 | 25 |
-| peak at code 16 (mV) | 150.4 | | | | | 145 to 155 at tt (project) |
-| peak at code 0 (mV) | 80.3 | 74.1 | 80.8 | 79.4 | 81.7 | 110 (project) |
-| peak at code 31 (mV) | 214.9 | 194.7 | 222.9 | 199.9 | 219.7 | 190 (project) |
-| smallest code step (mV) | 3.71 | 3.09 | 4.02 | 2.87 | 3.70 | 0 (project) |
-| DAC headroom at code 31 (mV) | 273.8 | 174.8 | 307.6 | 66.9 | 482.5 | 50 (project) |
-| step error after a code step (% of an LSB) | 6.9 | 16.5 | 9.6 | 16.4 | 11.7 | 25 (project) |
-| drift over 30 periods (% of an LSB) | 1.34 | 1.48 | 0.92 | 0.17 | 1.10 | 25 (project) |
-| recharge swing (% of the peak) | 6.4 | 5.9 | 5.8 | 6.0 | 7.6 | 10 (project) |
-
-### Detector and comparator (detector and offset benches, mixed)
-
-| row | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| comparator offset, sigma of 30 (mV) | 1.39 | | | | | 2 |
-| comparator decision for 2 mV (ns) | | 2.87 | | | | 5 at ss_cold (project) |
-| detector trip point (mV) | 149.2 | 145.6 | 150.0 | 155.5 | 148.4 | 142.5 to 157.5 (project) |
-| trip point, sigma of 30 (mV) | 2.17 | | | 3.00 | | 3 (project) |
-| detector gain | 0.698 | 0.716 | 0.653 | **0.590** | 0.751 | 0.75 (project) |
-| hold settling, fourth window (mV) | **5.13** | **4.31** | **6.56** | **6.92** | **4.38** | 0.5 (project) |
-| window switch overdrive (V) | | 0.19 | | 0.28 | | 0.15 (project) |
-
-Figures in bold miss their limit. The trip point's sigma at ss_hot is 2.997 mV against 3 mV.
-
-### Model (model bench, mixed)
-
-The model bench ran in the same CI run. It takes the model's parameters from its own block runs at each corner and compares the model's peak with the transistors' over the 32 codes. The yield row is `make yield`'s model search over 10,000 draws (seed 1) of the detector's and the comparator's offsets, with those parameters and the CI run's thirty-sample sigmas (2.17 mV at tt and 3.00 mV elsewhere at the port for the detector, 1.39 mV at the holds for the comparator). It is a model figure.
-
-| row | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| model against transistors, worst of 32 codes (%) | 0.99 | 0.74 | 0.22 | 0.47 | 1.10 | 10 |
-| calibrated peak over 10,000 offset draws, model, min to max (mV) | 134.5 to 160.5 | 127.9 to 158.6 | 133.3 to 161.0 | 139.3 to 169.7 | 132.6 to 159.4 | 127.5 to 172.5 |
-| same, mean and 3 sigma (mV) | 147.0, 9.7 | 143.7, 11.4 | 147.6, 11.8 | 153.5, 12.0 | 146.1, 11.3 | |
-| draws inside 127.5 to 172.5 mV (%) | 100 | 100 | 100 | 100 | 100 | |
-
-### Logic (logic bench and flow, no corner)
-
-These ran in the same CI run, as the command benches logic and flow.
-
-| row | figure | limit |
-|---|---|---|
-| failed checks of the logic bench | 0 | 0 |
-| unknown outputs after reset in Icarus | 0 | 0 |
-| routing, antenna and design-rule violations | 0 | 0 |
-| worst setup slack, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate (ns) | 0.532 | 0 |
-| worst hold slack, same corners (ns) | 0.103 | 0 |
-
-The four planted faults are caught in that run: the DAC's steering labels swapped (LVS) and bit 4 built with eight units (its full-scale row) in the DAC's configuration, and the replica's follower at half width (trip point) and the logic keeping a bit on the wrong decision (logic bench) in the main one.
+The sigmas are the detector bench's thirty-sample trip point (2.21 mV at tt and 2.94 mV at ss_hot from the CI run, 2.44, 2.17 and 1.78 mV at ss_cold, ff_hot and ff_cold from `make mismatch-corners`), the offset bench's 0.90 mV at the holds from the CI run, and 0.25 mV rms of hold noise from .noise, an estimate. Every draw meets the specification's 15 %. The 7 % stretch (139.5 to 160.5 mV) holds at 3 sigma at tt and ff_cold only: the band reaches 135.2 mV at ss_cold and 162.1 mV at ss_hot. The model's own search without mismatch ends on the system bench's code at four corners and one code higher at ss_cold (18 against 17), shown in the table above.
 
 ### Drawn blocks (each block's own configuration, extracted)
 
@@ -174,19 +162,24 @@ Held at its trip point, the chain has a DC gain of 1e8 to 4e8, far above the rat
 | tt | 1.317 | 35.3 | 8.6 | 1588 | 45 |
 | ss_hot | 1.057 | 26.6 | 6.5 | 1512 | 57 |
 
-Both runs are `make jitter` (about 75 s of ngspice CPU a corner). The estimate is about 60 fs or less, small against a picosecond delay step. At tt the limited density is flat near 20 nV/sqrt(Hz) from 100 MHz to 3 GHz, about 10 nV/sqrt(Hz) referred to the trigger, against 0.9 nV/sqrt(Hz) from the 50 ohm source, so the chain's first stages set it. Noise below 100 MHz adds about 7 % to the integrated figure. The estimate leaves out the trigger source's own jitter.
+Both runs are `make jitter` (about 75 s of ngspice CPU a corner), made on the front end before the preamplifier. The edge chain and the switch that set the figure are unchanged since, and the run was not repeated. The estimate is about 60 fs or less, small against a picosecond delay step. At tt the limited density is flat near 20 nV/sqrt(Hz) from 100 MHz to 3 GHz, about 10 nV/sqrt(Hz) referred to the trigger, against 0.9 nV/sqrt(Hz) from the 50 ohm source, so the chain's first stages set it. Noise below 100 MHz adds about 7 % to the integrated figure. The estimate leaves out the trigger source's own jitter.
 
 ## Not met and not built
 
 These are copied from signoff/pending, the list that CI prints:
 
-- **Detector gain**, 0.59 at ss_hot (0.70 tt, 0.72 ss_cold, 0.65 ff_hot, 0.75 ff_cold) against 0.75. The window switch's resistance leaves the holds partly averaging the source node. A first cut, body-on-source followers with a divided replica, and a narrow window with small holds were tried (3 attempts).
-- **Hold settling**, 6.9 mV at ss_hot (5.1 tt, 4.3 ss_cold, 6.6 ff_hot, 4.4 ff_cold) against 0.5 mV. After each strobe the comparator's tail creeps up through its input pair and drags both holds by 4 to 7 mV over a bit, while their difference moves 0.2 to 0.8 mV. A lower reset level, seven and nine sink units, a wider window NOR, the tail precharged to VDD, an NMOS tail precharge and PMOS input followers were tried (6 attempts).
-- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 163.2 mV at fs_hot against 157.5 mV (143.5 mV at sf_cold), and the DAC headroom 49.5 mV at fs_hot against 50 mV. The skewed corners move the detector window's width through its NMOS-to-PMOS balance. A PMOS-limited close stage and a close from B2 were tried (2 attempts).
+- **Detector gain**, 0.42 at ss_hot (0.56 tt, 0.57 ss_cold, 0.51 ff_hot, 0.62 ff_cold) against 0.75. The preamplifier's 80 um2 gates load each hold with about 325 fF, so the holds average the impulse's fall. A complementary window, larger followers, wider window switches, no MIM hold, a weak-inversion preamplifier pair and an earlier window close were tried (9 attempts).
+- **Hold settling**, 1.39 mV at ff_hot (0.98 to 1.37 mV elsewhere) against 0.5 mV. The preamplifier removed the comparator's drag (4.3 to 6.9 mV before), and the holds now settle slowly behind its gate load.
+- **Held difference over the fourth window**, 1.66 mV at ff_cold (1.29 to 1.59 mV elsewhere, system bench) against 0.2 mV, for the same reason.
+- **Centre of the trip point**, 144.6 mV at ss_cold and 147.4 mV at ff_hot against 147.5 to 152.5 mV. The trip point spans 6.1 mV over the five corners, and at the cold corners it rises 7 to 9 mV from 1.7 to 1.9 V.
+- **Trip point sigma**, 2.94 mV at ss_hot and 2.21 mV at tt against 1.2 mV. The followers are still 20 um2, and a gain of 0.42 to 0.56 scales their offsets up at the port.
+- **CI time.** The run-time table of .ci/run totals 8,961 s against three quarters of the starting tree's 10,228 s, and the drop comes from the machine's speed, not a cut (3 attempts).
+- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 138.4 mV at sf_hot and 163.7 and 165.1 mV at fs_hot and fs_cold against 142.5 to 157.5 mV, and the DAC headroom 49.5 mV at fs_hot against 50 mV. The whole loop calibrates to 159.7 mV at fs_hot and 144.2 mV at sf_cold.
+- **TRIG low for 7 ns**, which the port table allows. The impulse is short (99.0 mV at code 16 at ss_cold against 139.3 mV at 50 % duty), because the current's make-before-break return takes several ns, and the search ends at code 31 with CLIP (128.4 mV at ss_cold, 151.5 mV at ss_hot).
 
-The loop still ends within one LSB under the detector's trip point at every corner, and the calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners.
+The calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners without mismatch, and 15 % in every mismatch sample.
 
 Not built or not run in the figures above:
 
 - The detector, the comparator and the edge chain are not drawn, so no figure here is from a fully extracted core.
-- The mismatch samples of the system bench run at tt in CI. Eight samples each at ss_hot and ff_cold give 148.4 to 155.9 mV and 143.9 to 149.4 mV (`make mismatch-corners`, design notes, section Recorded runs).
+- The mismatch samples of the system bench run at tt in CI. Eight samples each at ss_hot and ff_cold give 141.6 to 159.9 mV and 142.3 to 153.5 mV (`make mismatch-corners`, design notes, section Recorded runs).

@@ -48,6 +48,8 @@ Figures from the impulse and codes benches on the schematic with its wire loads 
 
 ## Detector and comparator
 
+This section describes the detector and the comparator as they stood before the preamplifier, with the figures of that tree's CI run (target level 119.8 mV, eight replica units, ten reset-level units). The next section, Front end with a preamplifier, gives the changes and the present figures.
+
 Each of the three followers (detector, replica and reset level) is an nfet_01v8 of 40/0.5 um whose body is tied to its source, in an isolated p-well over a deep n-well at VDD. In the schematic the bulk terminal goes to the source, and the p-well's junction to the deep n-well is a 15 fF capacitor from each source node to VDD, an estimate for about 50 um2 of well at 0.8 V of reverse bias, scaled from the 140 fF that the kit diode gives for 430 um2 at 1.3 V. The detector's and the replica's window switches (low threshold, 12/0.15 um) have their body on VSS. They first sat in their follower's p-well, without body effect, but the comparator pulls both holds about 0.35 V under the followers' sources when it strobes, and the hold's junction to that p-well then conducted (see Failures and fixes).
 
 The sinks are 25 uA units of 13/1 um (13/64 of a DAC unit), each its own instance so that they mismatch as drawn: six on the detector, eight on the replica and ten on the reset level. The two extra replica units lower the replica by nVt ln(4/3). The fixed target level cannot follow a term that grows with temperature, and these units cancel most of it. The reset level is a DC copy of the replica two units under it, so both holds start a few mV under the level that they settle to near the trip point. Each hold is a 6 by 6 um MIM capacitor (about 80 fF), and the comparator's input pair adds roughly as much.
@@ -157,6 +159,102 @@ The noise of the held difference is an estimate from .noise, because ngspice has
   - The tail lifted to VDD less a threshold by an NMOS: hold settling 0.18 to 0.47 mV, but the comparator never decided in the offset bench.
   - Low-threshold PMOS followers (25 and 50 uA) between the holds and the pair: every decision followed the held difference, and the system landed within 0.5 mV of the bench, with a gain of 0.73 to 0.82, but the offset sigma was 5.1 mV over 30 samples against the specification's 2 mV, and VDD's bounce reached the holds through the followers' gate capacitance (1.1 mV at ff_hot).
 
+## Front end with a preamplifier
+
+The comparator now has a preamplifier between the holds and the StrongARM, so the latch's tail creep and its strobe kick no longer reach the holds. The detector keeps its 20 um2 followers, its NMOS window switch and its 13/1 um sinks. Each follower's p-well junction is now the kit's p-well diode, and the replica has nine sink units against the detector's six. The larger followers and sinks and the complementary window switch were built and run, and are not kept (below). Figures in this section come from `signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0` on the schematic, with the switch, the DAC and the ladder capacitors from their extraction, unless a CI run is named.
+
+### Preamplifier
+
+The preamplifier is an NMOS pair of 80/1 um (80 um2 each) on a 52/1 um tail from NBIAS (about 95 uA), with 20/1 um cascodes whose gates sit on VDD and res_high_po loads of 2.85 by 50 um (about 5.8 kohm). The StrongARM's input pair is now a regular-threshold 4/1 um pair on the preamplifier's outputs, which sit at 1.4 to 1.55 V. The latch, its two equal inverters and the SR latch are unchanged.
+
+The offset bench now drives its two 80 fF holds at the detector's reset level, read at each corner, and starts from a nodeset on the latch. In the system bench VREP sits at 0.856 to 0.858 V at the strobes at tt (bench level 0.857 V) and 0.816 to 0.818 V at ss_cold (0.814 V). The replica's own level with WIN held open, which the bench used before, is 13 to 19 mV higher, because a gated hold settles under its follower's DC level. No run of the bench reaches ngspice's transient fallback now, where the old one reached it after gmin and source stepping failed.
+
+| corner | hold level (V) | preamp gain | settling to 0.05 mV (ns) | preamp current (uA) | decision for 2 mV (ns) | kick on each hold (mV) | kick on the difference (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.857 | 5.32 | 1.54 | 95.2 | 0.93 | 0.199 | 0.0028 |
+| ss_cold | 0.814 | 6.37 | 1.65 | 88.9 | 1.30 | 0.141 | 0.0015 |
+| ff_hot | 0.903 | 4.10 | 1.53 | 98.0 | 0.89 | 0.322 | 0.0073 |
+| ss_hot | 0.868 | 5.32 | 1.98 | 96.7 | 1.21 | 0.183 | 0.0051 |
+| ff_cold | 0.848 | 5.04 | 1.25 | 93.7 | 0.83 | 0.224 | 0.0020 |
+
+The settling figure is the time for a 10 mV step of the difference to settle within 0.05 mV at the input, so the preamplifier settles within the 2.5 ns that a 3 ns high phase leaves before F4. Thirty samples at tt gave an offset sigma of 1.02 mV with the holds at the earlier detector's level (0.55 mV from the preamplifier alone, its output offset over its gain, and about 0.86 mV from the StrongARM behind it), and 0.90 mV in the CI run at the final detector's level, against 1.39 mV before and the 0.6 mV that the plan's budget took. In the system bench the held difference now moves by 0.001 to 0.013 mV from 1 ns before F4 to 1 ns after the comparator's clock (hold_shift), against 10.3 mV with the old comparator read the same way.
+
+- **Kick through a short cascode.** With 20/0.5 um cascodes and a 10/1 um latch pair the strobe moved the preamplifier's outputs by about 400 mV and each hold by 0.45 to 0.49 mV. A 4/1 um latch pair and 20/1 um cascodes brought it to 0.20 mV at tt.
+- **Kick read against ground.** The VSS bond's bounce read as kick, so the bench now reads each hold against VSS.
+- **Kick of 0.14 to 0.32 mV on each hold, against 0.1 mV planned.** Three ways were tried. Cascodes of 40/2 um with charge-cancelling dummies on the clock gave 0.17 mV, but the dummies' channels slowed the settling to 4.4 ns. Cascode gates on an RC-filtered VDD (46 kohm, 200 fF) gave 1.75 mV, because the outputs' kick moved that node. The 4/1 um latch pair (kept) gives 0.20 mV at tt on the bench's supply and 0.11 mV on an ideal one, so the rest is VDD's bounce through the cascode gates. The kick is common to both holds, and the difference moves by under 0.01 mV.
+- **Offset of 0.90 to 1.02 mV against 0.6 mV.** Latch devices of 8/1 um gave 0.87 mV, but the decision slowed to 3.0 ns at tt and a 0.74 mV offset appeared at ss_cold with no mismatch, so they were not kept.
+
+### Detector behind the preamplifier
+
+The preamplifier's two 80 um2 gates load each hold with about 325 fF of gate-source capacitance, four times the 80 fF MIM hold. With the detector as it was, the gain fell from 0.59 to 0.75 to 0.43 to 0.63, each hold still moved 0.8 to 1.1 mV over the fourth window (4.3 to 6.9 mV with the old comparator), and the trip point rose by 9 mV at tt. A run at ss_cold with the follower's source saved shows why: the source peaks at 865 mV about 500 ps after the trigger, but the hold, behind about 230 ohm of switch and 400 fF, only reaches 853 mV, and it follows the source back down to 835 mV before the window closes about 250 ps after the top. The holds average the impulse's fall more than they did, and the averaging moves with the corner.
+
+These were tried on the detector bench and not kept (trip point, gain and hold settling):
+
+| trial | tt | ss_cold | ss_hot | what it showed |
+|---|---|---|---|---|
+| complementary window switch (12/0.15 um NMOS, 12/0.35 um low-threshold PMOS, WINB from the edge chain), 80/1 um followers, 21.4/2.5 um sinks, old comparator | 160.1 mV, 0.69, 4.3 mV | 169.0, 0.59, 5.0 | 181.1, 0.56, 5.2 | the window's width moves the trip point from 148.4 (ff_cold) to 181.1 mV; WIN against WINB skews by up to 18 ps at ss_cold |
+| the same with the preamplifier | 152.6, 0.62, 0.9 | 157.7, 0.46, 0.7 | 166.5, 0.49, 0.8 | the trip point leaves its project row at ss_hot |
+| no MIM hold, the preamplifier's gates as the hold | | 157.8, 0.49, 0.9 | | a little more gain |
+| 160/0.5 um followers (W/L four times) | | 166.5, 0.42, 1.2 | | less gain |
+| window switches of 24 um | | 168.0, 0.38, 1.4 | | less gain, more feedthrough |
+| preamplifier pair of 160/0.5 um, deeper in weak inversion | | 157.7, 0.45, 0.7 | | no change |
+| WIN's close device from 2 to 6 um | 153.4, 0.60, 0.8 | 159.5, 0.42, 0.8 | | closing earlier loses gain |
+| the same with 0.15 um delay stages | 176.5, 0.41, 2.0 | 164.2, 0.18, 1.5 | | much less gain |
+| 80/1 um followers with the old window, diodes for their 208 um2 well | 159.5, 0.56, 0.7 | 158.7, 0.53, 0.9 | 173.5, 0.39, 1.2 | the larger well's diode (about 77 fF) slows the source, ss_hot 14 mV over tt |
+
+With the old comparator the larger followers and 26/2 um sinks (which carry 36 uA, not 25 uA) gave a trip point sigma of 0.91 mV at tt and 1.15 mV at ss_hot over 30 samples, inside the 1.2 mV row, but that design spread the trip point over 23 mV and is not kept.
+
+- **Transient stopped at t = 0 with the kit's p-well diode.** The combined library sets the diode's rs to 900e-12 with the area in um2, so the series resistance came out near 4e-12 ohm, and the conductance of about 2e11 S on its internal node left microamps of rounding error (seen in a two-element deck). Every deck that holds the detector now sets rs back to the kit's 900 with `altermod` before its analysis.
+- **Diodes sized from the well.** The well holds the follower as four 10 um fingers in the generator's tap ring, 5.0 by 12.1 um, and 0.5 um more to the n-well ring on each side, so each diode is 78.6 um2 with a perimeter of 38.2 um. Against the 15 fF capacitors that stood in for them, the diodes raised the trip point by 2.5 to 5 mV and widened the five-corner span from 11.5 to 14.4 mV, with the hot corners 10 mV over the cold ones.
+- **Nine replica units.** A ninth unit lowers the replica by nVt ln(9/8) more, which is larger at the hot corners, and the span of the trip point fell from 14.4 to 5.4 mV. The reset level keeps two units over the replica (eleven), which settled the holds a little better than ten. The target level was then re-measured once at tt, 122.4 mV, which puts the trip point at 152.1 mV and the trip point less half an LSB at 149.9 mV there (detector bench).
+
+### Error budget with the preamplifier
+
+The architecture's budget of the calibrated peak at 3 sigma, with each term as measured on this front end, in mV at the port at the worst corner. The figures come from the CI run unless a make target is named.
+
+| term | starting tree | aim of this revision | measured | from |
+|---|---|---|---|---|
+| quantisation | 0 to -4.6 (truncation) | +-2.3 (centred) | +-2.26 (LSB 3.81 to 4.52 mV, centre 149.9 mV at tt) | detector bench, lsb_mv and centre_mv |
+| bit 4 decided at a lower trip point | -1.5 to -2.7 | 0 | not measured apart; the fourth window of every bit still moves the held difference by 1.29 to 1.66 mV | system bench, difference_settle_mv |
+| trip point over five corners | -4.4 to +5.5 | +-2.5 (centre row) | -5.4 to +0.7 (centre 144.6 to 150.7 mV) | detector bench, centre_mv |
+| DAC drift and step error | 0.8 | 0.8 | 0.7 (step error 17.1 % of a 3.8 mV LSB at ss_hot) | impulse bench |
+| mismatch, 3 sigma: detector and comparator over the gain | 8.8 at tt, 11.5 at ss_hot | 4.3 | 8.2 at tt, 10.9 at ss_hot (2.21 and 2.94 mV, 0.90 mV over 0.556 and 0.423) | detector and offset benches, 30 samples |
+| sampled noise of the holds, 3 sigma, estimate | 1.9 to 2.3 | 1.8 | 1.3 at tt, 1.9 at ss_hot (0.245 and 0.263 mV rms over the gain) | hold_noise bench, `make detector-budget` |
+| systematic terms added, random terms in quadrature | 25.3 | 10.3 (6.9 %) | 19.5 at ss_hot (13 %) | |
+
+The centred target and the preamplifier took out the truncation and the drag, and the comparator's offset fell from 1.39 to 0.90 mV, but the gain fell from 0.59 to 0.42 at ss_hot, so the mismatch term did not shrink, and the corner term stayed where the centre row misses. The model's search over 10,000 draws (Model, `make yield`) puts the 3 sigma band at 135.2 to 162.1 mV over the five corners (-9.9 to +8.1 %), inside the 19.5 mV sum, since the worst terms never meet at one corner.
+
+### CPU time
+
+The run-time table of `.ci/run` counts each run's wall time with one thread a run, the command benches and the fault reruns included (tools/run_times.py). On this machine the starting tree came to 10,228 s, so three quarters is 7,671 s.
+
+| configuration | bench | runs | starting tree (s) | this tree (s) |
+|---|---|---|---|---|
+| cupit | codes | 5 | 692.1 | 723.1 |
+| cupit | detector | 65 | 3995.4 | 3015.4 |
+| cupit | fault cal_keep_inverted | 1 | 1.7 | 1.5 |
+| cupit | fault replica_follower_half_width | 1 | 171.3 | 117.6 |
+| cupit | flow (two threads, wall time) | 1 | 165.7 | 146.6 |
+| cupit | impulse | 5 | 578.5 | 430.9 |
+| cupit | logic | 1 | 0.2 | 0.6 |
+| cupit | model | 5 | 1214.7 | 1224.8 |
+| cupit | offset | 31 | 353.4 | 405.0 |
+| cupit | system | 13 | 2957.5 | 2806.0 |
+| cupit_dac | dac, and its two faults | 7 | 93.4 | 85.7 |
+| cupit_ladder_caps | caps | 5 | 1.6 | 1.4 |
+| cupit_switch | switch | 5 | 2.7 | 2.2 |
+| total | | 145 | 10,228 | 8,961 |
+
+Both columns are `.ci/run` in a clean clone with ../shared beside it and an empty HOME, on the same 8-core machine with nothing else simulating (27 min 47 s and 174 CPU minutes for the starting tree, 23 min 36 s and 154 CPU minutes for this one). The total is 87.6 % of the starting tree's, against the 75 % aimed at, and stays in signoff/pending as ci_time. The drop that there is comes from the machine, not from a cut: the impulse bench, which did not change, took 116 s a run in the starting tree's run and 86 s in the final one, and the detector runs 61 s against 46 s. Measured the same way, the final tree's benches are no shorter than the starting tree's, and the model's ladder deck and the preamplifier add to them.
+
+Three cuts were tried and none kept, because each moved a figure that a row reads:
+
+- **Breakpoint grid on the system bench's fourth windows and last five impulses only.** 5 % less CPU at tt, the same calibrated peak and code, but the change of the held difference over each bit's fourth window moved by 0.1 to 0.2 mV, the size of the difference_settle row, because the step in windows 1 to 3 sets how settled the holds are at window 4.
+- **xtrtol = 3 in the system bench** (XSPICE sets the truncation tolerance to 1). 19 % less CPU, peak within 0.02 mV, but difference_settle went from 0.17 to 0.59 mV.
+- **Detector bench with its grid on the fourth windows and one settling impulse.** The trip point moved by 0.48 mV at tt and the difference's settling from 0.03 to 1.28 mV, and one settling impulse moved the trip point by 0.22 mV at ss_hot.
+
+The system bench spends 18 of 26 s of a 200 ns piece in device evaluation at about four Newton iterations a point, and the extracted DAC carries 176 of the about 400 transistors of every analog bench, a quarter of them dummies. A cut that keeps the figures needs fewer devices or a shorter sequence, which is left for the drawing of the remaining blocks.
+
 ## Benches
 
 - **Step error dominated by the time step.** With the solver's own steps (100 ps limit) the impulse bench gave 24.7 % of an LSB for a step that a 10 ps, reltol 1e-4 run put at 15 %. Every bench now includes a grid of breakpoints, every 5 ps from 150 to 550 ps after each trigger edge (benches/time_grid.inc, written by benches/time_grid.py). The two runs still differ by about 0.3 mV on a single peak, so step_error_pct carries a few percent of noise.
@@ -170,7 +268,65 @@ The noise of the held difference is an estimate from .noise, because ngspice has
 
 ## Recorded runs
 
-These runs are longer than CI allows and are make targets. They run with the switch, the DAC and the ladder capacitors from their extraction, as CI does, on the design with VCM at 1.5 V and a target level of 119.8 mV. Runs of earlier versions on the schematic, which had lost the drawn blocks' wire loads and read 4 to 8 mV high, are replaced by these.
+These runs are longer than CI allows and are make targets. They run with the switch, the DAC and the ladder capacitors from their extraction, as CI does. The first subsection holds the runs of the present front end. The runs after it were made on the front end before the preamplifier (VCM at 1.5 V, a target level of 119.8 mV) and were not repeated on this one, except the crossed corners.
+
+### Front end with the preamplifier
+
+These ran on the present front end (nine replica units, target level 122.4 mV) with the switch, the DAC and the ladder capacitors from their extraction.
+
+`make mismatch-corners`, eight mismatch samples of the system bench at ss_hot and ff_cold, and thirty of the detector bench at ss_cold, ff_hot and ff_cold:
+
+| corner | calibrated peak without mismatch (mV) | eight system samples (mV) | missed impulses | detector trip point, mean of 30 (mV) | sigma of 30 (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 143.33 | | | 146.46 | 2.44 |
+| ff_hot | 146.96 | | | 149.59 | 2.17 |
+| ss_hot | 151.71 | 141.59 to 159.90 | 0 | | |
+| ff_cold | 148.92 | 142.31 to 153.46 | 0 | 151.55 | 1.78 |
+
+Every system sample meets the specification's 127.5 to 172.5 mV and the stretch row's 139.5 to 160.5 mV. The spread at ss_hot is twice the previous front end's (148.4 to 155.9 mV), because the gain of 0.42 there scales the followers' and the comparator's offsets up at the port.
+
+The shortest trigger phases that the port table allows, system and detector benches at ss_cold and ss_hot (`make sweep-short-high`, TRIG high for 3 ns, and `make sweep-short-low`, TRIG low for 7 ns):
+
+| run | corner | calibrated peak (mV) | final code | periods to DONE | trip point (mV) | centre (mV) | at 50 % duty: peak, code, trip point |
+|---|---|---|---|---|---|---|---|
+| high 3 ns | ss_cold | 146.55 | 18 | 27 | 148.62 | 146.60 | 143.33 mV, 17, 146.6 mV |
+| high 3 ns | ss_hot | 151.25 | 17 | 27 | 154.64 | 152.55 | 151.71 mV, 17, 152.2 mV |
+| low 7 ns | ss_cold | 128.39 | 31 (CLIP) | 28 | 150.60 | 149.63 | 143.33 mV, 17, 146.6 mV |
+| low 7 ns | ss_hot | 151.51 | 31 (CLIP) | 28 | 157.92 | 156.83 | 151.71 mV, 17, 152.2 mV |
+
+With TRIG high for 3 ns the preamplifier settles and the search ends within one code of the 50 % run, with the trip point about 2 mV higher. With TRIG low for 7 ns the search fails its purpose. The impulse itself is short: at ss_cold code 16 gives 99.0 mV and code 24 gives 114.6 mV in the detector bench, against 139.3 and 170.4 mV at 50 % duty, because the make-before-break return of the current to the switch takes several nanoseconds and the stored current is not back by the next rising edge. The search climbs to code 31 and raises CLIP, and the calibrated peak at ss_cold, 128.4 mV, is 0.9 mV inside the specification's 15 %. A faster return, or a port table that asks for a longer low phase, is left open (signoff/pending, short_low_trigger).
+
+The detector bench at both ends of the supply at the four outer corners (`make sweep-detector-supply`):
+
+| corner | trip point at 1.7 V (mV) | at 1.9 V (mV) | centre at 1.7 V (mV) | at 1.9 V (mV) | gain at 1.7 V | at 1.9 V |
+|---|---|---|---|---|---|---|
+| ss_cold | 146.51 | 155.31 | 144.57 | 153.21 | 0.568 | 0.615 |
+| ss_hot | 152.58 | 153.52 | 150.67 | 151.39 | 0.423 | 0.506 |
+| ff_cold | 144.25 | 151.54 | 142.14 | 149.33 | 0.608 | 0.620 |
+| ff_hot | 149.02 | 149.62 | 146.90 | 147.36 | 0.454 | 0.512 |
+
+The centre row is missed at 1.7 V at ss_cold, ff_cold and ff_hot, and at 1.9 V at ss_cold and ff_hot. At the cold corners the trip point rises by 7 to 9 mV from 1.7 to 1.9 V, because WIN's top is VDD and the NMOS window switch's resistance follows it. The complementary window that was to take this out is not kept (Front end with a preamplifier).
+
+`make crossed-corners` on this front end, each block's short bench at the ten crossings of benches/crossed/corners.toml, and the system bench at fs_hot and sf_cold:
+
+| corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | window overdrive (V) | decision (ns) | peak at code 16 (mV) | headroom (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v9 | 155.3 | 153.2 | 0.62 | 1.02 | 0.39 | 0.92 | 150.5 | 356.4 |
+| ff_hot_1v7 | 149.0 | 146.9 | 0.45 | 1.22 | 0.36 | 1.15 | 149.7 | 132.0 |
+| ss_cold_rc_low | 147.9 | 145.9 | 0.57 | 0.84 | 0.19 | 1.42 | 140.2 | 163.1 |
+| ss_hot_rc_low | 153.9 | 151.9 | 0.43 | 1.40 | 0.28 | 1.26 | 148.2 | 58.6 |
+| ff_hot_rc_high | 148.4 | 146.2 | 0.51 | 1.81 | 0.55 | 0.85 | 156.6 | 308.2 |
+| ff_cold_rc_high | 150.3 | 148.1 | 0.62 | 0.99 | 0.45 | 0.70 | 154.2 | 483.3 |
+| sf_hot | 138.4 | 136.2 | 0.48 | 1.33 | 0.32 | 1.05 | 147.3 | 170.5 |
+| sf_cold | 144.7 | 142.5 | 0.65 | 0.98 | 0.43 | 0.82 | 148.8 | 500.5 |
+| fs_hot | 163.7 | 161.8 | 0.40 | 1.55 | 0.30 | 1.29 | 151.7 | 49.5 |
+| fs_cold | 165.1 | 162.9 | 0.59 | 0.77 | 0.40 | 0.91 | 157.3 | 341.2 |
+| limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.15 | 5 | 127.5 to 172.5 (stretch) | 50 |
+
+The impulse, codes, switch, DAC and capacitor figures are those of the previous front end within 1 mV, since those blocks did not change. The trip point spans 138.4 (sf_hot) to 165.1 mV (fs_cold) over the fifteen corners, against 143.5 to 163.2 mV before: the ninth replica unit that narrowed the locked corners does not follow the skewed ones, where the window's width moves with the NMOS-to-PMOS balance. The whole loop calibrates to 159.7 mV at fs_hot (code 16, against 159.7 mV before) and 144.2 mV at sf_cold (against 140.0 mV), inside the specification's 15 % and, at sf_cold and fs_hot, the stretch's 7 %. The DAC's headroom at fs_hot stays at 49.5 mV against 50 mV. These stay in signoff/pending under crossed_corners.
+
+### Front end before the preamplifier
+
 
 `make sweeps`, whole circuit with its logic (system bench), one run each:
 
@@ -202,9 +358,9 @@ Every run meets the specification's 127.5 to 172.5 mV and calibrates within 28 p
 
 Every sample meets the specification's 127.5 to 172.5 mV and the stretch row's 139.5 to 160.5 mV. The runs without mismatch give the same figures as the CI run.
 
-### Crossed corners
+### Crossed corners before the preamplifier
 
-`make crossed-corners` runs each block's short bench once at ten crossings that the specification's conditions allow beside the five locked corners (benches/crossed/corners.toml): ss at -40 C and 1.9 V, ff at 125 C and 1.7 V, the slow and fast corners with their resistors and capacitors at the other end (rc_low, rc_high), and the skewed processes sf and fs, each at 125 C and 1.7 V and at -40 C and 1.9 V with typical passives. In the kit's sf corner the NMOS is fast and the PMOS slow, and in fs the other way round, with the NMOS threshold raised by 27 mV against 15 mV in ss. The drawn blocks are simulated from their extraction. The detector and offset benches ran on the final design, with VCM at 1.5 V and the target level at 119.8 mV. The impulse, codes, switch, DAC and capacitor benches ran before the window switches' body moved to VSS, the comparator's bench moved to 80 fF holds and VCM rose to 1.5 V, changes that these benches do not see.
+`make crossed-corners` runs each block's short bench once at ten crossings that the specification's conditions allow beside the five locked corners (benches/crossed/corners.toml): ss at -40 C and 1.9 V, ff at 125 C and 1.7 V, the slow and fast corners with their resistors and capacitors at the other end (rc_low, rc_high), and the skewed processes sf and fs, each at 125 C and 1.7 V and at -40 C and 1.9 V with typical passives. In the kit's sf corner the NMOS is fast and the PMOS slow, and in fs the other way round, with the NMOS threshold raised by 27 mV against 15 mV in ss. The drawn blocks are simulated from their extraction. The detector and offset benches ran on that front end's last version, with VCM at 1.5 V and the target level at 119.8 mV. The impulse, codes, switch, DAC and capacitor benches ran before the window switches' body moved to VSS, the comparator's bench moved to 80 fF holds and VCM rose to 1.5 V, changes that these benches do not see.
 
 | corner | trip point (mV) | gain | hold settling (mV) | window overdrive (V) | decision (ns) |
 |---|---|---|---|---|---|
@@ -251,55 +407,70 @@ The switch's drop at fs_hot meets its 1500 mV by 1 mV, and the comparator's deci
 
 ### Logic bench and flow
 
-The logic bench (`make logic`) runs five copies of the logic in one Icarus run, each around its own model with GAIN_SCALE at 0.66, 0.69, 1, 1.95 or 2.05 and all on the same trigger. Each copy is checked after DONE against the largest code whose model peak lies below the model's trip point, with CLIP at codes 0 and 31. The sequence is a first search, a restart after DONE, and a restart 13 periods into a search, at 50 % duty and again at 20 % duty. DONE rises 27.2 periods after the release at 50 % duty and 26.9 at 20 %, because it rises at a falling edge. This is the one period that the system bench's 20 % duty run saves. The reset test runs the logic alone with CMP toggling after each strobe, and checks every output at each edge and 1 ns after it, from reset to past DONE.
+The logic bench (`make logic`) runs seven copies of the logic in one Icarus run, each around its own model with GAIN_SCALE at 0.66, 0.69, 0.71, 1, 1.71, 1.95 or 2.05 and all on the same trigger, so the searches end on codes 31, 30, 0, 1 and codes in between. Each copy is checked after DONE against the largest code whose model peak lies below the model's trip point, with CLIP at codes 0 and 31, and fails if a gain stops landing on its end code. The model's detector is a peak hold: each window after a reset raises the held level by a quarter of the peak, so it reaches the peak at the fourth window, and a hold above the peak falls only slowly, so a missing reset leaves the previous bit in it. A protocol checker beside each copy expects five periods a bit from R0 of bit 4, DET_RST only from R0 to F0, and STROBE only from F4. The sequence is a first search, a restart after DONE, and a restart 13 periods into a search, at 50 % duty and again with TRIG high for 3 ns. The reset test runs the logic alone with CMP toggling after each strobe, checks every output at each edge and 1 ns after it, and counts a missing DONE as a failure.
 
-- **Unknown outputs at the first edge.** With RST_N set low in its declaration there is no edge at time zero, so the asynchronous resets never fired and every output stayed x until the first rising edge. The reset test drives RST_N from x to low at 1 ns, as the pin does while the supply ramps.
-- **Flow timing at 50 % duty.** The stock global routing step recreates the clock from its period alone, to write a reference SDC, and drops the 4 ns waveform, so the flow's own final report times 10 ns half periods. `flow/run.sh` times the routed design again from `flow/constraint.sdc`, with one Liberty corner loaded at a time and the extraction of the final step.
+`make logic-slips` applies each patch tests/cases/slip_*.patch to a copy of the logic and runs the bench against it. Each patch says in its first lines that it is a deliberate test bug. All five were caught, and the old bench (the starting tree's) passed all five with 0 failures:
 
-`make flow` takes 1 min 45 s on two threads. Synthesis gives 84 cells, 19 of them flip-flops. The routed design has no routing, KLayout or antenna violation, and no slew, capacitance, fanout or constraint warning at either corner. Worst slacks with the 5 % derate:
-
-| corner | Liberty | setup (ns) | hold (ns) |
+| slip | wrong code or CLIP | protocol errors | result |
 |---|---|---|---|
-| slow | ss_n40C_1v60 | 0.532 | 0.785 |
-| fast | ff_n40C_1v95 | 2.897 | 0.103 |
+| two impulses a bit (LAST_PHASE of 2) | 45 | 1211 | caught |
+| DET_RST tied low | 10 | 1204 | caught |
+| strobe a period early | 40 | 609 | caught |
+| CLIP raised at code 30 | 5 | 0 | caught |
+| CLIP raised at code 1 | 5 | 0 | caught |
 
-The setup path is a rising-to-falling half period at 20 % duty (phase[0] to CODE[4], 4 ns). ss_100C_1v60 gives 0.673 ns, so the cold library is the slow corner. The hold slack sits at the flow's 0.1 ns margin, on flip-flops that feed back to themselves (CODE[0], phase[0]).
+The flow is constrained with TRIG high for 3 ns, the shortest high phase of the port table. At 3 ns the routed logic first had -0.468 ns of setup slack at ss_n40C_1v60, a recovery path on CLIP from the synchronised reset. Three changes to rtl/cupit_cal.sv were tried, in order, with the constraint unchanged:
+
+1. The falling-edge flip-flops take their reset from a falling-edge flip-flop that samples the synchroniser: -0.30 ns on phase to CODE.
+2. Also first_period in place of the decode of phase 0: -0.17 ns, because that flip-flop's clock-to-output was 1.35 ns.
+3. Also the code for F0 prepared at R0 (next_code, which replaces keep): +0.273 ns. This is kept.
+
+A random comparison of the new logic with the old, 400 reset pulses with random CMP at 50 % and 15 % duty, found no difference in 19,042 output checks, and the system bench at tt on the new logic calibrated to the same code 15 and 146.84 mV as the old one before the front end changed. The synchronised reset now also reaches a falling-edge flip-flop, which stayed unknown until the first falling edge when RST_N was low from its declaration, so the logic bench drives RST_N from unknown to low at 1 ns, as the reset test does.
+
+`make flow` takes about 2 min 20 s on two threads. The design has 24 flip-flops. The routed design has no routing, KLayout or antenna violation, and no slew, capacitance, fanout or constraint warning at either corner. In the CI run the worst setup slack is 0.273 ns at ss_n40C_1v60 (bit_index to CLIP) and the worst hold slack 0.108 ns at ff_n40C_1v95, both with the 5 % derate, and the recovery paths have about 17.6 ns of slack. flow/figures.py refuses a slack that is not a finite number.
 
 ## Model
 
-rtl/cupit_model.sv is a real-number model of the analog path. The DAC current is the fixed block plus the bits that are set, the peak is that current times a gain that is a straight line in current, and it appears at PEAK one delay after the trigger's rising edge. An impulse outside reset sets the held difference to the detector gain times the peak's distance from the detector's trip point, and the strobe's rising edge turns CMP to 1 when that difference exceeds the comparator's offset. GAIN_SCALE scales the gain for the logic bench, and a testbench can set detector_mismatch and comparator_mismatch between searches.
+rtl/cupit_model.sv is a real-number model of the analog path. The DAC's current is the fixed block plus the bits that are set, each with its own output conductance around the level at which the DAC bench held S. The stored current is that current at the S level that the switch and ladder leave for it, found by iterating the ladder bench's S level against current. The peak is the stored current times a gain that is a quadratic through the ladder bench's three levels, and it appears at PEAK one delay after the trigger's rising edge. The detector is a peak hold: each window after a reset raises the held level by a quarter of the peak, so it reaches the peak at the fourth window, and the held difference is the detector gain times the held level's distance from the trip point. The strobe's rising edge turns CMP to 1 when the held difference exceeds the comparator's offset. GAIN_SCALE scales the gain for the logic bench, and a testbench can set detector_mismatch and comparator_mismatch between searches.
 
-The model bench (`make model`, a command bench) takes every parameter from its own runs at the bench's corner, with the drawn blocks from their extraction:
+The model bench (`make model`, a command bench) takes every parameter from a block run that is not the run it is judged on, at the bench's corner, with the drawn blocks from their extraction:
 
-- benches/model_dac.sp, operating points of the DAC with S held at 0.35 V, for the fixed block and each bit alone, checked against full scale;
-- benches/codes.sp, whose peaks at codes 0, 8, 16, 24 and 31 give the gain line and whose delay at code 16 gives the delay;
+- benches/model_dac.sp, operating points of the DAC with S held at two levels, for the fixed block and each bit alone, checked against full scale, which give each block's current and output conductance;
+- benches/model_ladder.sp, the edge chain, the switch and the ladder with the bench's own DC current into S at 1.8, 3.9 and 6.0 mA (a second copy of the DAC, carrying no current, loads S with the DAC's capacitance), three impulses a level, which gives the gain, the delay and the S level at each current;
 - benches/detector.sp for the trip point and the detector gain, and benches/offset.sp for the comparator's offset.
 
-The model then runs over the 32 codes in Icarus (benches/model_codes.sv) and peak_error_pct is its largest difference from the codes deck's peaks. The parameters are written to model_parameters.svh in the run folder, which `make yield` reads.
+The model then runs over the 32 codes in Icarus (benches/model_codes.sv) and is judged against the 32 peaks of the codes deck (peak_error_pct), which gives none of its parameters. It also runs its own search with rtl/cupit_cal.sv and prints the final code and calibrated peak beside the code that the codes deck's peaks and the model's trip level give. The parameters are written to model_parameters.svh in the run folder, which `make yield` reads.
 
-| corner | fixed block (mA) | bit 0 (uA) | gain at code 16 (ohm) | delay (ps) | trip point (mV) | detector gain | comparator offset (mV) | peak error (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.903 | 118.7 | 39.95 | 345.8 | 149.22 | 0.698 | -0.005 | 0.99 at code 16 |
-| ss_cold | 1.803 | 112.5 | 38.75 | 401.0 | 145.57 | 0.716 | 0.093 | 0.74 at code 12 |
-| ff_hot | 2.003 | 124.9 | 39.10 | 316.9 | 149.96 | 0.653 | -0.005 | 0.22 at code 7 |
-| ss_hot | 1.926 | 119.9 | 38.28 | 419.2 | 155.48 | 0.590 | -0.005 | 0.47 at code 6 |
-| ff_cold | 1.893 | 118.2 | 40.95 | 281.7 | 148.42 | 0.751 | -0.005 | 1.10 at code 12 |
+| corner | fixed block (mA) | bit 0 (uA) | gain at code 16 (ohm) | delay (ps) | trip point (mV) | detector gain | comparator offset (mV) | peak error (%) | model's search: code, peak (mV) | codes deck and trip level: code, peak (mV) | code-31 current, model and codes deck (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.979 | 123.3 | 38.88 | 345.2 | 152.08 | 0.556 | 0.005 | 0.91 at code 23 | 16, 149.95 | 16, 150.16 | 5.586, 5.640 |
+| ss_cold | 1.882 | 116.9 | 38.22 | 401.0 | 146.51 | 0.568 | 0.083 | 1.25 at code 16 | 18, 145.69 | 17, 142.80 | 5.212, 4.724 |
+| ff_hot | 2.078 | 129.6 | 38.00 | 317.5 | 149.62 | 0.512 | 0.005 | 0.82 at code 16 | 14, 146.14 | 14, 146.74 | 5.907, 5.896 |
+| ss_hot | 1.997 | 124.2 | 38.22 | 420.2 | 152.58 | 0.423 | -0.005 | 2.64 at code 31 | 17, 149.63 | 17, 151.24 | 5.499, 4.977 |
+| ff_cold | 1.977 | 123.4 | 39.17 | 280.9 | 151.54 | 0.620 | 0.005 | 1.17 at code 4 | 15, 149.26 | 15, 148.66 | 5.698, 5.751 |
 
-These come from the model bench in the CI run of `signoff run signoff/cupit.toml`, with VCM at 1.5 V and a target level of 119.8 mV. The error left is the gain's curvature, within about 1 % over the range. The bench takes 130 to 170 s of ngspice CPU a corner, most of it in the codes deck (85 to 129 s), with the detector deck at 28 to 37 s and the offset deck at 7 to 11 s. These were timed with two runs sharing the machine.
+These come from the model bench in the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone). The model's own search ends on the system bench's code at four corners, and one code high at ss_cold (18 against 17), where the model's code-31 current is 10 % over the codes deck's. At tt the bench takes 239 s of ngspice CPU: 139.5 s in the codes deck, 56.0 s in the detector deck, 30.9 s in the ladder deck, 11.4 s in the offset deck and 0.9 s in the DAC deck.
 
-`make yield` runs the model with rtl/cupit_cal.sv (benches/model_yield.sv) over 10,000 draws (seed 1) of the detector's trip point and the comparator's offset. The sigmas are the thirty-sample figures of the same CI run, from the detector bench (2.17 mV at the port at tt, 3.00 mV at ss_hot) and the offset bench (1.39 mV at the holds at tt). Mismatch is run only at tt and ss_hot, so the other corners take the larger detector figure. Each corner's parameters are the CI run's model_parameters.svh (`python3 measure/model_yield.py --draws 10000 --seed 1 --out build/yield.txt CORNER=FOLDER ...`, as `make yield` calls it).
+The S-level equation does not carry the whole shortfall of the code-31 current at the slow corners. A run at ss_hot with the DAC at code 31 (not kept in the project) showed the DAC sinking 5.20 mA at S = 0.240 V in the circuit, against 5.52 mA at 0.25 V in the DAC bench. The output conductance accounts for about 0.07 mA of the difference between 0.35 and 0.24 V, and most of the rest comes from NBIAS sitting 3 mV low in the circuit, which the model leaves out. The gain from the ladder bench, read at its own S level, makes up most of it in the peak, so the error stays within a few per cent.
 
-| corner | mean (mV) | sigma (mV) | min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside 127.5 to 172.5 mV |
-|---|---|---|---|---|---|---|---|
-| tt | 146.98 | 3.22 | 134.48 | 160.47 | 137.34 | 156.63 | 100 % |
-| ss_cold | 143.71 | 3.79 | 127.87 | 158.62 | 132.34 | 155.08 | 100 % |
-| ff_hot | 147.59 | 3.94 | 133.29 | 161.00 | 135.78 | 159.40 | 100 % |
-| ss_hot | 153.49 | 4.01 | 139.31 | 169.74 | 141.44 | 165.53 | 100 % |
-| ff_cold | 146.10 | 3.77 | 132.59 | 159.39 | 134.78 | 157.42 | 100 % |
+- **DAC deck names.** ngspice's echo prints quoted pieces beside a variable with their quotes, and `$side_ma` reads a variable called side_ma. The deck builds each name's ending in a variable first.
+- **Vector comparison in a loop.** `if $side eq high` compared vectors and took the wrong branch. The loop runs over the two S levels and names the side at the end of each pass.
+- **Ladder bench without the DAC's capacitance on S.** The peak per current read 1.3 % low at tt and 2.6 % low at ss_hot, until a second copy of the DAC loaded S.
+- **Known-answer test.** tests/test_model_bench.py builds the block decks' logs for known parameters and checks the extraction. It failed once against each deliberately broken copy of the extraction (a halved trip point, a flipped offset sign, a doubled delay), which were then reverted.
 
-Every search ended on the code that the model predicts (the largest code whose peak is below the trip level). The mean sits about half an LSB under each corner's trip point, because the search keeps the largest code below it. These figures hold the model's offsets alone, and leave out the system's hold settling and the comparator's kick on the holds.
+`make yield` runs the model with rtl/cupit_cal.sv (benches/model_yield.sv) over 10,000 draws (seed 1) of the detector's trip point and the comparator's offset, with the holds' noise drawn anew at every decision. The sigmas and the noise sit in measure/yield_sigmas.toml. The detector's sigmas are the thirty-sample trip point of the CI run at tt and ss_hot and of `make mismatch-corners` at the other three corners, the comparator's is the CI run's offset bench at tt, and the noise is the hold_noise bench of `make detector-budget`, which now has the comparator on the holds (0.245 mV rms at tt, 0.263 mV at ss_hot, an estimate from .noise). Each corner's parameters are the CI run's model_parameters.svh (`python3 measure/model_yield.py --draws 10000 --seed 1 --out build/yield.txt CORNER=FOLDER ...`).
 
-The planted fault replica_follower_half_width draws the replica's follower at 20 um against 40 um. On a patched copy, with VCM at 1.45 V, the detector bench's trip point fell from 147.6 to 62.5 mV at tt and from 151.7 to 31.6 mV at ss_hot, so the trip_point row fails. In the CI run signoff's faults check catches it, and the logic fault cal_keep_inverted too (faults, 2 of 2). The model bench runs the same deck for its DETECTOR_TRIP.
+| corner | detector sigma (mV) | comparator sigma (mV) | hold noise (mV rms) | mean (mV) | sigma (mV) | min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside 127.5 to 172.5 mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.21 | 0.90 | 0.245 | 149.94 | 3.06 | 137.30 | 162.53 | 140.75 | 159.13 | 100 % |
+| ss_cold | 2.44 | 0.90 | 0.263 | 144.68 | 3.16 | 134.08 | 157.22 | 135.19 | 154.18 | 100 % |
+| ff_hot | 2.17 | 0.90 | 0.263 | 147.31 | 3.15 | 137.04 | 159.69 | 137.86 | 156.76 | 100 % |
+| ss_hot | 2.94 | 0.90 | 0.263 | 150.49 | 3.88 | 137.59 | 165.53 | 138.86 | 162.12 | 100 % |
+| ff_cold | 1.78 | 0.90 | 0.263 | 149.34 | 2.65 | 140.58 | 157.90 | 141.39 | 157.30 | 100 % |
+
+Every search reached DONE. The 3 sigma band over the five corners is 135.2 to 162.1 mV, against 132.3 to 165.5 mV for the starting tree, so the 7 % stretch (139.5 to 160.5 mV) holds at 3 sigma at tt and ff_cold only. The mean now sits within 0.3 mV of the centre at tt, where the search's truncation used to leave it half an LSB low. The noise moved the final code in 8 to 12 % of the draws.
+
+The planted fault replica_follower_half_width draws the replica's follower at 20 um against 40 um. On a patched copy the detector bench's trip point fell from 152.1 to 51.0 mV at tt, so the trip_point row fails. The model bench runs the same deck for its DETECTOR_TRIP.
 
 ## Layout
 
@@ -325,7 +496,7 @@ The planted layout fault swaps the B and BN labels of every steering pair in the
 
 ### Isolated p-well junctions
 
-Magic extracts no junction between an isolated p-well and its deep n-well, and the kit's diode model stalled the transient (see Impulse path), so the junctions are accounted here and not drawn as devices. From the kit's pw2dn parameters at 1.3 V of reverse bias (0.257 fF/um2 and 0.281 fF/um):
+Magic extracts no junction between an isolated p-well and its deep n-well, and the kit's diode model stalled the transient (see Impulse path), so the junctions are accounted here and not drawn as devices. The stall's cause is now known, the diode's series resistance (Front end with a preamplifier), and the detector's junctions are kit diodes in its schematic. These three are left as they are until the remaining blocks are drawn. From the kit's pw2dn parameters at 1.3 V of reverse bias (0.257 fF/um2 and 0.281 fF/um):
 
 | net | block | p-well area (um2) | perimeter (um) | capacitance to VDD (fF) |
 |---|---|---|---|---|
