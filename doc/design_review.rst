@@ -364,7 +364,7 @@ Once the whole specification stood at five corners, the tree was run again in a 
      - decision time judged at the wrong level
      - held level from the replica, as the system shows at each corner, and a chosen start
      - offset bench (comparator_offset, decision_time)
-     - fixed: holds at the reset level, 0.857 V at tt against VREP of 0.856 to 0.858 V at the strobes in the system bench; a nodeset start, and no run reaches the transient fallback
+     - fixed: holds at the reset level, 0.810 V at ss_cold against VREP of 0.811 to 0.813 V at the strobes in the system bench (CI run); a nodeset start, and no run reaches the transient fallback
    * - 34
      - the whole CI run: 40 min on one 8-core machine, 17 min on another, against the aim of 30 min
      - the specification's CI aim

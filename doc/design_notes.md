@@ -167,7 +167,9 @@ The comparator now has a preamplifier between the holds and the StrongARM, so th
 
 The preamplifier is an NMOS pair of 80/1 um (80 um2 each) on a 52/1 um tail from NBIAS (about 95 uA), with 20/1 um cascodes whose gates sit on VDD and res_high_po loads of 2.85 by 50 um (about 5.8 kohm). The StrongARM's input pair is now a regular-threshold 4/1 um pair on the preamplifier's outputs, which sit at 1.4 to 1.55 V. The latch, its two equal inverters and the SR latch are unchanged.
 
-The offset bench now drives its two 80 fF holds at the detector's reset level, read at each corner, and starts from a nodeset on the latch. In the system bench VREP sits at 0.856 to 0.858 V at the strobes at tt (bench level 0.857 V) and 0.816 to 0.818 V at ss_cold (0.814 V). The replica's own level with WIN held open, which the bench used before, is 13 to 19 mV higher, because a gated hold settles under its follower's DC level. No run of the bench reaches ngspice's transient fallback now, where the old one reached it after gmin and source stepping failed.
+The offset bench now drives its two 80 fF holds at the detector's reset level, read at each corner, and starts from a nodeset on the latch. In the CI run VREP sits at 0.849 to 0.851 V at the strobes at tt and 0.811 to 0.813 V at ss_cold in the system bench, against the offset bench's 0.852 V (first tt sample) and 0.810 V. The replica's own level with WIN held open, which the bench used before, is 13 to 19 mV higher, because a gated hold settles under its follower's DC level. No run of the bench reaches ngspice's transient fallback now, where the old one reached it after gmin and source stepping failed.
+
+The table is from runs of the offset bench on the earlier detector (eight replica units, target level 119.8 mV), whose holds sat 4 to 5 mV higher:
 
 | corner | hold level (V) | preamp gain | settling to 0.05 mV (ns) | preamp current (uA) | decision for 2 mV (ns) | kick on each hold (mV) | kick on the difference (mV) |
 |---|---|---|---|---|---|---|---|
