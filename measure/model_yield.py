@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
+import re
 import sys
 import tomllib
 
@@ -18,17 +20,37 @@ HIGH_LIMIT = 172.5   # mV
 
 SIGMA_FILE = os.path.join(ROOT, "measure", "yield_sigmas.toml")
 SIGMA_NAMES = ("detector", "comparator", "noise")
+SOURCE_TABLE = "source"
+TARGET = 150.0       # mV
+GAIN_LINE = re.compile(r"^\s*\.DETECTOR_GAIN\(([^)]*)\)")
+
+
+def read_table(path):
+    with open(path, "rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+
+
+def read_sources(path):
+    """Where each sigma of the table comes from, one line a sigma."""
+    sources = read_table(path).get(SOURCE_TABLE)
+    if not isinstance(sources, dict) or set(sources) != set(SIGMA_NAMES):
+        raise MeasureError(f"{path}: [{SOURCE_TABLE}] needs exactly {', '.join(SIGMA_NAMES)}")
+    for name in SIGMA_NAMES:
+        if not isinstance(sources[name], str) or not sources[name].strip():
+            raise MeasureError(f"{path}: {SOURCE_TABLE}.{name} is not a description")
+    return {name: sources[name].strip() for name in SIGMA_NAMES}
 
 
 def read_sigmas(path):
     """Each corner's detector and comparator sigmas and hold noise in mV, from the table that the CI run fills."""
-    with open(path, "rb") as handle:
-        try:
-            table = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise MeasureError(f"{path}: {error}") from None
+    table = read_table(path)
     sigmas = {}
     for corner, row in table.items():
+        if corner == SOURCE_TABLE:
+            continue
         if not isinstance(row, dict) or set(row) != set(SIGMA_NAMES):
             raise MeasureError(f"{path}: corner {corner} needs exactly {', '.join(SIGMA_NAMES)}")
         values = []
@@ -88,6 +110,37 @@ def distribution(peaks):
     }
 
 
+def detector_gain(folder):
+    """The model's detector gain, from the parameter file of the model bench's run."""
+    path = os.path.join(folder, PARAMETER_FILE)
+    with open(path) as handle:
+        values = [match.group(1) for match in map(GAIN_LINE.match, handle) if match]
+    if len(values) != 1:
+        raise MeasureError(f"{path}: {len(values)} DETECTOR_GAIN lines against 1")
+    try:
+        gain = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{path}: DETECTOR_GAIN {values[0]!r} is not a number") from None
+    if not math.isfinite(gain) or gain <= 0:
+        raise MeasureError(f"{path}: DETECTOR_GAIN {gain} is not a positive gain")
+    return gain
+
+
+def budget(sigmas, gain, result):
+    """Terms of the calibrated peak's error at 3 sigma in mV at the port, each random term referred through the
+    detector's gain, with the systematic offset of the draws' mean from the target."""
+    detector, comparator, noise = sigmas
+    terms = {
+        "detector": 3 * detector,
+        "comparator": 3 * comparator / gain,
+        "noise": 3 * noise / gain,
+    }
+    terms["random"] = math.sqrt(sum(term ** 2 for term in terms.values()))
+    terms["systematic"] = result["mean"] - TARGET
+    terms["worst"] = abs(terms["systematic"]) + terms["random"]
+    return terms
+
+
 def run_corner(corner, folder, draws, seed, sigmas):
     folder = os.path.abspath(folder)
     if corner not in sigmas:
@@ -103,10 +156,13 @@ def run_corner(corner, folder, draws, seed, sigmas):
     except MeasureError as error:
         raise MeasureError(f"{corner}: {error}") from None
     peaks, failures, off_codes = draws_from_log(output, draws)
-    return distribution(peaks), failures, off_codes
+    result = distribution(peaks)
+    result["gain"] = detector_gain(folder)
+    result["budget"] = budget(sigmas[corner], result["gain"], result)
+    return result, failures, off_codes
 
 
-def table(rows, draws, seed, sigmas):
+def table(rows, draws, seed, sigmas, sources):
     lines = [
         f"Calibrated peak over {draws} draws of the detector's and the comparator's offsets and of the holds' "
         f"noise at each decision (seed {seed}),",
@@ -123,6 +179,22 @@ def table(rows, draws, seed, sigmas):
             f"| {corner} | {detector_sigma:.2f} | {comparator_sigma:.2f} | {noise:.2f} | {result['mean']:.2f} "
             f"| {result['sigma']:.2f} | {result['min']:.2f} | {result['max']:.2f} | {result['low_3sigma']:.2f} "
             f"| {result['high_3sigma']:.2f} | {result['inside_pct']:.2f} | {off_codes} | {failures} |")
+    lines += ["", "Sigmas joined in the draws:", ""]
+    lines += [f"- {name}: {sources[name]}" for name in SIGMA_NAMES]
+    lines += [
+        "",
+        "Terms at 3 sigma in mV at the port: the random terms over the model's detector gain, added in quadrature, "
+        f"and the draws' mean less {TARGET:.0f} mV",
+        "",
+        "| corner | detector gain | detector | comparator | hold noise | random in quadrature | systematic "
+        "| worst, systematic and random |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, result, _, _ in rows:
+        terms = result["budget"]
+        lines.append(
+            f"| {corner} | {result['gain']:.3f} | {terms['detector']:.2f} | {terms['comparator']:.2f} | {terms['noise']:.2f} "
+            f"| {terms['random']:.2f} | {terms['systematic']:+.2f} | {terms['worst']:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -139,6 +211,7 @@ def main():
     rows = []
     try:
         sigmas = read_sigmas(arguments.sigmas)
+        sources = read_sources(arguments.sigmas)
         for run in arguments.runs:
             corner, separator, folder = run.partition("=")
             if not separator or not corner or not folder:
@@ -149,7 +222,7 @@ def main():
         print(f"yield: {error}", file=sys.stderr)
         return 1
 
-    text = table(rows, arguments.draws, arguments.seed, sigmas)
+    text = table(rows, arguments.draws, arguments.seed, sigmas, sources)
     os.makedirs(os.path.dirname(os.path.abspath(arguments.out)), exist_ok=True)
     with open(arguments.out, "w") as handle:
         handle.write(text)

@@ -452,3 +452,47 @@ def test_model_bench_without_its_run_folder_fails():
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert "peak_error_pct" not in result.stdout
+
+
+# YIELD BUDGET
+
+def test_budget_refers_random_terms_through_the_gain():
+    terms = model_yield.budget((1.0, 0.5, 0.25), 0.5, {"mean": 148.0})
+    assert terms["detector"] == pytest.approx(3.0)
+    assert terms["comparator"] == pytest.approx(3.0)
+    assert terms["noise"] == pytest.approx(1.5)
+    assert terms["random"] == pytest.approx(4.5)
+    assert terms["systematic"] == pytest.approx(-2.0)
+    assert terms["worst"] == pytest.approx(6.5)
+
+
+def test_budget_keeps_the_sign_of_the_offset():
+    assert model_yield.budget((0.0, 0.0, 0.0), 1.0, {"mean": 153.0})["systematic"] == pytest.approx(3.0)
+
+
+def test_detector_gain_from_the_parameter_file(tmp_path):
+    (tmp_path / "model_parameters.svh").write_text("// x\n    .DETECTOR_TRIP(0.15),\n    .DETECTOR_GAIN(0.812)\n")
+    assert model_yield.detector_gain(tmp_path) == pytest.approx(0.812)
+
+
+@pytest.mark.parametrize("text", ["    .DETECTOR_TRIP(0.15)\n", "    .DETECTOR_GAIN(abc)\n",
+                                  "    .DETECTOR_GAIN(-0.5)\n", "    .DETECTOR_GAIN(0.8)\n    .DETECTOR_GAIN(0.8)\n"])
+def test_detector_gain_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "model_parameters.svh").write_text(text)
+    with pytest.raises(MeasureError):
+        model_yield.detector_gain(tmp_path)
+
+
+def test_sigma_sources_must_name_every_sigma(tmp_path):
+    path = tmp_path / "sigmas.toml"
+    path.write_text('[source]\ndetector = "a"\ncomparator = "b"\n\n[tt]\ndetector = 1\ncomparator = 1\nnoise = 1\n')
+    with pytest.raises(MeasureError):
+        model_yield.read_sources(path)
+    path.write_text('[source]\ndetector = "a"\ncomparator = "b"\nnoise = "c"\n\n[tt]\ndetector = 1\ncomparator = 1\nnoise = 1\n')
+    assert model_yield.read_sources(path)["noise"] == "c"
+    assert model_yield.read_sigmas(path) == {"tt": (1.0, 1.0, 1.0)}
+
+
+def test_committed_sigma_table_reads():
+    assert set(model_yield.read_sources(model_yield.SIGMA_FILE)) == set(model_yield.SIGMA_NAMES)
+    assert len(model_yield.read_sigmas(model_yield.SIGMA_FILE)) == 5
