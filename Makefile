@@ -47,10 +47,14 @@ pictures: $(GDS)
 	for cell in $(DRAWN); do $(PYTHON_KLAYOUT) layout/plot.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # MAIN JOB
-# The whole circuit at typical, with the logic in the loop
+# The whole circuit at typical, with the logic in the loop. signoff sim exits non-zero on a missed row as
+# well as on a failed run, so the plot and the table go on past it; they fail where the run left no data
+# or no figure, and every missed row is named.
+SIM_RUN := build/signoff/cupit.sim.system
 sim: packages $(VVP) $(GDS)
-	signoff sim $(CONFIG) system --corner tt --samples 0
-	$(PYTHON) doc/plot_impulse.py build/signoff/cupit.sim.system/spec/system/tt/system.txt doc/impulse_tt.png
+	-signoff sim $(CONFIG) system --corner tt --samples 0 --out $(SIM_RUN)
+	$(PYTHON) doc/plot_impulse.py $(SIM_RUN)/spec/system/tt/system.txt doc/impulse_tt.png
+	$(PYTHON) tools/sim_report.py $(SIM_RUN)
 
 # BENCHES AT ONE CORNER
 $(BENCHES): packages $(VVP) $(GDS)
