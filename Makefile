@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
+.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield sweep-references
 
 all: sim
 
@@ -144,6 +144,18 @@ sweep-iref: packages $(VVP) $(GDS)
 # detector's 93 kohm gate resistors need at ss_hot
 sweep-startup: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@
+
+# The references and the supply: the detector's trip point at tt with VTGT - VCM 1 mV off and IREF 5 % off,
+# and the impulse bench's peak at code 16 with VDD 10 mV off, since the calibrated code is held after DONE
+TARGET_MV := $(shell sed -n 's/^\.param vcm_level=[0-9.]* target_mv=\([0-9.]*\).*/\1/p' benches/conditions.inc)
+TARGET_LOW := $(shell python3 -c 'print(f"{$(TARGET_MV) - 1:g}")')
+TARGET_HIGH := $(shell python3 -c 'print(f"{$(TARGET_MV) + 1:g}")')
+sweep-references: packages $(VVP) $(GDS)
+	-signoff sim $(CONFIG) detector --corner tt --at target_mv=$(TARGET_LOW),$(TARGET_HIGH) --samples 0 -j 2 --out build/$@_target
+	-signoff sim $(CONFIG) detector --corner tt --at iref=118.75u,131.25u --samples 0 -j 2 --out build/$@_iref
+	-signoff sim $(CONFIG) impulse --corner tt --at vdd=1.79,1.81 --samples 0 -j 2 --out build/$@_supply
+	$(PYTHON) tools/sensitivities.py --target-run build/$@_target/spec --iref-run build/$@_iref/spec \
+		--supply-run build/$@_supply/spec --target $(TARGET_MV) | tee build/$@.md
 
 # CALIBRATION YIELD
 # The model with the calibration logic over 10,000 offset draws and a noise draw at every decision, with each
