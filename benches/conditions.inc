@@ -19,9 +19,10 @@ Vtrig_tail trig_src trig_head pulse(0 {vdd} {tstart + gap_edge*tperiod + gap_len
 Rtrig trig_src TRIG 50
 
 * ANTENNA PORT
-* 50 ohm with a 150 fF pad
+* 50 ohm with a 150 fF pad; pad is a parameter so a run can change the impulse's shape through its load
+.param pad=150f
 Rload OUT 0 50
-Cpad OUT 0 150f
+Cpad OUT 0 {pad}
 
 * REFERENCES
 * The followers settle below an impulse's top, so the target level is not the wanted peak. 122.4 mV puts the
