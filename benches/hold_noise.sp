@@ -10,9 +10,11 @@ Vreset DET_RST 0 0
 Xdetector OUT VCM VTGT WIN DET_RST IREF hold_det hold_rep VDD VSS cupit_detector
 
 * COMPARATOR BETWEEN STROBES
-* Its preamplifier's gates load the holds as in the circuit
+* Its first stage's gates load the holds as in the circuit. AZERO is held high, so the storage
+* nodes have a DC path at the operating point.
 Vstrobe STROBE 0 0
-Xcomparator hold_det hold_rep STROBE IREF CMP VDD VSS cupit_comparator
+Vazero AZERO 0 {vdd}
+Xcomparator hold_det hold_rep STROBE AZERO IREF CMP VDD VSS cupit_comparator
 Cdecouple VDD VSS 100p
 
 .control

@@ -9,7 +9,7 @@ Cout OUT VSS 40f $ wire load to the pad
 
 * CALIBRATION PATH
 Xdetector OUT VCM VTGT WIN RSTB NBIAS VDET VREP VDD VSS cupit_detector
-Xcomparator VDET VREP STRB NBIAS CMPI VDD VSS cupit_comparator
+Xcomparator VDET VREP STRB RSTB NBIAS CMPI VDD VSS cupit_comparator
 
 * LOGIC INTERFACE
 * Code bits, reset and strobe enter through kit cells, each bit as a true and a complement level

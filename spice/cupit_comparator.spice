@@ -1,24 +1,54 @@
-.subckt cupit_comparator VDET VREP STROBE NBIAS CMP VDD VSS
+.subckt cupit_comparator VDET VREP STROBE AZERO NBIAS CMP VDD VSS
 
-* PREAMPLIFIER
-* Always biased, so the holds see the same gate load between strobes and at the strobe.
-Xpre_tail pre_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ four detector sink units, 100 uA
-Xpre_det pre_drain_det VDET pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 um2 for 0.38 mV sigma
-Xpre_rep pre_drain_rep VREP pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as Xpre_det
-* The cascodes keep the latch's kick on the outputs away from the input pair's drains, whose
-* gate-drain capacitance would carry it back to the holds.
-Xcascode_det pre_out_n VDD pre_drain_det VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ longer isolates better but its gate capacitance slows the settling
-Xcascode_rep pre_out_p VDD pre_drain_rep VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as Xcascode_det
-Xload_n VDD pre_out_n VSS sky130_fd_pr__res_high_po w=2.85 l=50 $ wide, so its mismatch stays under 0.2 %
-Xload_p VDD pre_out_p VSS sky130_fd_pr__res_high_po w=2.85 l=50 $ as Xload_n
+* FIRST STAGE
+* The only devices on the holds. Low threshold, because the holds sit at 0.81 V at ss_cold and a
+* regular pair leaves its tail under 0.1 V there. The cascodes keep the outputs' swing and VDD's
+* bounce through the loads off the pair's drains, and so off the holds.
+Xfirst_tail first_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=1 ad=11.89 as=11.89 pd=82.58 ps=82.58 $ 80 uA from NBIAS
+Xfirst_det first_drain_det VDET first_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, wide for weak inversion
+Xfirst_rep first_drain_rep VREP first_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xfirst_det
+Xcascode_det first_det bias first_drain_det VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate on the bias level
+Xcascode_rep first_rep bias first_drain_rep VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as Xcascode_det
+Xfirst_load_det VDD first_det VSS sky130_fd_pr__res_high_po w=1 l=39 $ about 12.5 kohm
+Xfirst_load_rep VDD first_rep VSS sky130_fd_pr__res_high_po w=1 l=39 $ as Xfirst_load_det
+
+* SECOND STAGE
+* AC-coupled, so the first stage's stored offset does not unbalance it. With its pair driven
+* directly, 0.4 V of stored imbalance at its outputs made the strobe's kick on the latch inputs
+* uneven by 10 mV, which read as 3 % of the first pair's offset at the holds.
+Xcouple_det first_det second_in_det sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 140 fF against 15 fF of gate
+Xcouple_rep first_rep second_in_rep sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as Xcouple_det
+Xsecond_tail second_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=31 l=1 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ 60 uA from NBIAS
+Xsecond_det second_det second_in_det second_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises with VDET
+Xsecond_rep second_rep second_in_rep second_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xsecond_det
+Xsecond_load_det VDD second_det VSS sky130_fd_pr__res_high_po w=1 l=50 $ about 16 kohm
+Xsecond_load_rep VDD second_rep VSS sky130_fd_pr__res_high_po w=1 l=50 $ as Xsecond_load_det
+
+* OFFSET STORAGE
+* While AZERO is high the second stage's and the latch's inputs sit at the bias level, and each
+* coupling capacitor keeps the offset of the stage ahead of it. The second stage's inputs are released
+* first and the latch's about 0.7 ns later, so the charge of the first switches is stored by the second.
+Xazero_invert AZERO VSS VSS VDD VDD azero_b sky130_fd_sc_hd__inv_1
+Xazero_delay azero_b VSS VSS VDD VDD azero_late_b sky130_fd_sc_hd__dlygate4sd3_1
+Xzero_second_det second_in_det azero_b bias VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ PMOS, because the bias level is too high for an NMOS switch
+Xzero_second_rep second_in_rep azero_b bias VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as Xzero_second_det
+Xstore_det second_det latch_det sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 140 fF against 30 fF at the latch input
+Xstore_rep second_rep latch_rep sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as Xstore_det
+Xzero_det latch_det azero_late_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xzero_second_det
+Xzero_rep latch_rep azero_late_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xzero_second_det
+
+* BIAS LEVEL
+Xbias_sink bias NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA from NBIAS
+Xbias_load VDD bias VSS sky130_fd_pr__res_high_po w=1 l=62 $ about 20 kohm, so the latch inputs sit near 1.4 V
+Xbias_hold bias VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ takes the switches' charge
 
 * CLOCK BUFFER
 Xclock STROBE VSS VSS VDD VDD clock sky130_fd_sc_hd__buf_4 $ drives the tail and four precharge gates
 
 * TAIL AND INPUT PAIR
 Xtail tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast pull-down of the pair's sources
-Xin_det node_det pre_out_p tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small for a small kick, its offset divided by the preamplifier's gain
-Xin_rep node_rep pre_out_n tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xin_det
+Xin_det node_det latch_det tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its offset stored and its kick kept off the holds by two stages
+Xin_rep node_rep latch_rep tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xin_det
 
 * LATCH
 Xlatch_ndet out_det out_rep node_det VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, short for regeneration
