@@ -25,6 +25,10 @@ Xdetector OUT VCM VTGT WIN DET_RST IREF level_det level_rep VDD VSS cupit_detect
 .csparam f4={f4}
 .csparam following={following}
 
+* The holds' common level at the decision against the reset level that the storage sees, zero unless set
+.param level_shift=0
+.csparam level_shift={level_shift}
+
 * HOLD CAPACITORS AND THEIR SOURCES
 * Each hold gets a preset level, the reset level from R0 to F0 and then its test level, all set from
 * .control. The holds float from the end of the fourth window, as in the circuit.
@@ -74,6 +78,7 @@ altermod @xdetector.xwell_rep:diodeint[rs] = 900
 altermod @xdetector.xwell_rst:diodeint[rs] = 900
 save CMP STROBE AZERO hold_det hold_rep VSS xdetector.level_reset vdd_ext
 save xcomparator.first_det xcomparator.first_rep xcomparator.latch_det xcomparator.latch_rep
+save xcomparator.second_in_det xcomparator.second_in_rep
 save vsense_det#branch vsense_rep#branch vsense_supply#branch
 
 * HOLD LEVEL AT THIS CORNER
@@ -186,8 +191,8 @@ while step lt 10
   if step gt 1
     let trial = (low + high) / 2
   end
-  let up = trial / 2
-  let down = -trial / 2
+  let up = trial / 2 + level_shift
+  let down = -trial / 2 + level_shift
   let preset_up = preset / 2
   if trial gt 0
     let preset_up = -preset / 2
@@ -224,18 +229,23 @@ if failed
 end
 echo "offset_mv = $&offset"
 
-* DECISION TIME AND KICK
+* DECISION TIME, KICK AND DRIFT
 * 2 mV beyond the offset, each polarity from the opposite preset. The kick is the largest move of
-* either hold against VSS, and of their difference, from just before F4 to the read.
+* either hold against VSS, and of their difference, from just before F4 to the read. The drift is
+* the largest move of a stored input, or of the difference of a stored pair, from 5 ns after R1 to
+* just before F4, and ff_hot leaks most.
 let slowest = 0
+let drift = 0
+let drift_difference = 0
+let drift_start = r1 + 5e-9
 let kick = 0
 let kick_difference = 0
 let before = f4 - 0.05e-9
 let polarity = 1
 while polarity gt -2
   let trial = (low + high) / 2 + polarity * 0.002
-  let up = trial / 2
-  let down = -trial / 2
+  let up = trial / 2 + level_shift
+  let down = -trial / 2 + level_shift
   let preset_up = -polarity * preset / 2
   let preset_down = polarity * preset / 2
   alter @vstep_det[pwl] = [ 0 0 1.2n 0 1.3n $&preset_up $&r0 $&preset_up $&reset_start 0 $&trial_start 0 $&trial_end $&up ]
@@ -287,6 +297,28 @@ while polarity gt -2
   if vecmax(moves) gt kick_difference
     let kick_difference = vecmax(moves)
   end
+  meas tran second_det_early find v(xcomparator.second_in_det) at=$&drift_start
+  meas tran second_det_late find v(xcomparator.second_in_det) at=$&before
+  meas tran second_rep_early find v(xcomparator.second_in_rep) at=$&drift_start
+  meas tran second_rep_late find v(xcomparator.second_in_rep) at=$&before
+  meas tran latch_det_early find v(xcomparator.latch_det) at=$&drift_start
+  meas tran latch_det_late find v(xcomparator.latch_det) at=$&before
+  meas tran latch_rep_early find v(xcomparator.latch_rep) at=$&drift_start
+  meas tran latch_rep_late find v(xcomparator.latch_rep) at=$&before
+  let moves[0] = abs(second_det_late - second_det_early)
+  let moves[1] = abs(second_rep_late - second_rep_early)
+  let moves[2] = abs(latch_det_late - latch_det_early)
+  let moves[3] = abs(latch_rep_late - latch_rep_early)
+  if vecmax(moves) gt drift
+    let drift = vecmax(moves)
+  end
+  let moves[0] = abs((second_det_late - second_rep_late) - (second_det_early - second_rep_early))
+  let moves[1] = abs((latch_det_late - latch_rep_late) - (latch_det_early - latch_rep_early))
+  let moves[2] = 0
+  let moves[3] = 0
+  if vecmax(moves) gt drift_difference
+    let drift_difference = vecmax(moves)
+  end
   destroy all
   let polarity = polarity - 2
 end
@@ -295,5 +327,9 @@ let kick_difference_mv = 1000 * kick_difference
 echo "decision_ns = $&slowest"
 echo "kick_mv = $&kick_mv"
 echo "kick_difference_mv = $&kick_difference_mv"
+let drift_mv = 1000 * drift
+echo "storage_drift_mv = $&drift_mv"
+let drift_difference_mv = 1000 * drift_difference
+echo "storage_drift_difference_mv = $&drift_difference_mv"
 .endc
 .end
