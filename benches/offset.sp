@@ -156,7 +156,9 @@ destroy all
 alter @vsample[pwl] = [ 0 1 1n 1 ]
 
 * ONE BIT
-* Before R0 a first strobe presets the latch from a difference of the other sign. The holds are tied
+* Before R0 a first strobe presets the latch from a 10 mV difference. In the bisection it is always
+* positive, because a preset against each trial pinned the result to zero whenever the previous
+* decision's memory exceeded the offset. The holds are tied
 * to their level from R0 to F0 while AZERO is high, take the test difference at R1 and float from
 * the end of the fourth window. STROBE rises at F4 and the decision is read before the next R0.
 let float_start = r4 + 0.6e-9
@@ -194,9 +196,6 @@ while step lt 10
   let up = trial / 2 + level_shift
   let down = -trial / 2 + level_shift
   let preset_up = preset / 2
-  if trial gt 0
-    let preset_up = -preset / 2
-  end
   let preset_down = -preset_up
   alter @vstep_det[pwl] = [ 0 0 1.2n 0 1.3n $&preset_up $&r0 $&preset_up $&reset_start 0 $&trial_start 0 $&trial_end $&up ]
   alter @vstep_rep[pwl] = [ 0 0 1.2n 0 1.3n $&preset_down $&r0 $&preset_down $&reset_start 0 $&trial_start 0 $&trial_end $&down ]

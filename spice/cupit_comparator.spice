@@ -16,8 +16,8 @@ Xfirst_load_rep VDD first_rep VSS sky130_fd_pr__res_high_po w=1 l=39 $ as Xfirst
 * AC-coupled, so the first stage's stored offset does not unbalance it. With its pair driven
 * directly, 0.4 V of stored imbalance at its outputs made the strobe's kick on the latch inputs
 * uneven by 10 mV, which read as 3 % of the first pair's offset at the holds.
-Xcouple_det first_det second_in_det sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 140 fF against 15 fF of gate
-Xcouple_rep first_rep second_in_rep sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as Xcouple_det
+Xcouple_det first_det second_in_det sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 40 fF, small so the storage settles within a 3 ns phase
+Xcouple_rep first_rep second_in_rep sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as Xcouple_det
 Xsecond_tail second_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=31 l=1 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ 60 uA from NBIAS
 Xsecond_det second_det second_in_det second_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises with VDET
 Xsecond_rep second_rep second_in_rep second_tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xsecond_det
@@ -27,13 +27,15 @@ Xsecond_load_rep VDD second_rep VSS sky130_fd_pr__res_high_po w=1 l=50 $ as Xsec
 * OFFSET STORAGE
 * While AZERO is high the second stage's and the latch's inputs sit at the bias level, and each
 * coupling capacitor keeps the offset of the stage ahead of it. The second stage's inputs are released
-* first and the latch's about 0.7 ns later, so the charge of the first switches is stored by the second.
+* first and the latch's a gate delay later, so the charge of the first switches is stored by the second.
+* The capacitors recharge through the stage loads, so they are kept small: with 140 fF a 3 ns phase
+* left 0.37 mV of the previous decision at ss_cold.
 Xazero_invert AZERO VSS VSS VDD VDD azero_b sky130_fd_sc_hd__inv_1
 Xazero_delay azero_b VSS VSS VDD VDD azero_late_b sky130_fd_sc_hd__dlygate4sd3_1
-Xzero_second_det second_in_det azero_b bias VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ PMOS, because the bias level is too high for an NMOS switch
-Xzero_second_rep second_in_rep azero_b bias VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as Xzero_second_det
-Xstore_det second_det latch_det sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 140 fF against 30 fF at the latch input
-Xstore_rep second_rep latch_rep sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as Xstore_det
+Xzero_second_det second_in_det azero_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS, because the bias level is too high for an NMOS switch
+Xzero_second_rep second_in_rep azero_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xzero_second_det
+Xstore_det second_det latch_det sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as Xcouple_det
+Xstore_rep second_rep latch_rep sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as Xcouple_det
 Xzero_det latch_det azero_late_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xzero_second_det
 Xzero_rep latch_rep azero_late_b bias VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xzero_second_det
 
@@ -47,8 +49,8 @@ Xclock STROBE VSS VSS VDD VDD clock sky130_fd_sc_hd__buf_4 $ drives the tail and
 
 * TAIL AND INPUT PAIR
 Xtail tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast pull-down of the pair's sources
-Xin_det node_det latch_det tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its offset stored and its kick kept off the holds by two stages
-Xin_rep node_rep latch_rep tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xin_det
+Xin_det node_det latch_det tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, 1/1 um left 0.23 mV at the holds, 4/1 um slowed the storage
+Xin_rep node_rep latch_rep tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xin_det
 
 * LATCH
 Xlatch_ndet out_det out_rep node_det VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, short for regeneration
