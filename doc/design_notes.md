@@ -257,6 +257,68 @@ Three cuts were tried and none kept, because each moved a figure that a row read
 
 The system bench spends 18 of 26 s of a 200 ns piece in device evaluation at about four Newton iterations a point, and the extracted DAC carries 176 of the about 400 transistors of every analog bench, a quarter of them dummies. A cut that keeps the figures needs fewer devices or a shorter sequence, which is left for the drawing of the remaining blocks.
 
+## Auto-zeroed comparator
+
+The comparator stores its offset from R0 to F0 of every bit, while DET_RST ties both holds to the reset level. AZERO is the buffered reset RSTB of cupit_analog, so no new logic signal is needed. The input pair can then be small, and each hold carries 17 to 21 fF of the comparator against about 325 fF with the preamplifier.
+
+The signal path has three parts:
+
+- **First stage.** A low-threshold pair of 8/0.5 um on an 80 uA tail from NBIAS, with regular 6/0.5 um cascodes whose gates sit on the bias level and res_high_po loads of about 12.5 kohm. The cascodes take the Miller part off the holds and keep VDD's bounce through the loads away from the pair's drains. Gain 5.1 to 7.6 over the five corners.
+- **Second stage.** A regular 4/0.25 um pair on a 60 uA tail, with 16 kohm loads, AC-coupled to the first stage through 4 by 4 um MIM capacitors (about 40 fF).
+- **Latch.** The StrongARM with a 4/0.5 um input pair, its inverters and the SR latch. Its inputs are coupled to the second stage through 4 by 4 um MIM capacitors.
+
+While AZERO is high, PMOS switches tie the second stage's inputs and the latch's inputs to a bias level near 1.38 V (20 uA from NBIAS in 20 kohm, with 200 fF on it). Each coupling capacitor then holds the output offset of the stage ahead of it. The second stage's switches open first and the latch's switches follow through a kit delay cell, so the charge that the first switches leave is stored by the second ones. What remains is the latch's offset and the latch switches' charge mismatch, both divided by the total gain of 16 to 37. The comparator draws 149 to 159 uA.
+
+### Offset bench
+
+The bench runs one bit in the logic's timing. A first strobe presets the latch from a 10 mV difference. AZERO comes through a kit buffer and is high from R0 to F0, with tfall = thigh + tedge as in the detector bench, and the holds are tied to the reset level meanwhile. The test difference reaches the holds at R1, the holds float from 0.6 ns after R4, STROBE rises at F4 and CMP is read 0.2 ns before the next R0. The bisection covers 2 mV on each side in eight steps (16 uV), and a wrong decision at either end of the range voids the run. Its preset is always positive, so the memory of the previous decision shows in offset_mv. The decision-time runs start from the opposite preset as before. The bisection runs with a 1 ns step limit, the two decision-time runs with 0.2 ns. A run at tt took 15.2 s of CPU, against 18.1 s for the previous bench run right before it on the same core (signoff's own time included in both).
+
+The bench also prints the load on each hold, from the charge drawn through a sense source when that hold alone steps by 10 mV in 50 ps, integrated over 0.5 ns. It prints the first stage's own offset from three operating points (pair_offset_mv), the gains and settling times for a 2 mV step, the comparator's supply current and the drift of the stored inputs from 5 ns after R1 to F4. `--at level_shift=VALUE` moves the holds' common level at the decision away from the reset level that the storage sees.
+
+| corner | load on VDET / VREP (fF) | first stage gain | total gain | first stage settling (ns) | latch input settling (ns) | decision for 2 mV (ns) | kick on each hold (mV) | kick on the difference (uV) | drift of a stored input (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.9 / 17.2 | 6.37 | 25.3 | 1.31 | 1.51 | 0.72 | 0.013 | 0.25 | 2.6 |
+| ss_cold | 18.1 / 18.4 | 7.62 | 37.3 | 1.61 | 1.81 | 1.05 | 0.006 | 0.23 | 0.1 |
+| ff_hot | 16.7 / 16.8 | 5.07 | 15.6 | 1.11 | 1.26 | 0.62 | 0.023 | 0.28 | 5.3 |
+| ss_hot | 21.2 / 21.3 | 5.18 | 20.2 | 1.51 | 1.76 | 1.07 | 0.014 | 0.46 | 3.8 |
+| ff_cold | 17.1 / 17.4 | 6.40 | 23.6 | 1.06 | 1.16 | 0.52 | 0.020 | 0.25 | 1.3 |
+
+The settling times are for the output to come within 0.5 % of a 2 mV step, so a 3 ns high phase leaves time before F4. The drift is that of the latch's inputs, and both move up together. Their difference moves by 1 to 2 % of the difference that the trial puts on them (0.56 mV of 49 mV at tt), which scales the decision's overdrive and does not move its threshold.
+
+At ss_cold with `--at thigh=2.9n` (a 3 ns storage phase) the decision takes 1.03 ns and offset_mv reads 0.039 mV, the memory of the preset. A bench variant that bisected with a fixed preset of each sign found the threshold at +41 and -41 uV at ss_cold with the 3 ns phase, so a previous held difference of 10 mV leaves about 0.4 % of itself.
+
+Thirty samples at tt give a residual offset of 0.166 mV sigma (-0.26 to 0.38 mV), with the first stage's own offset at 4.21 mV sigma in the same runs (`signoff sim signoff/cupit.toml offset --corner tt --samples 30 -j 2`). At ss_cold with the 3 ns phase (`--at thigh=2.9n`) 30 samples give 0.100 mV sigma (-0.16 to 0.26 mV).
+
+### Input pair and hold load
+
+The specification sizes the input pair for an offset sigma of 2 mV or less, and the aim for the holds is 20 fF or less. The kit's mismatch does not allow both with a pair that works at the holds' level. Runs of 100 samples of a pair alone (40 uA tail, 15 kohm loads, tt, level 0.85 V) gave:
+
+| pair | area (um2) | offset sigma (mV) | load on one gate (fF) | tail node at ss_cold, holds at 0.81 V (mV) |
+|---|---|---|---|---|
+| low threshold, 5/0.5 um | 2.5 | 4.5 to 4.8 | 12.0 | 120 |
+| low threshold, 8/0.5 um, no cascode | 4.0 | 3.8 | 19.5 | 150 |
+| low threshold, 6/0.7 um | 4.2 | 3.3 | 18.1 | 131 |
+| low threshold, 8/1 um | 8.0 | 2.2 to 2.5 | 30.9 | |
+| low threshold, 6/2.5 um | 15 | 2.0 | 52 | 83 |
+| regular, 5/1.2 um | 6.0 | 1.9 | 24.5 | |
+| regular, 6/1 um | 6.0 | 2.2 | 25.3 | 25 |
+| PMOS, 6/1 um | 6.0 | 3.2 | 22.5 | |
+
+A regular pair matches better for its area but leaves its tail at 25 to 60 mV at ss_cold. A low-threshold pair needs about 15 um2 for 2 mV and then loads each hold with about 52 fF. The kept 8/0.5 um pair with cascodes gives 4.2 mV and 17 fF, and the storage brings the comparator to 0.166 mV. The pair's own figure stays over the specification's 2 mV.
+
+### Detector with the light comparator
+
+The detector bench at tt (`signoff sim signoff/cupit.toml detector --corner tt --samples 0`) gives a gain of 0.726 (0.56 with the preamplifier), a hold settling of 0.25 mV (0.98) and a settling of the held difference of 0.095 mV, with the trip point at 135.5 mV until the target level is measured again. VREP sits at 0.794 V at the read, 57 mV under the reset level of 0.851 V, where it sat within 3 mV with the preamplifier. The comparator therefore stores its offset at one common level and decides at another, which `level_shift` models in the offset bench. With the 140 fF storage capacitors (below), 30 samples at tt gave 0.108 mV sigma with `--at level_shift=-0.06` against 0.085 mV without, because the first stage's gain moves with its common level and a part of the stored offset stays.
+
+### Failures and fixes
+
+- **Regular-threshold pair.** At ss_cold, with the holds at 0.81 V, a 6/1 um pair leaves its tail node at 25 mV (60 mV at 20 uA), so the tail is out of saturation. The pair is low-threshold.
+- **First stage of 6/0.7 um without cascodes.** Total gain 16, first stage settling 2.8 ns, kick on each hold 0.74 mV and a residual of 0.198 mV sigma over 30 samples at tt. The kick came through the pair's gate-drain capacitance from outputs that moved with VDD's bounce. Cascodes on the bias level brought the kick to 0.018 mV, and with the 8/0.5 um pair, an 80 uA tail and larger loads the gain rose to 37 and the settling fell to 1.8 ns.
+- **Second stage coupled directly.** The residual was 0.157 mV sigma, and it followed the first pair's offset with a slope of -3 % (correlation -0.82 over 30 samples). A stored first-stage offset of 10 mV left 0.4 V of imbalance at the second stage's outputs, whose junction capacitances then differed, so the strobe's kick on the latch inputs differed by 10.7 mV between the sides. AC coupling of the second stage, with its own storage released before the latch's, brought the residual to 0.085 mV with no correlation left.
+- **Storage capacitors of 140 fF.** They recharge through the stage loads (about 3 ns with 12.5 and 16 kohm), so a 3 ns phase at ss_cold kept the previous decision: the threshold sat at +361 and -381 uV after presets of each sign. 40 fF capacitors with a 1/0.5 um latch input pair gave +-29 uV but a residual of 0.23 mV sigma at a total gain of 27. The kept 4/0.5 um pair gives +-41 uV and 0.166 mV.
+- **Preset against each trial.** The bisection first preset the latch against the sign of each trial. With the memory larger than the residual, every decision followed the trial's sign, and all 30 samples at ss_cold with a 3 ns phase read 0.0078 mV. The bisection's preset is now fixed.
+- **Source degeneration of a 6.4/2.5 um pair.** 8 kohm between split tails cut the load from 57 to 41 fF and the gain by 42 %, so it was not used.
+
 ## Benches
 
 - **Step error dominated by the time step.** With the solver's own steps (100 ps limit) the impulse bench gave 24.7 % of an LSB for a step that a 10 ps, reltol 1e-4 run put at 15 %. Every bench now includes a grid of breakpoints, every 5 ps from 150 to 550 ps after each trigger edge (benches/time_grid.inc, written by benches/time_grid.py). The two runs still differ by about 0.3 mV on a single peak, so step_error_pct carries a few percent of noise.
