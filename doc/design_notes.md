@@ -308,7 +308,9 @@ A regular pair matches better for its area but leaves its tail at 25 to 60 mV at
 
 ### Detector with the light comparator
 
-The detector bench at tt (`signoff sim signoff/cupit.toml detector --corner tt --samples 0`) gives a gain of 0.726 (0.56 with the preamplifier), a hold settling of 0.25 mV (0.98) and a settling of the held difference of 0.095 mV, with the trip point at 135.5 mV until the target level is measured again. VREP sits at 0.794 V at the read, 57 mV under the reset level of 0.851 V, where it sat within 3 mV with the preamplifier. The comparator therefore stores its offset at one common level and decides at another, which `level_shift` models in the offset bench. With the 140 fF storage capacitors (below), 30 samples at tt gave 0.108 mV sigma with `--at level_shift=-0.06` against 0.085 mV without, because the first stage's gain moves with its common level and a part of the stored offset stays.
+The detector bench at tt (`signoff sim signoff/cupit.toml detector --corner tt --samples 0`) gives a gain of 0.726 (0.56 with the preamplifier), a hold settling of 0.25 mV (0.98) and a settling of the held difference of 0.095 mV, with the trip point at 135.5 mV until the target level is measured again. VREP sits at 0.794 V at the read, 57 mV under the reset level of 0.851 V, where it sat within 3 mV with the preamplifier. The comparator therefore stores its offset at one common level and decides at another, which `level_shift` models in the offset bench. Thirty samples at tt give 0.181 mV sigma with `--at level_shift=-0.06`, against 0.166 mV without, because the first stage's gain moves with its common level and a part of the stored offset stays.
+
+The system bench at tt (`signoff sim signoff/cupit.toml system --corner tt --samples 0`) calibrates to 133.9 mV at code 12, next to the detector bench's trip point, with a hold shift of 0.0001 mV and a settling of the held difference of 0.038 mV (1.59 mV with the preamplifier). The model bench at tt matches the codes bench within 1.24 %.
 
 ### Failures and fixes
 
