@@ -3,8 +3,8 @@
 * PREAMPLIFIER
 * Always biased, so the holds see the same gate load between strobes and at the strobe.
 Xpre_tail pre_tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ four detector sink units, 100 uA
-Xpre_det pre_drain_det VDET pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 80 um2 for 0.38 mV sigma
-Xpre_rep pre_drain_rep VREP pre_tail VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as Xpre_det
+Xpre_det pre_drain_det VDET pre_tail VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 20 fF on each hold, the load of the auto-zeroed stage
+Xpre_rep pre_drain_rep VREP pre_tail VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Xpre_det
 * The cascodes keep the latch's kick on the outputs away from the input pair's drains, whose
 * gate-drain capacitance would carry it back to the holds.
 Xcascode_det pre_out_n VDD pre_drain_det VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ longer isolates better but its gate capacitance slows the settling
