@@ -126,5 +126,20 @@ meas tran win_open when v(xdut.WIN)=$&half rise=1 td=224n
 meas tran win_close when v(xdut.WIN)=$&half fall=1 td=224n
 let width_ps = 1e12 * (win_close - win_open)
 echo "window_width_ps = $&width_ps"
+
+* CLOSE AGAINST THE TOP
+* WIN's close less the time of OUT's top in the same window. The top is the vertex of a parabola through
+* the largest sample and points 5 ps either side, so it is not tied to the breakpoint grid.
+meas tran top_time max_at v(OUT) from=225n to=227n
+let before_top = top_time - 5e-12
+let after_top = top_time + 5e-12
+meas tran out_before find v(OUT) at=$&before_top
+meas tran out_after find v(OUT) at=$&after_top
+let curvature = out_before - 2 * peak_high + out_after
+let top_vertex = top_time + 2.5e-12 * (out_before - out_after) / curvature
+let close_after_top_ps = 1e12 * (win_close - top_vertex)
+echo "close_after_top_ps = $&close_after_top_ps"
+let held_mv = 1e3 * det_high
+echo "held_mv = $&held_mv"
 .endc
 .end
