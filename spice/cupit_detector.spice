@@ -12,7 +12,7 @@ Xwindow_det source_det WIN VDET VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3
 * in the schematic for each follower's well. The well holds the follower as four 10 um fingers in its tap
 * ring, 5.0 by 12.1 um, with 0.5 um more to the n-well ring on each side.
 Xwell_det source_det VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=78.6 perim=38.2 $ 6.0 by 13.1 um
-Xhold_det VDET VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 80 fF, about the comparator's own input load
+Xhold_det VDET VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF for 0.19 mV of kT/C
 Xreset_det VDET DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for ss_cold
 Xsink_det0 source_det NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ six 25 uA units, 13/64 of a DAC unit each
 Xsink_det1 source_det NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
@@ -27,7 +27,7 @@ Xbias_rep gate_rep VTGT VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as the dete
 Xfollow_rep VDD gate_rep source_rep source_rep sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the detector
 Xwindow_rep source_rep WIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the detector
 Xwell_rep source_rep VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=78.6 perim=38.2 $ as the detector
-Xhold_rep VREP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ as the detector
+Xhold_rep VREP VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ as the detector
 Xreset_rep VREP DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the detector
 * Nine units against the detector's six lower the replica by nVt ln(3/2). That trims the
 * detector's temperature term, which the fixed target level cannot follow. Eight left the hot
@@ -58,5 +58,10 @@ Xsink_rst7 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as
 Xsink_rst8 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst9 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 Xsink_rst10 level_reset NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+
+* WIRE LOADS
+* Route to the comparator, equal on both sides, until the block is drawn
+Cdet_wire VDET VSS 8f
+Crep_wire VREP VSS 8f
 
 .ends
