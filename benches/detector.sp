@@ -6,25 +6,24 @@ CUPIT detector trip point, gain and settling in the logic's own sequence
 
 Xdut VDD VSS TRIG OUT IREF VCM VTGT B4 B3 B2 B1 B0 DET_RST STROBE CLK CMP cupit_analog
 
-* TWO BITS AFTER A SETTLING PERIOD
+* TWO BITS FROM THE OPERATING POINT
 * Each bit is the logic's own sequence: reset from R0 to F0, code applied at F0, four impulses,
-* held levels read 1 ns before F4, strobe from F4 to the next R0. Two impulses at code 16 first settle the
-* DAC after the operating point and end with a strobe. The first bit holds code 16 and the second steps
-* to code 24 at its F0. Neither the fine grid nor the preamble can be cut: the grid on the fourth windows
-* alone moved the trip point by 0.5 mV at tt, and one settling impulse moved it by 0.2 mV at ss_hot.
+* held levels read 1 ns before F4, strobe from F4 to the next R0. The first bit holds code 16 and the
+* second steps to code 24 at its F0. The first bit starts at the first trigger edge. With the light holds
+* two settling impulses ahead of it moved no figure by more than 0.05 mV at tt and ss_hot, so they were
+* dropped. The fine grid stays on every edge, because the grid on the fourth windows alone moved the trip
+* point by 0.5 mV at tt.
 * Falling edges come tfall after each rising edge, so the bench follows the trigger's high time.
 .param tfall={thigh + tedge}
 .csparam tfall={thigh + tedge}
-Vrst DET_RST 0 pwl(0 {vdd} {5n + tfall} {vdd} {5.1n + tfall} 0 45n 0 45.1n {vdd} {45n + tfall} {vdd} {45.1n + tfall} 0
-+ 145n 0 145.1n {vdd} {145n + tfall} {vdd} {145.1n + tfall} 0)
+Vrst DET_RST 0 pwl(0 {vdd} {5n + tfall} {vdd} {5.1n + tfall} 0 105n 0 105.1n {vdd} {105n + tfall} {vdd} {105.1n + tfall} 0)
 Vb4 B4 0 {vdd}
-Vb3 B3 0 pwl(0 0 {145n + tfall} 0 {145.1n + tfall} {vdd})
+Vb3 B3 0 pwl(0 0 {105n + tfall} 0 {105.1n + tfall} {vdd})
 Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
 * The comparator strobes at F4 of each bit, as in the logic's sequence.
-Vstrobe STROBE 0 pwl(0 0 {25n + tfall} 0 {25.1n + tfall} {vdd} 45n {vdd} 45.1n 0 {125n + tfall} 0 {125.1n + tfall} {vdd}
-+ 145n {vdd} 145.1n 0)
+Vstrobe STROBE 0 pwl(0 0 {85n + tfall} 0 {85.1n + tfall} {vdd} 105n {vdd} 105.1n 0)
 Cclk CLK 0 5f
 Ccmp CMP 0 5f
 
@@ -41,23 +40,23 @@ set num_threads=1
 altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
-let stop = 226e-9 + tfall
+let stop = 186e-9 + tfall
 tran 100p $&stop
 
 * HELD LEVELS AND PEAKS
 * A failed measure voids the run, because every one of them is used below.
-meas tran peak_low max v(OUT) from=125n to=127n
-meas tran peak_high max v(OUT) from=225n to=227n
-let read_low = 124e-9 + tfall
-let read_high = 224e-9 + tfall
+meas tran peak_low max v(OUT) from=85n to=87n
+meas tran peak_high max v(OUT) from=185n to=187n
+let read_low = 84e-9 + tfall
+let read_high = 184e-9 + tfall
 meas tran det_low find v(xdut.VDET) at=$&read_low
 meas tran rep_low find v(xdut.VREP) at=$&read_low
 meas tran det_high find v(xdut.VDET) at=$&read_high
 meas tran rep_high find v(xdut.VREP) at=$&read_high
-meas tran det_low_before find v(xdut.VDET) at=124n
-meas tran rep_low_before find v(xdut.VREP) at=124n
-meas tran det_high_before find v(xdut.VDET) at=224n
-meas tran rep_high_before find v(xdut.VREP) at=224n
+meas tran det_low_before find v(xdut.VDET) at=84n
+meas tran rep_low_before find v(xdut.VREP) at=84n
+meas tran det_high_before find v(xdut.VDET) at=184n
+meas tran rep_high_before find v(xdut.VREP) at=184n
 
 * TRIP POINT AND GAIN
 * The held difference is linear in the peak between the two codes, so the trip point is
@@ -107,7 +106,7 @@ echo "diff_settle_mv = $&diff_settle_mv"
 * WINDOW OVERDRIVE
 * Top of WIN in the fourth window, less the held level and the switch's threshold. The threshold is
 * read with the switch open and the hold settled, so it carries the body effect of a source near the held level.
-meas tran win_top max v(xdut.WIN) from=225n to=227n
+meas tran win_top max v(xdut.WIN) from=185n to=187n
 meas tran vth_det find @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&read_high
 meas tran vth_rep find @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&read_high
 let drive_det = win_top - det_high - vth_det
@@ -122,15 +121,15 @@ echo "window_overdrive_v = $&overdrive"
 * WIN above VDD/2 in the last fourth window
 meas tran vdd_level find v(vdd_ext) at=1n
 let half = vdd_level / 2
-meas tran win_open when v(xdut.WIN)=$&half rise=1 td=224n
-meas tran win_close when v(xdut.WIN)=$&half fall=1 td=224n
+meas tran win_open when v(xdut.WIN)=$&half rise=1 td=184n
+meas tran win_close when v(xdut.WIN)=$&half fall=1 td=184n
 let width_ps = 1e12 * (win_close - win_open)
 echo "window_width_ps = $&width_ps"
 
 * CLOSE AGAINST THE TOP
 * WIN's close less the time of OUT's top in the same window. The top is the vertex of a parabola through
 * the largest sample and points 5 ps either side, so it is not tied to the breakpoint grid.
-meas tran top_time max_at v(OUT) from=225n to=227n
+meas tran top_time max_at v(OUT) from=185n to=187n
 let before_top = top_time - 5e-12
 let after_top = top_time + 5e-12
 meas tran out_before find v(OUT) at=$&before_top
