@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) yield
+.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) sweep-close yield
 
 all: sim
 
@@ -140,6 +140,30 @@ sweep-iref: packages $(VVP) $(GDS)
 # detector's 93 kohm gate resistors need at ss_hot
 sweep-startup: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@
+
+# Held level against WIN's close at tt and ss_hot, for the kept hold and each losing hold under
+# benches/close/. The close moves with the channel length of WIN's two delay stages (0.25 um drawn),
+# set in a copy of the tree, and the slopes are taken against the shift that the bench reads.
+CLOSE_LOSERS := $(basename $(notdir $(wildcard benches/close/*.patch)))
+CLOSE_LENGTHS := early=0.22 late=0.28
+CLOSE_JOBS ?= 2
+
+sweep-close: packages $(VVP) $(GDS)
+	rm -rf build/$@ $(CLOSE_LOSERS:%=build/close_%) build/close_kept
+	-signoff sim $(CONFIG) detector --corner tt,ss_hot --samples 0 -j $(CLOSE_JOBS) --out build/$@/kept_nominal
+	for candidate in kept $(CLOSE_LOSERS); do \
+		for close in nominal=0.25 $(CLOSE_LENGTHS); do \
+			name=$${close%%=*}; length=$${close##*=}; tree=build/close_$$candidate; \
+			if [ $$candidate = kept ] && [ $$name = nominal ]; then continue; fi; \
+			rm -rf $$tree && mkdir -p $$tree/build && cp -r signoff spice benches $$tree && cp -r build/gds $$tree/build || exit 1; \
+			if [ $$candidate != kept ]; then (cd $$tree && patch -p1 -s < ../../benches/close/$$candidate.patch) || exit 1; fi; \
+			sed -i -E '/^Xdly[12][np] /s/ l=0\.25 / l='$$length' /' $$tree/spice/cupit_edge.spice; \
+			(cd $$tree && signoff sim signoff/cupit.toml detector --corner tt,ss_hot --samples 0 -j $(CLOSE_JOBS) \
+				--out ../$@/$${candidate}_$$name) || echo "$$candidate, $$name close: rows missed"; \
+		done; \
+	done
+	$(PYTHON) measure/close_sweep.py build/$@ kept $(CLOSE_LOSERS) > build/$@/table.md
+	cat build/$@/table.md
 
 # CALIBRATION YIELD
 # The model with the calibration logic over 10,000 offset draws and a noise draw at every decision, with each
