@@ -59,7 +59,7 @@ def candidate_row(runs):
         "closes": closes,
         "held_slope": slope([(x, runs[close]["held_mv"]) for x, close in zip(closes, CLOSES)]),
         "trip_slope": slope([(x, runs[close]["trip_mv"]) for x, close in zip(closes, CLOSES)]),
-        "gain": runs["nominal"]["detector_gain"],
+        "gains": [runs[close]["detector_gain"] for close in CLOSES],
         "trip": runs["nominal"]["trip_mv"],
     }
 
@@ -67,7 +67,7 @@ def candidate_row(runs):
 def sweep_table(folder, candidates, corners):
     lines = [
         "| candidate | corner | close after top, early / nominal / late (ps) | held level (mV/ps) "
-        "| trip point (mV/ps) | detector_gain | trip_mv |",
+        "| trip point (mV/ps) | detector_gain, early / nominal / late | trip_mv |",
         "|---|---|---|---|---|---|---|",
     ]
     for candidate in candidates:
@@ -78,8 +78,9 @@ def sweep_table(folder, candidates, corners):
                 runs[close] = read_figures(log)
             row = candidate_row(runs)
             closes = " / ".join(f"{value:.1f}" for value in row["closes"])
+            gains = " / ".join(f"{value:.3f}" for value in row["gains"])
             lines.append(f"| {candidate} | {corner} | {closes} | {row['held_slope']:.3f} "
-                         f"| {row['trip_slope']:.3f} | {row['gain']:.3f} | {row['trip']:.2f} |")
+                         f"| {row['trip_slope']:.3f} | {gains} | {row['trip']:.2f} |")
     return "\n".join(lines)
 
 

@@ -12,7 +12,7 @@ def write_log(path, figures, extra=""):
 def figures(close, held_slope=0.4, trip_slope=-0.6):
     return {
         "trip_mv": 150 + trip_slope * (close - 90),
-        "detector_gain": 0.8,
+        "detector_gain": 0.7 + 0.001 * (close - 90),
         "held_mv": 850 + held_slope * (close - 90),
         "close_after_top_ps": close,
     }
@@ -32,7 +32,7 @@ def test_slopes_from_measured_closes(tmp_path):
                          for name in ("early", "nominal", "late")})
     assert row["held_slope"] == pytest.approx(-0.25, rel=1e-6)
     assert row["trip_slope"] == pytest.approx(0.5, rel=1e-6)
-    assert row["gain"] == pytest.approx(0.8)
+    assert row["gains"] == pytest.approx([0.681, 0.7, 0.727])
     assert row["closes"] == [71.0, 90.0, 117.0]
 
 

@@ -104,7 +104,7 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, `make logic-slips` runs the bench against five deliberate slips of the logic, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up, the detector at both supply ends, TRIG high for 3 ns and low for 7 ns), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold, thirty detector samples at ss_cold, ff_hot and ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives, and the system at fs_hot and sf_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make yield` (the model's search over 10,000 offset and noise draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
+`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, `make logic-slips` runs the bench against five deliberate slips of the logic, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up, the detector at both supply ends, TRIG high for 3 ns and low for 7 ns), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold, thirty detector samples at ss_cold, ff_hot and ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives, and the system at fs_hot and sf_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make sweep-close` (the detector's held level against WIN's close at tt and ss_hot, for the kept hold and the holds under benches/close/), `make yield` (the model's search over 10,000 offset and noise draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
 
 The project needs these tools on the machine:
 
