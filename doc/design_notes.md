@@ -257,6 +257,68 @@ Three cuts were tried and none kept, because each moved a figure that a row read
 
 The system bench spends 18 of 26 s of a 200 ns piece in device evaluation at about four Newton iterations a point, and the extracted DAC carries 176 of the about 400 transistors of every analog bench, a quarter of them dummies. A cut that keeps the figures needs fewer devices or a shorter sequence, which is left for the drawing of the remaining blocks.
 
+## Front end with light holds
+
+The comparator is being rebuilt as an auto-zeroed stage that loads each hold with about 20 fF. Until it arrives, its preamplifier's input pair is cut to 3/1 um as a stand-in for that load, and the rest of the comparator is unchanged, so the offset and kick figures of the previous section no longer describe it. Each hold is now a 7.6 by 7.6 um MIM of 120 fF (kT/C of 0.19 mV), and VDET and VREP each carry 8 fF of route until the detector is drawn. With the window switch's junction and the stand-in's gate, each hold is about 150 fF. The followers, the window switches, the sinks (six, nine and eleven units) and the reset level, a DC copy of the replica two units under it, are those of the previous section.
+
+Figures here come from `signoff sim signoff/cupit.toml detector --corner CORNER --samples 0` on the schematic, with the switch, the DAC and the ladder capacitors from their extraction and the target level left at 122.4 mV.
+
+### Detector with light holds
+
+| corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | difference settling (mV) | window overdrive (V) | window width (ps) | close after the top (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 138.47 | 136.31 | 0.697 | 0.27 | 0.23 | 0.363 | 271.2 | 95.1 |
+| ss_cold | 138.22 | 136.28 | 0.702 | 0.29 | 0.27 | 0.198 | 323.5 | 136.5 |
+| ff_hot | 133.87 | 131.60 | 0.664 | 0.35 | 0.28 | 0.574 | 245.7 | 74.7 |
+| ss_hot | 142.01 | 140.10 | 0.574 | 0.54 | 0.51 | 0.290 | 349.4 | 147.3 |
+| ff_cold | 137.80 | 135.58 | 0.759 | 0.22 | 0.16 | 0.473 | 205.7 | 56.5 |
+| limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.2 (system bench) | 0.15 at ss_cold and ss_hot | | |
+
+Against the preamplifier's 325 fF, the gain rose from 0.42 to 0.62 to 0.57 to 0.76, and the fourth window moves each hold by 0.22 to 0.54 mV instead of 0.98 to 1.39 mV. The gain row is met at ff_cold only, and hold settling is missed at ss_hot. The trip point sits 4 to 16 mV under 150 mV because the target level was measured with the heavy holds. Re-measured at tt it would be about 131.9 mV (centre at tt moved up by 13.7 mV at a gain of 0.697), and scaling each corner's shift by its own gain puts the centre at about 145.9 (ff_hot) to 156.7 mV (ss_hot). That is an estimate, and it leaves both ends outside the centre row. The nine-to-six replica trim was set on the heavy holds and has not been revisited.
+
+### Held level and the window's close
+
+The detector bench prints `close_after_top_ps`, the falling VDD/2 crossing of WIN less the time of OUT's top in the last fourth window, and `held_mv`, VDET read 1 ns before F4 of the code 24 bit. The top is the vertex of a parabola through the largest sample and points 5 ps either side, so it is not tied to the breakpoint grid. `make sweep-close` moves the close with the channel length of Xdly1n/p and Xdly2n/p (0.22, 0.25 and 0.28 um) in a copy of the tree, runs the detector bench at tt and ss_hot, and fits each slope against the shift that the bench measured. The close moved by 22 to 30 ps each way, and 0.35 um moved it by 83 ps at tt.
+
+Three holds were compared, each on the 120 fF MIM:
+
+- **Kept.** Six 25 uA sink units (150 uA), body on the source.
+- **follow_on.** Eight units (200 uA), twelve on the replica and fourteen on the reset level, so the follower stays on through the close.
+- **body_vss.** Two units (50 uA), three on the replica and four on the reset level, with the followers' body on VSS and no well diode, which takes the gate-to-body capacitance off the hold.
+
+| candidate | corner | close after top, early / nominal / late (ps) | held level (mV/ps) | trip point (mV/ps) | detector_gain, early / nominal / late | trip_mv |
+|---|---|---|---|---|---|---|
+| kept | tt | 72.4 / 94.7 / 119.0 | 0.102 | -0.139 | 0.666 / 0.696 / 0.710 | 138.45 |
+| kept | ss_hot | 117.9 / 148.0 / 177.0 | 0.059 | -0.104 | 0.546 / 0.574 / 0.591 | 141.97 |
+| follow_on | tt | 72.5 / 95.2 / 119.2 | 0.121 | -0.147 | 0.672 / 0.703 / 0.717 | 132.69 |
+| follow_on | ss_hot | 118.4 / 148.3 / 177.7 | 0.066 | -0.099 | 0.562 / 0.590 / 0.606 | 133.18 |
+| body_vss | tt | 73.6 / 96.2 / 119.9 | -0.141 | 0.089 | 0.615 / 0.625 / 0.620 | 141.59 |
+| body_vss | ss_hot | 118.9 / 149.2 / 178.5 | -0.130 | 0.129 | 0.538 / 0.548 / 0.540 | 145.36 |
+
+These runs used the bench with its two settling impulses (below). The close sits 57 to 148 ps after OUT's top over the five corners, not at it.
+
+The held level of the kept hold and of follow_on still rises with a later close, by 0.10 to 0.12 mV/ps at tt and 0.06 to 0.07 mV/ps at ss_hot, and their gain rises with it. The hold follows the follower's source through the window switch and lags it, so at the nominal close it has not reached its own top. At tt the kept hold's VDET falls only with a close 177 ps after OUT's top (849.2 mV against 857.1 mV at 119 ps), and at ss_hot it still rises at 177 ps. The droop term of the held-level equation does not set these slopes. The body_vss hold behaves as the equation expects. Its follower lets go at the top and the hold droops at about 0.14 mV/ps, with a gain that no longer depends on the close.
+
+No candidate reaches a gain of 0.75 at tt or ss_hot, so the hold is chosen by the smallest change of the held level per ps, which the kept hold has at both corners. Per ps of the close the trip point of the kept hold and of follow_on moves by about the same amount (-0.10 to -0.15 mV/ps), and body_vss by +0.09 to +0.13 mV/ps.
+
+- **follow_on** has 0.007 to 0.016 more gain and settles better (hold 0.41 mV and difference 0.40 mV at ss_hot, against 0.54 and 0.51 mV), so it meets the hold-settling row at ss_hot where the kept hold does not. It costs 200 uA of supply current and moves the trip point down by 6 to 9 mV, which a re-measured target level would take up.
+- **body_vss** lost gain (0.62 at tt, 0.55 at ss_hot) and settles worst (difference 0.51 to 0.91 mV at tt, hold 0.61 to 1.07 mV at ss_hot), because its follower lets go at the top and each window starts from the source's quiescent level.
+
+The window's timing and the edge chain were not changed. By these figures a close moved onto OUT's top would cost the kept hold about 0.03 of gain for each 22 to 30 ps, while a later close gains a little and moves the held level less.
+
+### Shorter detector bench
+
+With the light holds the two settling impulses ahead of the first bit are no longer needed. The bench now starts its first bit at the first trigger edge, so its transient is 40 ns (18 %) shorter. Every figure moved by 0.04 mV or less:
+
+| corner | bench | trip point (mV) | centre (mV) | gain | hold settling (mV) | difference settling (mV) |
+|---|---|---|---|---|---|---|
+| tt | two settling impulses | 138.449 | 136.290 | 0.6965 | 0.2648 | 0.2226 |
+| tt | first bit at the first edge | 138.469 | 136.309 | 0.6965 | 0.2667 | 0.2256 |
+| ss_hot | two settling impulses | 141.965 | 140.058 | 0.5739 | 0.5422 | 0.5103 |
+| ss_hot | first bit at the first edge | 142.005 | 140.098 | 0.5742 | 0.5391 | 0.5110 |
+
+The fine grid stays on every edge. The ngspice wall time fell from 79 to 73 s at tt and from 110 to 89 s at ss_hot, but these runs shared the machine with other simulations, so the saving is to be read from the next CI run's time table.
+
 ## Benches
 
 - **Step error dominated by the time step.** With the solver's own steps (100 ps limit) the impulse bench gave 24.7 % of an LSB for a step that a 10 ps, reltol 1e-4 run put at 15 %. Every bench now includes a grid of breakpoints, every 5 ps from 150 to 550 ps after each trigger edge (benches/time_grid.inc, written by benches/time_grid.py). The two runs still differ by about 0.3 mV on a single peak, so step_error_pct carries a few percent of noise.
