@@ -321,14 +321,14 @@ The fine grid stays on every edge. The ngspice wall time fell from 79 to 73 s at
 
 ### Mismatch
 
-Thirty mismatch samples of the detector bench at tt (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`) give a trip point sigma of 1.66 mV (135.15 to 141.76 mV), against 2.21 mV behind the preamplifier and the 1.2 mV row. The gain of the samples spans 0.692 to 0.703. At a gain of 0.697 this is about 1.16 mV at the holds, close to the 1.23 mV of the heavy holds, so the light holds took out the gain's share of the sigma and left the followers' and sinks' own offsets as they were. The mismatch budget before the preamplifier (Mismatch budget, above) put the followers and sinks at 1.58 and 0.85 mV of the detector's 1.82 mV at tt, 97 % of its variance, and the same follower sampled twice, before the impulse and at its top, would cancel both. That double sample was not built.
+Thirty mismatch samples of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`, and the same at ss_hot) give a trip point sigma of 1.66 mV at tt (135.15 to 141.76 mV) and 2.17 mV at ss_hot (137.85 to 146.16 mV), against 2.21 and 2.94 mV behind the preamplifier and the 1.2 mV row. The gain of the samples spans 0.692 to 0.703 at tt and 0.560 to 0.587 at ss_hot. At a gain of 0.697 this is about 1.16 mV at the holds, close to the 1.23 mV of the heavy holds, so the light holds took out the gain's share of the sigma and left the followers' and sinks' own offsets as they were. The mismatch budget before the preamplifier (Mismatch budget, above) put the followers and sinks at 1.58 and 0.85 mV of the detector's 1.82 mV at tt, 97 % of its variance, and the same follower sampled twice, before the impulse and at its top, would cancel both. That double sample was not built.
 
 ### Open
 
 - detector_gain is 0.57 to 0.76 against 0.75, met at ff_cold only. A later close raises it a little for every hold tried.
 - hold_settle is 0.54 mV at ss_hot against 0.5 mV. follow_on meets it (0.41 mV) at 200 uA more supply current.
 - The trip point and centre rows wait for the target level to be re-measured with the auto-zeroed comparator, and the estimate above leaves the centre at ss_hot and ff_hot outside its row with the present replica trim.
-- trip_sigma is 1.66 mV at tt against 1.2 mV.
+- trip_sigma is 1.66 mV at tt and 2.17 mV at ss_hot against 1.2 mV.
 
 ## Benches
 
