@@ -274,7 +274,7 @@ Figures here come from `signoff sim signoff/cupit.toml detector --corner CORNER 
 | ff_cold | 137.80 | 135.58 | 0.759 | 0.22 | 0.16 | 0.473 | 205.7 | 56.5 |
 | limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.2 (system bench) | 0.15 at ss_cold and ss_hot | | |
 
-Against the preamplifier's 325 fF, the gain rose from 0.42 to 0.62 to 0.57 to 0.76, and the fourth window moves each hold by 0.22 to 0.54 mV instead of 0.98 to 1.39 mV. The gain row is met at ff_cold only, and hold settling is missed at ss_hot. The trip point sits 4 to 16 mV under 150 mV because the target level was measured with the heavy holds. Re-measured at tt it would be about 131.9 mV (centre at tt moved up by 13.7 mV at a gain of 0.697), and scaling each corner's shift by its own gain puts the centre at about 145.9 (ff_hot) to 156.7 mV (ss_hot). That is an estimate, and it leaves both ends outside the centre row. The nine-to-six replica trim was set on the heavy holds and has not been revisited.
+Against the preamplifier's 325 fF, the gain rose from 0.42 to 0.62 to 0.57 to 0.76, and the fourth window moves each hold by 0.22 to 0.54 mV instead of 0.98 to 1.39 mV. The gain row is met at ff_cold only, and hold settling is missed at ss_hot. The trip point sits 4 to 16 mV under 150 mV because the target level was measured with the heavy holds. Re-measured at tt it would be about 131.9 mV (centre at tt moved up by 13.7 mV at a gain of 0.697), and scaling each corner's shift by its own gain puts the centre at about 145.9 (ff_hot) to 156.7 mV (ss_hot). Runs with the target level at 131.9 mV (`--at target_mv=131.9`) confirm it, with the centre at 146.07 mV at ff_hot and 156.70 mV at ss_hot, where the trip point (158.60 mV) also leaves its row. The hold settling at ss_hot is then 0.33 mV, because the holds start nearer the level that they settle to. The nine-to-six replica trim was set on the heavy holds and has not been revisited.
 
 ### Held level and the window's close
 
@@ -326,8 +326,8 @@ Thirty mismatch samples of the detector bench (`signoff sim signoff/cupit.toml d
 ### Open
 
 - detector_gain is 0.57 to 0.76 against 0.75, met at ff_cold only. A later close raises it a little for every hold tried.
-- hold_settle is 0.54 mV at ss_hot against 0.5 mV. follow_on meets it (0.41 mV) at 200 uA more supply current.
-- The trip point and centre rows wait for the target level to be re-measured with the auto-zeroed comparator, and the estimate above leaves the centre at ss_hot and ff_hot outside its row with the present replica trim.
+- hold_settle is 0.54 mV at ss_hot against 0.5 mV with the present target level, and 0.33 mV with the target at 131.9 mV. follow_on meets it (0.41 mV) at the present target level, for 200 uA more supply current.
+- The trip point and centre rows wait for the target level to be re-measured with the auto-zeroed comparator. With the present replica trim the centre then misses its row at ff_hot and ss_hot (above).
 - trip_sigma is 1.66 mV at tt and 2.17 mV at ss_hot against 1.2 mV.
 
 ## Benches
