@@ -19,9 +19,9 @@ Vtrig_tail trig_src trig_head pulse(0 {vdd} {tstart + gap_edge*tperiod + gap_len
 Rtrig trig_src TRIG 50
 
 * ANTENNA PORT
-* 50 ohm with a 150 fF pad; pad is a parameter so a run can change the impulse's shape through its load
-.param pad=150f
-Rload OUT 0 50
+* 50 ohm with a 150 fF pad; both are parameters, so a run can change the impulse's shape through its load
+.param pad=150f load=50
+Rload OUT 0 {load}
 Cpad OUT 0 {pad}
 
 * REFERENCES
