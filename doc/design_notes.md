@@ -25,6 +25,20 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
   With the lift held for the whole high phase, 11.0 % at ff_cold remained. X sat at VDD until the return, so the switch first discharged X and the cascode then started with about 0.45 mA at once. The lift now ends about 1 ns after the release, and a 6 kohm bleed, switched on while GSW is low, lets X down to where the cascode carries about 0.14 mA, so the return starts from a conducting cascode. The first version of the lift's end used a stage of 2 um channels and a 4 um MIM square, which did not recover within the low phase at ss_hot, so the lift stayed off and code 16 gave 125 mV there. A 12 uA pull-down for GDUMP with the bleed left GDUMP at 0.9 V at the next rising edge at ss_hot. The stage now has 1 um channels and a 3 um square, and GDUMP falls at 13.5 uA.
 
   The swing is now 6.1 to 8.6 % of the peak over the five corners, and S dips by 24 to 35 mV during the return. At ss_hot the return is not quite finished at the next rising edge (about 96 % of the code-31 current in a shorter run), which the headroom and the code-31 peak there include.
+- **A return that waited for TRIG's fall.** The return started at TRIG's falling edge and took 7 to 9 ns, so with TRIG low for 7 ns the stored current was not back at the next rising edge (99.0 mV at code 16 at ss_cold, and CLIP). The dump phase now ends a fixed time after the rising edge. A reset-dominant latch holds the dump phase from A4's rise until a timer runs out, so the return starts at the same time whether TRIG is still high or has already fallen. The timer discharges a 3 um MIM square (about 20 fF) at 100 uA from NBIAS, and a weak-NMOS inverter reads it near VDD/2. Because a fixed current sets the time, it does not run short at ff_cold the way a chain of inverters would. When the timer runs out, END cuts the sharp pull-up of GDUMP and KEEP the sharp pull-down of GSW, each through a series device of two to four times the width of the one that it cuts.
+
+  The switch takes about 10 mA of the stored current for each volt of GSW near its onset (about 1.35 V at ss_cold and 1.6 V at ff_cold), against about 4 mA/V for GDUMP once GSW is near the top. The output's recharge swing follows the rate of change of the stored current (about 10 mV for each mA/ns), so GSW must pass its onset slowly. The follower stops about 0.3 V under the onset at ss_cold and at ff_cold, and a 1/0.8 um PMOS would take 3 ns to close that gap. A 3.5 um MIM square from KICK to GSW now closes most of it at once. KICK rises two stages after KEEP falls, once the follower has settled, and falls with a copy of B2 taken from B1, one stage ahead of the sharp fall of GSW, so the kick helps that fall instead of loading it. EN is triggered by GSW through a sense stage with a 12 uA pull-down, and GDUMP then falls at 40 uA from NBIAS through a current source that sits above its switch, so GDUMP gets no charge-sharing step when EN rises.
+
+  These attempts came first, on a 105 ns development run at code 16:
+  - GSW through a 2/0.6 um PMOS: 21 to 25 mV of recharge at ss_cold, because GSW passed the onset at 0.2 V/ns.
+  - GDUMP released when GSW passed about 1.1 V: S fell to 0.15 V at ss_cold.
+  - A pull-up that boosts GSW until EN rises: GSW overshot the onset, 31 mV at ss_cold.
+  - The pull-down's current source next to GDUMP, behind two 1 um switches: GDUMP fell at only 0.07 V/ns.
+  - The timer's switch above its current source: the switch's inner node took charge from V at the start, and the one-shot ran 0.7 ns shorter at ff_cold than at ss_cold.
+  - A kick released from RET, two stages after A4: GSW's fall carried the kick capacitor, and the peak fell by 2 mV with 10 ps more delay at ss_cold.
+  - A 10 uA or 60 uA current source from NBIAS for GSW's rise: at 10 uA GSW stalled near 1.25 V and GDUMP fell first (S at 0.31 V), at 60 uA the recharge reached 27 mV at ss_cold and 31 mV at ff_cold.
+  - A 30 uA current source from NBIAS in series with the final PMOS, to cap its rate at the fast corners: no change at ff_cold (17 mV), and 0.4 ns later at ss_cold.
+
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
 Figures from the impulse and codes benches on the schematic with its wire loads and the 12 nH ladder, before the blocks were drawn, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`). The README gives the figures of the drawn design.
