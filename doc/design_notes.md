@@ -39,6 +39,22 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
   - A 10 uA or 60 uA current source from NBIAS for GSW's rise: at 10 uA GSW stalled near 1.25 V and GDUMP fell first (S at 0.31 V), at 60 uA the recharge reached 27 mV at ss_cold and 31 mV at ff_cold.
   - A 30 uA current source from NBIAS in series with the final PMOS, to cap its rate at the fast corners: no change at ff_cold (17 mV), and 0.4 ns later at ss_cold.
 
+  With the one-shot return the impulse bench gives the figures below (one run a corner, `signoff sim signoff/cupit.toml impulse --corner CORNER --samples 0`). The dump's end is GDUMP's falling crossing of VDD/2 after the peak, the smallest over the 30 periods at code 16. The current's return is the time from the rising edge until the storage inductor's current enters a band of 1 % around its mean over the last ns before the next edge and stays there for 0.5 ns, the largest over the same periods. The hold of 0.5 ns keeps an overshoot from counting at its first pass, and it ends before the supply ring that follows TRIG's falling edge (up to 3 % of the current).
+
+  | figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+  |---|---|---|---|---|---|
+  | peak at code 16 (mV) | 145.4 | 135.2 | 150.6 | 142.9 | 150.3 |
+  | width (ps) | 209.7 | 222.2 | 209.7 | 219.3 | 200.4 |
+  | delay (ps) | 345.1 | 403.7 | 315.5 | 421.4 | 281.8 |
+  | lobe within 2 ns (%) | 8.8 | 6.4 | 10.6 | 9.0 | 10.5 |
+  | recharge (% of the peak) | 11.3 | 7.7 | 10.5 | 7.6 | 12.0 |
+  | step error (% of an LSB) | 8.6 | 9.5 | 12.0 | 16.7 | 9.2 |
+  | drift over 30 periods (% of an LSB) | 2.8 | 2.1 | 1.2 | 4.4 | 1.2 |
+  | peak to GDUMP's fall (ns) | 8.56 | 9.64 | 8.45 | 9.46 | 7.73 |
+  | current back after the rising edge (ns) | 8.16 | 9.42 | 8.70 | 10.64 | 6.28 |
+
+  The current is back within 10 ns of the rising edge at ss_cold, and at ss_hot it takes 10.6 ns, where the bench's TRIG is still high. GDUMP falls through VDD/2 about 5 ns after the current has started to move. The current itself starts to return about 2.7 ns after the peak at ff_cold and 4.3 ns after it at ss_cold (development runs), outside the lobe window. The recharge swing misses the project's 10 % at tt, ff_hot and ff_cold (pending row recharge). There the PMOS takes GSW through the switch's onset faster, and GDUMP starts to fall while GSW is still in it. A slower transfer would move the return at ss_cold past 10 ns, because the follower's gap and the onset are crossed at the slow corner's pace. The width grew by 4 to 8 ps against the CI run (system bench, 222.5 against 215.7 ps at ss_cold) and the peak at code 16 fell by 3 to 6 mV. The cause was not run down. The series cut devices and GDUMP's lower level at the rising edge (it now reaches ground between impulses) are the likely ones.
+
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
 Figures from the impulse and codes benches on the schematic with its wire loads and the 12 nH ladder, before the blocks were drawn, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`). The README gives the figures of the drawn design.
