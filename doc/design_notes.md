@@ -326,7 +326,18 @@ The shortest trigger phases that the port table allows, system and detector benc
 | low 7 ns | ss_cold | 128.39 | 31 (CLIP) | 28 | 150.60 | 149.63 | 143.33 mV, 17, 146.6 mV |
 | low 7 ns | ss_hot | 151.51 | 31 (CLIP) | 28 | 157.92 | 156.83 | 151.71 mV, 17, 152.2 mV |
 
-With TRIG high for 3 ns the preamplifier settles and the search ends within one code of the 50 % run, with the trip point about 2 mV higher. With TRIG low for 7 ns the search fails its purpose. The impulse itself is short: at ss_cold code 16 gives 99.0 mV and code 24 gives 114.6 mV in the detector bench, against 139.3 and 170.4 mV at 50 % duty, because the make-before-break return of the current to the switch takes several nanoseconds and the stored current is not back by the next rising edge. The search climbs to code 31 and raises CLIP, and the calibrated peak at ss_cold, 128.4 mV, is 0.9 mV inside the specification's 15 %. A faster return, or a port table that asks for a longer low phase, is left open (signoff/pending, short_low_trigger).
+With TRIG high for 3 ns the preamplifier settles and the search ends within one code of the 50 % run, with the trip point about 2 mV higher. With TRIG low for 7 ns the search fails its purpose. The impulse itself is short: at ss_cold code 16 gives 99.0 mV and code 24 gives 114.6 mV in the detector bench, against 139.3 and 170.4 mV at 50 % duty, because the make-before-break return of the current to the switch takes several nanoseconds and the stored current is not back by the next rising edge. The search climbs to code 31 and raises CLIP, and the calibrated peak at ss_cold, 128.4 mV, is 0.9 mV inside the specification's 15 %. A faster return, or a port table that asks for a longer low phase, is left open (signoff/pending, short_low_trigger). The one-shot return (Impulse path) has since mended it, and the figures with it follow.
+
+| run | corner | calibrated peak (mV) | final code | periods to DONE | lobe (%) | width (ps) |
+|---|---|---|---|---|---|---|
+| 50 % duty | ss_cold | 143.23 | 18 | 28 | 6.88 | 222.5 |
+| 50 % duty | ss_hot | 147.23 | 17 | 28 | 8.96 | 218.4 |
+| high 3 ns | ss_cold | 143.11 | 18 | 27 | 6.76 | 222.4 |
+| high 3 ns | ss_hot | 146.85 | 17 | 27 | 8.91 | 218.2 |
+| low 7 ns | ss_cold | 139.78 | 17 | 28 | 6.48 | 221.9 |
+| low 7 ns | ss_hot | 147.48 | 17 | 28 | 8.67 | 217.5 |
+
+These are system bench runs (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`, with `--at thigh=2.9n` or `--at thigh=12.9n`). No run raises CLIP, and every calibrated peak is within one LSB (about 4 mV) of the 50 % run at its corner. With TRIG low for 7 ns at ss_cold the search stops one code lower, 3.45 mV under the 50 % run. The return is the same in both runs, so the difference comes from the detector's trip point at the shorter low phase. The held difference over the fourth window stays at 1.38 to 1.48 mV (pending row difference_settle).
 
 The detector bench at both ends of the supply at the four outer corners (`make sweep-detector-supply`):
 
