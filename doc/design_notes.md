@@ -337,7 +337,7 @@ With TRIG high for 3 ns the preamplifier settles and the search ends within one 
 | low 7 ns | ss_cold | 139.78 | 17 | 28 | 6.48 | 221.9 |
 | low 7 ns | ss_hot | 147.48 | 17 | 28 | 8.67 | 217.5 |
 
-These are system bench runs (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`, with `--at thigh=2.9n` or `--at thigh=12.9n`). No run raises CLIP, and every calibrated peak is within one LSB (about 4 mV) of the 50 % run at its corner. With TRIG low for 7 ns at ss_cold the search stops one code lower, 3.45 mV under the 50 % run. The return is the same in both runs, so the difference comes from the detector's trip point at the shorter low phase. The held difference over the fourth window stays at 1.38 to 1.48 mV (pending row difference_settle).
+These are system bench runs (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`, with `--at thigh=2.9n` or `--at thigh=12.9n`). No run raises CLIP, and every calibrated peak is within one LSB (about 4 mV) of the 50 % run at its corner. With TRIG low for 7 ns at ss_cold the search stops one code lower, 3.45 mV under the 50 % run. Its code-17 peak sits about 4 mV under the 50 % run's code-18 peak, one LSB, so the impulses agree and the lower code most likely comes from the detector's decision after the shorter low phase. That was not run down. The held difference over the fourth window stays at 1.38 to 1.48 mV (pending row difference_settle).
 
 The detector bench at both ends of the supply at the four outer corners (`make sweep-detector-supply`):
 
