@@ -52,8 +52,9 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
   | drift over 30 periods (% of an LSB) | 2.8 | 2.1 | 1.2 | 4.4 | 1.2 |
   | peak to GDUMP's fall (ns) | 8.56 | 9.64 | 8.45 | 9.46 | 7.73 |
   | current back after the rising edge (ns) | 8.16 | 9.42 | 8.70 | 10.64 | 6.28 |
+  | delay spread over 32 codes (ps), codes bench |  | 13.4 |  |  | 5.1 |
 
-  The current is back within 10 ns of the rising edge at ss_cold, and at ss_hot it takes 10.6 ns, where the bench's TRIG is still high. GDUMP falls through VDD/2 about 5 ns after the current has started to move. The current itself starts to return about 2.7 ns after the peak at ff_cold and 4.3 ns after it at ss_cold (development runs), outside the lobe window. The recharge swing misses the project's 10 % at tt, ff_hot and ff_cold (pending row recharge). There the PMOS takes GSW through the switch's onset faster, and GDUMP starts to fall while GSW is still in it. A slower transfer would move the return at ss_cold past 10 ns, because the follower's gap and the onset are crossed at the slow corner's pace. The width grew by 4 to 8 ps against the CI run (system bench, 222.5 against 215.7 ps at ss_cold) and the peak at code 16 fell by 3 to 6 mV. The cause was not run down. The series cut devices and GDUMP's lower level at the rising edge (it now reaches ground between impulses) are the likely ones.
+  The current is back within 10 ns of the rising edge at ss_cold, and at ss_hot it takes 10.6 ns, where the bench's TRIG is still high. GDUMP falls through VDD/2 about 5 ns after the current has started to move. The current itself starts to return about 2.7 ns after the peak at ff_cold and 4.3 ns after it at ss_cold (development runs), outside the lobe window. The recharge swing misses the project's 10 % at tt, ff_hot and ff_cold (pending row recharge). There the PMOS takes GSW through the switch's onset faster, and GDUMP starts to fall while GSW is still in it. A slower transfer would move the return at ss_cold past 10 ns, because the follower's gap and the onset are crossed at the slow corner's pace. The width grew by 4 to 8 ps against the CI run (system bench, 222.5 against 215.7 ps at ss_cold) and the peak at code 16 fell by 3 to 6 mV. The delay spread over 32 codes grew from 11.2 to 13.4 ps at ss_cold and from 4.9 to 5.1 ps at ff_cold. The cause was not run down. The series cut devices and GDUMP's lower level at the rising edge (it now reaches ground between impulses) are the likely ones.
 
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
