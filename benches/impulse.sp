@@ -42,7 +42,7 @@ set num_threads=1
 altermod @xdut.xdetector.xwell_det:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rep:diodeint[rs] = 900
 altermod @xdut.xdetector.xwell_rst:diodeint[rs] = 900
-save v(TRIG) v(OUT) v(B4) v(B3) v(B2) v(B1) v(B0) v(xdut.S) v(xdut.GDUMP) @l.xdut.xladder.lstore[i]
+save v(TRIG) v(OUT) v(B4) v(B3) v(B2) v(B1) v(B0) v(xdut.S)
 tran 100p 930n
 let trig = v(TRIG)
 let out = v(OUT)
@@ -52,10 +52,8 @@ let b2 = v(B2)
 let b1 = v(B1)
 let b0 = v(B0)
 let s = v(xdut.S)
-let gdump = v(xdut.GDUMP)
-let istore = @l.xdut.xladder.lstore[i]
 set wr_singlescale
 set wr_vecnames
-wrdata impulse.txt trig out b4 b3 b2 b1 b0 s gdump istore
+wrdata impulse.txt trig out b4 b3 b2 b1 b0 s
 .endc
 .end

@@ -394,7 +394,7 @@ Once the whole specification stood at five corners, the tree was run again in a 
      - calibrated peak at allowed triggers
      - preamplifier settled in 2.5 ns, reset in 3 ns, steering settled before R1
      - `make sweep-short-high` and `make sweep-short-low`
-     - met: the dump phase now ends by a one-shot, and with TRIG high for 3 ns or low for 7 ns the calibrated peak is within one LSB of the 50 % run at ss_cold and ss_hot, with no CLIP (design notes, Recorded runs)
+     - partly met: with TRIG high for 3 ns the search ends within one code of the 50 % run at ss_cold and ss_hot; with TRIG low for 7 ns the impulse itself is short (99.0 against 139.3 mV at code 16 at ss_cold) and the search ends at code 31 with CLIP (pending item short_low_trigger)
    * - 39
      - the error budget's terms added to 10.52 mV against 10.5, and the centre row allowed 3.75 mV where the budget took 2.5
      - the 7 % claim

@@ -71,23 +71,5 @@ def constant_code(record):
     yield "s_dip_mv", max(dip) * 1e3
 
 
-def return_timing(record):
-    """Peak to GDUMP's fall and the stored current's return, over the drift run's periods.
-
-    The dump's end is the smallest time over the periods and the return the largest, so each is the worst.
-    """
-    time, out, edges = record.time, record["out"], record.edges
-    codes = waveform.impulse_codes(time, record.bits(BITS), edges, record.vdd)
-    start = waveform.constant_run(codes, waveform.DRIFT_PERIODS + 1) + 1
-    ends, returns = [], []
-    for index in range(start, start + waveform.DRIFT_PERIODS):
-        impulse = waveform.measure_impulse(time, out, edges[index])
-        ends.append(waveform.dump_end(time, record["gdump"], record.vdd, impulse, edges[index + 1]))
-        returns.append(waveform.current_return(time, record["istore"], edges[index], edges[index + 1]))
-    yield "dump_end_ns", min(ends) * 1e9
-    yield "current_back_ns", max(returns) * 1e9
-
-
 if __name__ == "__main__":
-    sys.exit(run("impulse", "impulse.txt", ["trig", "out", "s", "gdump", "istore"] + BITS,
-                 [shape, settling, constant_code, return_timing]))
+    sys.exit(run("impulse", "impulse.txt", ["trig", "out", "s"] + BITS, [shape, settling, constant_code]))

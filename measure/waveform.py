@@ -9,9 +9,6 @@ PEAK_WINDOW = 2e-9      # s after the trigger crossing
 LOBE_WINDOW = 2e-9      # s after the peak
 RECHARGE_START = 2e-9   # s after the peak
 DIP_LEAD = 1e-9         # s before the falling edge
-RETURN_BAND = 0.01      # of the stored current's level
-LEVEL_SPAN = 1e-9       # s before the next edge that set the stored current's level
-RETURN_HOLD = 0.5e-9    # s the stored current must then stay within its band
 DRIFT_PERIODS = 30
 MISSED_LEVEL = 0.075    # V at the port
 HOLD_LEAD = 1e-9        # s before F4
@@ -282,41 +279,6 @@ def source_dip(t, s, trig, vdd, edge, next_edge):
     check_inside(t, fall - DIP_LEAD, next_edge, "return window")
     lowest, _ = window_min(t, s, fall, next_edge)
     return max(0.0, value_at(t, s, fall - DIP_LEAD) - lowest)
-
-
-def dump_end(t, gdump, vdd, impulse, next_edge):
-    """Time from the peak to GDUMP's falling crossing of VDD/2, in s."""
-    fall = first_crossing(t, gdump, vdd / 2, "falling", impulse.peak_time, next_edge)
-    if fall is None:
-        raise MeasureError(f"impulse at {impulse.edge * 1e9:.3f} ns: GDUMP does not fall through VDD/2 before the next edge")
-    return fall - impulse.peak_time
-
-
-def current_return(t, current, edge, next_edge, band=RETURN_BAND, hold=RETURN_HOLD):
-    """Time from the rising edge until the stored current is back within band of its level, in s.
-
-    The level is the mean over the last LEVEL_SPAN before the next edge. The current counts as back where it
-    enters the band and then stays there for hold, so a ramp that overshoots is not taken at its first pass.
-    It must first leave the band, because a dump that never takes it away is a fault, not a fast return.
-    """
-    check_inside(t, edge, next_edge, "return window")
-    level = mean_between(t, current, next_edge - LEVEL_SPAN, next_edge)
-    where = f"period from {edge * 1e9:.3f} ns"
-    if level <= 0:
-        raise MeasureError(f"{where}: stored current of {level * 1e3:.3f} mA is not positive")
-    inside = (t > edge) & (t < next_edge)
-    times, values = t[inside], current[inside]
-    within = np.abs(values - level) <= band * level
-    if within.all():
-        raise MeasureError(f"{where}: the stored current never leaves its level, so no dump is seen")
-    for index in np.nonzero(within[1:] & ~within[:-1])[0] + 1:
-        stay = (times >= times[index]) & (times <= times[index] + hold)
-        if times[index] + hold >= next_edge or not within[stay].all():
-            continue
-        target = level - band * level if values[index - 1] < level else level + band * level
-        fraction = (target - values[index - 1]) / (values[index] - values[index - 1])
-        return float(times[index - 1] + fraction * (times[index] - times[index - 1]) - edge)
-    raise MeasureError(f"{where}: the stored current is not back before the next edge")
 
 
 # SEQUENCES

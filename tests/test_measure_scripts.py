@@ -125,28 +125,7 @@ def source_level(t, edges, dips_mv):
     return s
 
 
-STORED = 3.6e-3         # A in the storage inductor between dumps
-GATE_SLOPE = 0.5 / NS   # V/s of GDUMP's fall
-RAMP_START = 3 * NS     # after the edge, where the stored current starts to come back
-
-
-def return_columns(t, edges, dump_ends_ns, backs_ns):
-    """GDUMP crossing VDD/2 the given time after each peak (at 280 ps), and the stored current back
-    within 1 % the given time after each edge, after a linear ramp from zero."""
-    gdump = np.zeros_like(t)
-    istore = np.full_like(t, STORED)
-    half = VDD / 2 / GATE_SLOPE
-    for edge, end, back in zip(edges, dump_ends_ns, backs_ns):
-        fall = edge + 280 * PS + end * NS
-        gdump += np.interp(t, [edge, edge + 100 * PS, fall - half, fall + half], [0, VDD, VDD, 0], left=0, right=0)
-        ramp_end = edge + RAMP_START + (back * NS - RAMP_START) / 0.99
-        istore += np.interp(t, [edge + 200 * PS, edge + 400 * PS, edge + RAMP_START, ramp_end],
-                            [0, -STORED, -STORED, 0], left=0, right=0)
-    return {"gdump": gdump, "istore": istore}
-
-
-def impulse_record(folder, first_offsets_mv, drift_mv=0.0, recharge_mv=(), dips_mv=(), dump_ends_ns=(),
-                   backs_ns=()):
+def impulse_record(folder, first_offsets_mv, drift_mv=0.0, recharge_mv=(), dips_mv=()):
     """Impulse bench record: a run at code 16 that creeps by drift_mv over 30 periods, then code steps,
     each settling from the given offset at R1 to none at R4."""
     codes, peaks = [], []
@@ -166,8 +145,6 @@ def impulse_record(folder, first_offsets_mv, drift_mv=0.0, recharge_mv=(), dips_
         out += impulse_out(t, [(edge, peak, 280 * PS, 300 * PS)], lobe_mv=15, recharge_mv=swing)
     columns = {"time": t, "trig": trigger(t), "out": out,
                "s": source_level(t, edges, list(dips_mv) + [10.0] * len(edges))}
-    columns.update(return_columns(t, edges, list(dump_ends_ns) + [4.0] * len(edges),
-                                  list(backs_ns) + [8.0] * len(edges)))
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, codes, bit)
     write_record(folder / "impulse.txt", columns)
@@ -175,8 +152,7 @@ def impulse_record(folder, first_offsets_mv, drift_mv=0.0, recharge_mv=(), dips_
 
 def no_step_record(folder):
     t = time_grid(100 * NS, [])
-    columns = {"time": t, "trig": trigger(t), "out": np.zeros_like(t), "s": np.full_like(t, 0.5),
-               "gdump": np.zeros_like(t), "istore": np.full_like(t, STORED)}
+    columns = {"time": t, "trig": trigger(t), "out": np.zeros_like(t), "s": np.full_like(t, 0.5)}
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, [16] * 5, bit)
     write_record(folder / "impulse.txt", columns)
@@ -217,14 +193,6 @@ def test_impulse_recharge_and_dip(runs, name, worst_mv, peak_mv):
     assert figures["recharge_mv"] == pytest.approx(worst_mv, rel=0.01)
     assert figures["recharge_pct"] == pytest.approx(100 * figures["recharge_mv"] / peak_mv, rel=0.001)
     assert figures["s_dip_mv"] == pytest.approx(35, rel=0.01)
-
-
-@pytest.mark.parametrize("name, dump_end_ns, back_ns", [
-    ("impulse_worst_first", 2.5, 9.5), ("impulse_worst_last", 2.7, 9.1)])
-def test_impulse_return_timing(runs, name, dump_end_ns, back_ns):
-    figures = succeeded(runs[name])
-    assert figures["dump_end_ns"] == pytest.approx(dump_end_ns, abs=0.01)
-    assert figures["current_back_ns"] == pytest.approx(back_ns, abs=0.01)
 
 
 def test_impulse_bench_needs_a_judged_step(runs):
@@ -374,8 +342,8 @@ def test_system_bench_without_done(runs):
 # WHOLE RECORDS
 # Every record is built and its script started before any result is read, so the runs overlap.
 
-def impulse_steps(offsets, drift_mv, recharge_mv, dips_mv, dump_ends_ns=(), backs_ns=()):
-    return lambda folder: impulse_record(folder, offsets, drift_mv, recharge_mv, dips_mv, dump_ends_ns, backs_ns)
+def impulse_steps(offsets, drift_mv, recharge_mv, dips_mv):
+    return lambda folder: impulse_record(folder, offsets, drift_mv, recharge_mv, dips_mv)
 
 
 def codes_sequence(sequence):
@@ -388,11 +356,9 @@ def system_shifts(shifts, calibrated=True, settled=True):
 
 RECORDS = {
     "impulse_worst_first": ("impulse", impulse_steps([0, 0.5, 3.0, -0.25, 3.0, 0.125], 0.5,
-                                                     [30, 12, 12, 21, 16], [50, 20, 35, 12],
-                                                     [1.0, 2.5, 3.0], [12.0, 9.5, 8.5])),
+                                                     [30, 12, 12, 21, 16], [50, 20, 35, 12])),
     "impulse_worst_last": ("impulse", impulse_steps([0, 0.125, -3.0, -0.25, -3.0, -0.5], -0.75,
-                                                    [30] + [12] * 29 + [18], [50] + [10] * 28 + [20, 35],
-                                                    [1.0] + [4.0] * 29 + [2.7], [12.0] + [8.0] * 29 + [9.1])),
+                                                    [30] + [12] * 29 + [18], [50] + [10] * 28 + [20, 35])),
     "impulse_no_step": ("impulse", no_step_record),
     "codes_rising": ("codes", codes_sequence(list(range(32)))),
     "codes_falling": ("codes", codes_sequence(list(range(31, -1, -1)))),
@@ -426,7 +392,7 @@ def runs(tmp_path_factory):
 
 def small_record(folder, bench):
     columns = {
-        "impulse": ["trig", "out", "s", "gdump", "istore", "b4", "b3", "b2", "b1", "b0"],
+        "impulse": ["trig", "out", "s", "b4", "b3", "b2", "b1", "b0"],
         "codes": ["trig", "out", "b4", "b3", "b2", "b1", "b0"],
         "system": ["trig", "out", "rst_n", "done", "strobe", "clock", "vdet", "vrep", "ivdd",
                    "code4", "code3", "code2", "code1", "code0"],
@@ -493,8 +459,7 @@ def test_broken_record_fails(tmp_path, change, message):
 def test_flat_output_has_no_peak(tmp_path):
     codes = [code for code, count in SCHEDULE for _ in range(count)]
     t = time_grid(edge_time(len(codes)), [])
-    columns = {"time": t, "trig": trigger(t), "out": np.full_like(t, -1 * MV), "s": np.full_like(t, 0.5),
-               "gdump": np.zeros_like(t), "istore": np.full_like(t, STORED)}
+    columns = {"time": t, "trig": trigger(t), "out": np.full_like(t, -1 * MV), "s": np.full_like(t, 0.5)}
     for bit in range(4, -1, -1):
         columns[f"b{bit}"] = bit_levels(t, codes, bit)
     write_record(tmp_path / "impulse.txt", columns)

@@ -277,59 +277,6 @@ def test_source_dip_after_the_falling_edge():
         waveform.source_dip(t, s, trig, VDD, 15.5 * NS, 24 * NS)
 
 
-def dump_record():
-    t = uneven_grid(0, 30 * NS, 20 * PS)
-    out = gaussian(t, 150 * MV, 300 * PS, 5.35 * NS)
-    gdump = np.interp(t, [5 * NS, 5.1 * NS, 7 * NS, 10.6 * NS], [0, VDD, VDD, 0])
-    return t, gdump, waveform.measure_impulse(t, out, 5.05 * NS)
-
-
-def test_dump_end_is_gdump_falling_through_half_supply():
-    t, gdump, impulse = dump_record()
-    assert waveform.dump_end(t, gdump, VDD, impulse, 25.05 * NS) == pytest.approx(8.8 * NS - 5.35 * NS, abs=5 * PS)
-
-
-def test_dump_that_never_ends_fails():
-    t, gdump, impulse = dump_record()
-    with pytest.raises(MeasureError, match="GDUMP does not fall"):
-        waveform.dump_end(t, np.full_like(t, VDD), VDD, impulse, 25.05 * NS)
-    with pytest.raises(MeasureError, match="GDUMP does not fall"):
-        waveform.dump_end(t, gdump, VDD, impulse, 8 * NS)
-
-
-def stored_current(t, ramp_end, overshoot=0.0):
-    """3 mA, taken away at 5.2 ns and brought back by a ramp from 7 ns to ramp_end, with an overshoot that decays."""
-    level = 3e-3
-    current = level + np.interp(t, [5.2 * NS, 5.4 * NS, 7 * NS, ramp_end], [0, -level, -level, overshoot * level])
-    late = t > ramp_end
-    current[late] = level + overshoot * level * np.exp(-(t[late] - ramp_end) / (1 * NS))
-    return current
-
-
-def test_current_return_from_below():
-    t = uneven_grid(0, 30 * NS, 20 * PS)
-    current = stored_current(t, 12 * NS)
-    back = 7 * NS + 0.99 * 5 * NS - 5.05 * NS
-    assert waveform.current_return(t, current, 5.05 * NS, 25.05 * NS) == pytest.approx(back, abs=5 * PS)
-
-
-def test_current_return_from_above():
-    t = uneven_grid(0, 30 * NS, 20 * PS)
-    current = stored_current(t, 10 * NS, overshoot=0.05)
-    back = 10 * NS + 1 * NS * math.log(5) - 5.05 * NS
-    assert waveform.current_return(t, current, 5.05 * NS, 25.05 * NS) == pytest.approx(back, abs=20 * PS)
-
-
-def test_current_that_is_not_back_fails():
-    t = uneven_grid(0, 30 * NS, 20 * PS)
-    with pytest.raises(MeasureError, match="not back before the next edge"):
-        waveform.current_return(t, stored_current(t, 12 * NS), 5.05 * NS, 11.5 * NS)
-    with pytest.raises(MeasureError, match="never leaves"):
-        waveform.current_return(t, np.full_like(t, 3e-3), 5.05 * NS, 25.05 * NS)
-    with pytest.raises(MeasureError, match="not positive"):
-        waveform.current_return(t, -stored_current(t, 12 * NS), 5.05 * NS, 25.05 * NS)
-
-
 @pytest.mark.parametrize("codes, start", [
     ([0] + [16] * 32 + [8], 1), ([16] * 32 + [5, 5], 0), ([3, 3] + [9] * 5 + [4] * 40, 7)])
 def test_constant_run(codes, start):

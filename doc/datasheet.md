@@ -175,7 +175,7 @@ These are copied from signoff/pending, the list that CI prints:
 - **Trip point sigma**, 2.94 mV at ss_hot and 2.21 mV at tt against 1.2 mV. The followers are still 20 um2, and a gain of 0.42 to 0.56 scales their offsets up at the port.
 - **CI time.** The run-time table of .ci/run totals 8,961 s against three quarters of the starting tree's 10,228 s, and the drop comes from the machine's speed, not a cut (3 attempts).
 - **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 138.4 mV at sf_hot and 163.7 and 165.1 mV at fs_hot and fs_cold against 142.5 to 157.5 mV, and the DAC headroom 49.5 mV at fs_hot against 50 mV. The whole loop calibrates to 159.7 mV at fs_hot and 144.2 mV at sf_cold.
-- **Recharge swing**, 12.0 % of the peak at ff_cold (11.3 % at tt, 10.5 % at ff_hot, impulse bench) against the project's 10 %. The dump phase now ends a fixed time after the rising edge, so the stored current is back within 10 ns at ss_cold whatever TRIG's duty, and the faster transfer raises the swing at the typical and fast corners.
+- **TRIG low for 7 ns**, which the port table allows. The impulse is short (99.0 mV at code 16 at ss_cold against 139.3 mV at 50 % duty), because the current's make-before-break return takes several ns, and the search ends at code 31 with CLIP (128.4 mV at ss_cold, 151.5 mV at ss_hot).
 
 The calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners without mismatch, and 15 % in every mismatch sample.
 

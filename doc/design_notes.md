@@ -25,37 +25,6 @@ Failures met while the first cut was brought up, each with its cause and fix. Fi
   With the lift held for the whole high phase, 11.0 % at ff_cold remained. X sat at VDD until the return, so the switch first discharged X and the cascode then started with about 0.45 mA at once. The lift now ends about 1 ns after the release, and a 6 kohm bleed, switched on while GSW is low, lets X down to where the cascode carries about 0.14 mA, so the return starts from a conducting cascode. The first version of the lift's end used a stage of 2 um channels and a 4 um MIM square, which did not recover within the low phase at ss_hot, so the lift stayed off and code 16 gave 125 mV there. A 12 uA pull-down for GDUMP with the bleed left GDUMP at 0.9 V at the next rising edge at ss_hot. The stage now has 1 um channels and a 3 um square, and GDUMP falls at 13.5 uA.
 
   The swing is now 6.1 to 8.6 % of the peak over the five corners, and S dips by 24 to 35 mV during the return. At ss_hot the return is not quite finished at the next rising edge (about 96 % of the code-31 current in a shorter run), which the headroom and the code-31 peak there include.
-- **A return that waited for TRIG's fall.** The return started at TRIG's falling edge and took 7 to 9 ns, so with TRIG low for 7 ns the stored current was not back at the next rising edge (99.0 mV at code 16 at ss_cold, and CLIP). The dump phase now ends a fixed time after the rising edge. A reset-dominant latch holds the dump phase from A4's rise until a timer runs out, so the return starts at the same time whether TRIG is still high or has already fallen. The timer discharges a 3 um MIM square (about 20 fF) at 100 uA from NBIAS, and a weak-NMOS inverter reads it near VDD/2. Because a fixed current sets the time, it does not run short at ff_cold the way a chain of inverters would. When the timer runs out, END cuts the sharp pull-up of GDUMP and KEEP the sharp pull-down of GSW, each through a series device of two to four times the width of the one that it cuts.
-
-  The switch takes about 10 mA of the stored current for each volt of GSW near its onset (about 1.35 V at ss_cold and 1.6 V at ff_cold), against about 4 mA/V for GDUMP once GSW is near the top. The output's recharge swing follows the rate of change of the stored current (about 10 mV for each mA/ns), so GSW must pass its onset slowly. The follower stops about 0.3 V under the onset at ss_cold and at ff_cold, and a 1/0.8 um PMOS would take 3 ns to close that gap. A 3.5 um MIM square from KICK to GSW now closes most of it at once. KICK rises two stages after KEEP falls, once the follower has settled, and falls with a copy of B2 taken from B1, one stage ahead of the sharp fall of GSW, so the kick helps that fall instead of loading it. EN is triggered by GSW through a sense stage with a 12 uA pull-down, and GDUMP then falls at 40 uA from NBIAS through a current source that sits above its switch, so GDUMP gets no charge-sharing step when EN rises.
-
-  These attempts came first, on a 105 ns development run at code 16:
-  - GSW through a 2/0.6 um PMOS: 21 to 25 mV of recharge at ss_cold, because GSW passed the onset at 0.2 V/ns.
-  - GDUMP released when GSW passed about 1.1 V: S fell to 0.15 V at ss_cold.
-  - A pull-up that boosts GSW until EN rises: GSW overshot the onset, 31 mV at ss_cold.
-  - The pull-down's current source next to GDUMP, behind two 1 um switches: GDUMP fell at only 0.07 V/ns.
-  - The timer's switch above its current source: the switch's inner node took charge from V at the start, and the one-shot ran 0.7 ns shorter at ff_cold than at ss_cold.
-  - A kick released from RET, two stages after A4: GSW's fall carried the kick capacitor, and the peak fell by 2 mV with 10 ps more delay at ss_cold.
-  - A 10 uA or 60 uA current source from NBIAS for GSW's rise: at 10 uA GSW stalled near 1.25 V and GDUMP fell first (S at 0.31 V), at 60 uA the recharge reached 27 mV at ss_cold and 31 mV at ff_cold.
-  - A 30 uA current source from NBIAS in series with the final PMOS, to cap its rate at the fast corners: no change at ff_cold (17 mV), and 0.4 ns later at ss_cold.
-
-  With the one-shot return the impulse bench gives the figures below (one run a corner, `signoff sim signoff/cupit.toml impulse --corner CORNER --samples 0`). The dump's end is GDUMP's falling crossing of VDD/2 after the peak, the smallest over the 30 periods at code 16. The current's return is the time from the rising edge until the storage inductor's current enters a band of 1 % around its mean over the last ns before the next edge and stays there for 0.5 ns, the largest over the same periods. The hold of 0.5 ns keeps an overshoot from counting at its first pass, and it ends before the supply ring that follows TRIG's falling edge (up to 3 % of the current).
-
-  | figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
-  |---|---|---|---|---|---|
-  | peak at code 16 (mV) | 145.4 | 135.2 | 150.6 | 142.9 | 150.3 |
-  | width (ps) | 209.7 | 222.2 | 209.7 | 219.3 | 200.4 |
-  | delay (ps) | 345.1 | 403.7 | 315.5 | 421.4 | 281.8 |
-  | lobe within 2 ns (%) | 8.8 | 6.4 | 10.6 | 9.0 | 10.5 |
-  | recharge (% of the peak) | 11.3 | 7.7 | 10.5 | 7.6 | 12.0 |
-  | step error (% of an LSB) | 8.6 | 9.5 | 12.0 | 16.7 | 9.2 |
-  | drift over 30 periods (% of an LSB) | 2.8 | 2.1 | 1.2 | 4.4 | 1.2 |
-  | peak to GDUMP's fall (ns) | 8.56 | 9.64 | 8.45 | 9.46 | 7.73 |
-  | current back after the rising edge (ns) | 8.16 | 9.42 | 8.70 | 10.64 | 6.28 |
-  | delay spread over 32 codes (ps), codes bench |  | 13.4 |  |  | 5.1 |
-
-  The current is back within 10 ns of the rising edge at ss_cold, and at ss_hot it takes 10.6 ns, where the bench's TRIG is still high. GDUMP falls through VDD/2 about 5 ns after the current has started to move. The current itself starts to return about 2.7 ns after the peak at ff_cold and 4.3 ns after it at ss_cold (development runs), outside the lobe window. The recharge swing misses the project's 10 % at tt, ff_hot and ff_cold (pending row recharge). There the PMOS takes GSW through the switch's onset faster, and GDUMP starts to fall while GSW is still in it. A slower transfer would move the return at ss_cold past 10 ns, because the follower's gap and the onset are crossed at the slow corner's pace. The width grew by 4 to 8 ps against the CI run (system bench, 222.5 against 215.7 ps at ss_cold) and the peak at code 16 fell by 3 to 6 mV. The delay spread over 32 codes grew from 11.2 to 13.4 ps at ss_cold and from 4.9 to 5.1 ps at ff_cold. The cause was not run down. The series cut devices and GDUMP's lower level at the rising edge (it now reaches ground between impulses) are the likely ones.
-
 - **Impulse bench near 70 s.** The 30 periods at code 16 more than triple the record, so the bench takes about 85 s a run at every corner (about 70 s of ngspice CPU at tt), against the 30 s aimed at. Only eight periods carry the 5 ps breakpoint grid: the two ends of the drift run and the first and fourth impulse after each judged step.
 
 Figures from the impulse and codes benches on the schematic with its wire loads and the 12 nH ladder, before the blocks were drawn, one run a corner (`signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0`). The README gives the figures of the drawn design.
@@ -464,18 +433,7 @@ The shortest trigger phases that the port table allows, system and detector benc
 | low 7 ns | ss_cold | 128.39 | 31 (CLIP) | 28 | 150.60 | 149.63 | 143.33 mV, 17, 146.6 mV |
 | low 7 ns | ss_hot | 151.51 | 31 (CLIP) | 28 | 157.92 | 156.83 | 151.71 mV, 17, 152.2 mV |
 
-With TRIG high for 3 ns the preamplifier settles and the search ends within one code of the 50 % run, with the trip point about 2 mV higher. With TRIG low for 7 ns the search fails its purpose. The impulse itself is short: at ss_cold code 16 gives 99.0 mV and code 24 gives 114.6 mV in the detector bench, against 139.3 and 170.4 mV at 50 % duty, because the make-before-break return of the current to the switch takes several nanoseconds and the stored current is not back by the next rising edge. The search climbs to code 31 and raises CLIP, and the calibrated peak at ss_cold, 128.4 mV, is 0.9 mV inside the specification's 15 %. A faster return, or a port table that asks for a longer low phase, is left open (signoff/pending, short_low_trigger). The one-shot return (Impulse path) has since mended it, and the figures with it follow.
-
-| run | corner | calibrated peak (mV) | final code | periods to DONE | lobe (%) | width (ps) |
-|---|---|---|---|---|---|---|
-| 50 % duty | ss_cold | 143.23 | 18 | 28 | 6.88 | 222.5 |
-| 50 % duty | ss_hot | 147.23 | 17 | 28 | 8.96 | 218.4 |
-| high 3 ns | ss_cold | 143.11 | 18 | 27 | 6.76 | 222.4 |
-| high 3 ns | ss_hot | 146.85 | 17 | 27 | 8.91 | 218.2 |
-| low 7 ns | ss_cold | 139.78 | 17 | 28 | 6.48 | 221.9 |
-| low 7 ns | ss_hot | 147.48 | 17 | 28 | 8.67 | 217.5 |
-
-These are system bench runs (`signoff sim signoff/cupit.toml system --corner CORNER --samples 0`, with `--at thigh=2.9n` or `--at thigh=12.9n`). No run raises CLIP, and every calibrated peak is within one LSB (about 4 mV) of the 50 % run at its corner. With TRIG low for 7 ns at ss_cold the search stops one code lower, 3.45 mV under the 50 % run. Its code-17 peak sits about 4 mV under the 50 % run's code-18 peak, one LSB, so the impulses agree and the lower code most likely comes from the detector's decision after the shorter low phase. That was not run down. The held difference over the fourth window stays at 1.38 to 1.48 mV (pending row difference_settle).
+With TRIG high for 3 ns the preamplifier settles and the search ends within one code of the 50 % run, with the trip point about 2 mV higher. With TRIG low for 7 ns the search fails its purpose. The impulse itself is short: at ss_cold code 16 gives 99.0 mV and code 24 gives 114.6 mV in the detector bench, against 139.3 and 170.4 mV at 50 % duty, because the make-before-break return of the current to the switch takes several nanoseconds and the stored current is not back by the next rising edge. The search climbs to code 31 and raises CLIP, and the calibrated peak at ss_cold, 128.4 mV, is 0.9 mV inside the specification's 15 %. A faster return, or a port table that asks for a longer low phase, is left open (signoff/pending, short_low_trigger).
 
 The detector bench at both ends of the supply at the four outer corners (`make sweep-detector-supply`):
 
