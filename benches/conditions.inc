@@ -25,12 +25,13 @@ Rload OUT 0 {load}
 Cpad OUT 0 {pad}
 
 * REFERENCES
-* The followers settle below an impulse's top, so the target level is not the wanted peak. 122.4 mV puts the
+* The holds settle below an impulse's top, so the target level is not the wanted peak. 134.7 mV puts the
 * detector bench's trip point at 150 mV plus half an LSB at tt, so the search's truncation centres the
-* calibrated peak on 150 mV. It was measured once at tt on the schematic with the kit's p-well diodes and the
-* drawn blocks from their extraction, and holds at every corner and sample. VCM sits at 1.5 V so the holds
+* calibrated peak on 150 mV. It was measured once at tt on the schematic with the light holds, the 20 um window
+* switches and the auto-zeroed comparator, with the drawn blocks from their extraction, and holds at every
+* corner and sample. VCM sits at 1.5 V so the holds
 * stay high enough for the comparator to decide within the strobe at ss_cold.
-.param vcm_level=1.5 target_mv=122.4
+.param vcm_level=1.5 target_mv=134.7
 .param iref=125u
 Iref vdd_ext IREF {iref}
 * ref_ramp above zero brings VCM and VTGT up from 0 V over that time, for a power-up run

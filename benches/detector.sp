@@ -27,7 +27,7 @@ Vstrobe STROBE 0 pwl(0 0 {85n + tfall} 0 {85.1n + tfall} {vdd} 105n {vdd} 105.1n
 Cclk CLK 0 5f
 Ccmp CMP 0 5f
 
-.save v(OUT) v(vdd_ext) v(xdut.VDET) v(xdut.VREP) v(xdut.WIN)
+.save v(OUT) v(vdd_ext) v(xdut.VDET) v(xdut.VREP) v(xdut.WIN) v(xdut.xdetector.level_reset)
 .save @m.xdut.xdetector.xwindow_det.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xdut.xdetector.xwindow_rep.msky130_fd_pr__nfet_01v8_lvt[vth]
 
@@ -140,5 +140,10 @@ let close_after_top_ps = 1e12 * (win_close - top_vertex)
 echo "close_after_top_ps = $&close_after_top_ps"
 let held_mv = 1e3 * det_high
 echo "held_mv = $&held_mv"
+
+* RESET LEVEL AGAINST THE HELD REPLICA
+meas tran level_high find v(xdut.xdetector.level_reset) at=$&read_high
+let reset_over_held_mv = 1e3 * (level_high - rep_high)
+echo "reset_over_held_mv = $&reset_over_held_mv"
 .endc
 .end

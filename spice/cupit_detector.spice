@@ -7,7 +7,7 @@ Xbias_det gate_det VCM VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 93 kohm, a 1
 * has its body on VSS: the comparator's input pair pulls both holds about 0.35 V below the followers' sources
 * when it strobes, and a p-well on source_det then forward-biases the hold's junction and moves the decision.
 Xfollow_det VDD gate_det source_det source_det sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 um2 for matching, regular threshold to keep the holds near 0.8 V for the window switches
-Xwindow_det source_det WIN VDET VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wider coupled too much of WIN
+Xwindow_det source_det WIN VDET VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gain at ss_hot; 28 um moved the light holds more in the fourth window
 * Magic extracts no junction between an isolated p-well and its deep n-well, so the kit's p-well diode stands
 * in the schematic for each follower's well. The well holds the follower as four 10 um fingers in its tap
 * ring, 5.0 by 12.1 um, with 0.5 um more to the n-well ring on each side.
@@ -25,7 +25,7 @@ Xsink_det5 source_det NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=1 ad=3.77 as=
 Xcouple_rep VSS gate_rep sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as the detector
 Xbias_rep gate_rep VTGT VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as the detector
 Xfollow_rep VDD gate_rep source_rep source_rep sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the detector
-Xwindow_rep source_rep WIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as the detector
+Xwindow_rep source_rep WIN VREP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the detector
 Xwell_rep source_rep VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=78.6 perim=38.2 $ as the detector
 Xhold_rep VREP VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ as the detector
 Xreset_rep VREP DET_RST level_reset VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the detector
