@@ -10,7 +10,7 @@ DRAWN := cupit_switch cupit_ladder_caps cupit_dac
 GDS := $(DRAWN:%=build/gds/%.gds)
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) sweep-close sweep-references yield
+.PHONY: all sim test rtl logic logic-slips flow packages layout pictures detector-budget jitter datasheet-plots $(BENCHES) mismatch-corners crossed-corners sweeps $(SWEEPS) sweep-close sweep-references sweep-shape yield
 
 all: sim
 
@@ -144,6 +144,17 @@ sweep-iref: packages $(VVP) $(GDS)
 # detector's 93 kohm gate resistors need at ss_hot
 sweep-startup: packages $(VVP) $(GDS)
 	-signoff sim $(CONFIG) system --corner ss_hot --at ref_ramp=100n --at rst_release=2.012u --samples 0 --out build/$@
+
+# The impulse's shape through the port's load: narrower with no pad and 60 ohm, wider with a 430 fF pad. The
+# detector bench gives the trip point and the impulse bench the width at the same settings.
+SHAPES := nominal:pad=150f,load=50 narrow:pad=0,load=60 wide:pad=430f,load=50
+sweep-shape: packages $(VVP) $(GDS)
+	for shape in $(SHAPES); do \
+		name=$${shape%%:*}; settings=$${shape#*:}; pad=$${settings%%,*}; load=$${settings#*,}; \
+		signoff sim $(CONFIG) detector impulse --corner tt,ss_hot --at $$pad --at $$load --samples 0 -j 4 \
+			--out build/$@_$$name || echo "$$name: rows missed"; \
+	done
+	$(PYTHON) tools/shape_sweep.py $(foreach shape,$(SHAPES),$(word 1,$(subst :, ,$(shape)))=build/$@_$(word 1,$(subst :, ,$(shape)))/spec) | tee build/$@.md
 
 # The references and the supply: the detector's trip point at tt with VTGT - VCM 1 mV off and IREF 5 % off,
 # and the impulse bench's peak at code 16 with VDD 10 mV off, since the calibrated code is held after DONE

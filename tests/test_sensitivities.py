@@ -48,3 +48,29 @@ def test_garbled_figure_fails(tmp_path):
     (supply / "impulse" / "tt_vdd_1.81" / "run.log").write_text("width_ps = 200\n")
     with pytest.raises(sensitivities.SweepError):
         sensitivities.table(target, iref, supply, 122.4, 125.0, 1.8)
+
+
+# SHAPE SWEEP
+
+def shape_runs(tmp_path, name, width, trip):
+    spec = tmp_path / name
+    for corner in ("tt", "ss_hot"):
+        run(spec, "impulse", f"{corner}_pad_x", f"width_ps = {width}\n")
+        run(spec, "detector", f"{corner}_pad_x", f"trip_mv = {trip}\n")
+    return (name, spec)
+
+
+def test_shape_table_moves_against_the_first_shape(tmp_path):
+    from tools import shape_sweep
+    text = shape_sweep.table([shape_runs(tmp_path, "nominal", 200.0, 150.0), shape_runs(tmp_path, "wide", 220.0, 148.5)])
+    rows = [line.split("|") for line in text.splitlines()[2:]]
+    assert [row[2].strip() for row in rows] == ["nominal", "wide", "nominal", "wide"]
+    assert float(rows[1][4]) == pytest.approx(10.0)
+    assert float(rows[1][6]) == pytest.approx(-1.5)
+
+
+def test_shape_table_missing_run_fails(tmp_path):
+    from tools import shape_sweep
+    nominal = shape_runs(tmp_path, "nominal", 200.0, 150.0)
+    with pytest.raises(sensitivities.SweepError):
+        shape_sweep.table([nominal, ("wide", tmp_path / "absent")])

@@ -257,9 +257,15 @@ Three cuts were tried and none kept, because each moved a figure that a row read
 
 The system bench spends 18 of 26 s of a 200 ns piece in device evaluation at about four Newton iterations a point, and the extracted DAC carries 176 of the about 400 transistors of every analog bench, a quarter of them dummies. A cut that keeps the figures needs fewer devices or a shorter sequence, which is left for the drawing of the remaining blocks.
 
-## Auto-zeroed comparator
+## Front end with light holds
 
-The comparator stores its offset from R0 to F0 of every bit, while DET_RST ties both holds to the reset level. AZERO is the buffered reset RSTB of cupit_analog, so no new logic signal is needed. The input pair can then be small, and each hold carries 17 to 21 fF of the comparator against about 325 fF with the preamplifier.
+The comparator now stores its offset from R0 to F0 of every bit, so its input pair is small and each hold carries 17 to 21 fF of it instead of the preamplifier's 325 fF. Each hold is a 7.6 by 7.6 um MIM of 120 fF (kT/C of 0.19 mV) with an 8 fF estimate of route on each of VDET and VREP, about 150 fF in all, and the window switches are 20 um. The followers, the sinks (six, nine and eleven units) and the reset level are those of the previous section. The target level was measured once more at tt, 134.7 mV. The current's return is that of the impulse path; a one-shot return was built and run, and is not kept (Return of the current).
+
+Figures in this section come from `signoff sim signoff/cupit.toml BENCH --corner CORNER --samples 0` on the schematic, with the switch, the DAC and the ladder capacitors from their extraction, unless a CI run or a make target is named.
+
+### Auto-zeroed comparator
+
+The comparator stores its offset while DET_RST ties both holds to the reset level. AZERO is the buffered reset RSTB of cupit_analog, so no new logic signal is needed.
 
 The signal path has three parts:
 
@@ -306,13 +312,9 @@ The specification sizes the input pair for an offset sigma of 2 mV or less, and 
 
 A regular pair matches better for its area but leaves its tail at 25 to 60 mV at ss_cold. A low-threshold pair needs about 15 um2 for 2 mV and then loads each hold with about 52 fF. The kept 8/0.5 um pair with cascodes gives 4.2 mV and 17 fF, and the storage brings the comparator to 0.166 mV. The pair's own figure stays over the specification's 2 mV.
 
-### Detector with the light comparator
+Two larger pairs were run in the whole front end, with the MIM holds cut so that each hold stayed near 150 fF. A low-threshold 30/0.5 um pair gave 2.19 mV sigma alone (30 samples at tt) and 62 fF on each hold. A 40/0.5 um pair gave 1.90 mV and 81 to 85 fF, with a residual of 0.106 mV, but behind 5.5 by 5.5 um MIM holds the detector bench moved each hold by 0.60, 1.20 and 0.73 mV over the fourth window at tt, ss_hot and ff_hot (0.31, 0.40 and 0.29 mV with the 8/0.5 um pair and the same edge chain), with a gain of 0.676, 0.530 and 0.635. An 800 fF MIM on the pair's tail node did not help (0.85, 0.65 and 1.07 mV). The large pair's gate charge follows the tail node, so part of each hold settles with the tail instead of with the window. The 8/0.5 um pair is kept, and the specification's sizing of the pair alone stays open in signoff/pending (comparator_pair).
 
-The detector bench at tt (`signoff sim signoff/cupit.toml detector --corner tt --samples 0`) gives a gain of 0.726 (0.56 with the preamplifier), a hold settling of 0.25 mV (0.98) and a settling of the held difference of 0.095 mV, with the trip point at 135.5 mV until the target level is measured again. VREP sits at 0.794 V at the read, 57 mV under the reset level of 0.851 V, where it sat within 3 mV with the preamplifier. The comparator therefore stores its offset at one common level and decides at another, which `level_shift` models in the offset bench. Thirty samples at tt give 0.181 mV sigma with `--at level_shift=-0.06`, against 0.166 mV without, because the first stage's gain moves with its common level and a part of the stored offset stays.
-
-The system bench at tt (`signoff sim signoff/cupit.toml system --corner tt --samples 0`) calibrates to 133.9 mV at code 12, next to the detector bench's trip point, with a hold shift of 0.0001 mV and a settling of the held difference of 0.038 mV (1.59 mV with the preamplifier). The model bench at tt matches the codes bench within 1.24 %.
-
-### Failures and fixes
+### Comparator failures and fixes
 
 - **Regular-threshold pair.** At ss_cold, with the holds at 0.81 V, a 6/1 um pair leaves its tail node at 25 mV (60 mV at 20 uA), so the tail is out of saturation. The pair is low-threshold.
 - **First stage of 6/0.7 um without cascodes.** Total gain 16, first stage settling 2.8 ns, kick on each hold 0.74 mV and a residual of 0.198 mV sigma over 30 samples at tt. The kick came through the pair's gate-drain capacitance from outputs that moved with VDD's bounce. Cascodes on the bias level brought the kick to 0.018 mV, and with the 8/0.5 um pair, an 80 uA tail and larger loads the gain rose to 37 and the settling fell to 1.8 ns.
@@ -321,26 +323,30 @@ The system bench at tt (`signoff sim signoff/cupit.toml system --corner tt --sam
 - **Preset against each trial.** The bisection first preset the latch against the sign of each trial. With the memory larger than the residual, every decision followed the trial's sign, and all 30 samples at ss_cold with a 3 ns phase read 0.0078 mV. The bisection's preset is now fixed.
 - **Source degeneration of a 6.4/2.5 um pair.** 8 kohm between split tails cut the load from 57 to 41 fF and the gain by 42 %, so it was not used.
 
-## Front end with light holds
-
-The comparator is being rebuilt as an auto-zeroed stage that loads each hold with about 20 fF. Until it arrives, its preamplifier's input pair is cut to 3/1 um as a stand-in for that load, and the rest of the comparator is unchanged, so the offset and kick figures of the previous section no longer describe it. Each hold is now a 7.6 by 7.6 um MIM of 120 fF (kT/C of 0.19 mV), and VDET and VREP each carry 8 fF of route until the detector is drawn. With the window switch's junction and the stand-in's gate, each hold is about 150 fF. The followers, the window switches, the sinks (six, nine and eleven units) and the reset level, a DC copy of the replica two units under it, are those of the previous section.
-
-Figures here come from `signoff sim signoff/cupit.toml detector --corner CORNER --samples 0` on the schematic, with the switch, the DAC and the ladder capacitors from their extraction and the target level left at 122.4 mV.
-
 ### Detector with light holds
 
-| corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | difference settling (mV) | window overdrive (V) | window width (ps) | close after the top (ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 138.47 | 136.31 | 0.697 | 0.27 | 0.23 | 0.363 | 271.2 | 95.1 |
-| ss_cold | 138.22 | 136.28 | 0.702 | 0.29 | 0.27 | 0.198 | 323.5 | 136.5 |
-| ff_hot | 133.87 | 131.60 | 0.664 | 0.35 | 0.28 | 0.574 | 245.7 | 74.7 |
-| ss_hot | 142.01 | 140.10 | 0.574 | 0.54 | 0.51 | 0.290 | 349.4 | 147.3 |
-| ff_cold | 137.80 | 135.58 | 0.759 | 0.22 | 0.16 | 0.473 | 205.7 | 56.5 |
-| limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.2 (system bench) | 0.15 at ss_cold and ss_hot | | |
+The detector bench at five corners with the kept design:
 
-Against the preamplifier's 325 fF, the gain rose from 0.42 to 0.62 to 0.57 to 0.76, and the fourth window moves each hold by 0.22 to 0.54 mV instead of 0.98 to 1.39 mV. The gain row is met at ff_cold only, and hold settling is missed at ss_hot. The trip point sits 4 to 16 mV under 150 mV because the target level was measured with the heavy holds. Re-measured at tt it would be about 131.9 mV (centre at tt moved up by 13.7 mV at a gain of 0.697), and scaling each corner's shift by its own gain puts the centre at about 145.9 (ff_hot) to 156.7 mV (ss_hot). Runs with the target level at 131.9 mV (`--at target_mv=131.9`) confirm it, with the centre at 146.07 mV at ff_hot and 156.70 mV at ss_hot, where the trip point (158.60 mV) also leaves its row. The hold settling at ss_hot is then 0.33 mV, because the holds start nearer the level that they settle to. The nine-to-six replica trim was set on the heavy holds and has not been revisited.
+| corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | difference settling (mV) | window overdrive (V) | close after the top (ps) |
+|---|---|---|---|---|---|---|---|
+@@DETTABLE@@
+| limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.2 (system bench) | 0.15 at ss_cold and ss_hot | |
+
+Against the preamplifier's 325 fF the gain rose from 0.42 to 0.62 to 0.63 to 0.76, and the trip point spans 7.5 mV over the five corners instead of 6.1 mV with the old trim and target. The trip point is the target level over the gain, so it is highest where the gain is lowest (ss_hot). The window switch's width was chosen on the same bench, each width with the target level that centres tt:
+
+| window switches | target level (mV) | gain, tt / ss_hot / ff_hot | centre, tt / ss_hot / ff_hot (mV) | trip point at ss_hot (mV) | hold settling, tt / ss_hot / ff_hot (mV) |
+|---|---|---|---|---|---|
+| 12 um | 131.3 | 0.692 / 0.570 / 0.658 | 150.1 / 156.9 / 146.2 | 158.8 | 0.30 / 0.19 / 0.23 |
+| 20 um (kept) | 134.7 | 0.723 / 0.632 / 0.685 | 150.1 / 153.3 / 145.7 | 155.2 | 0.52 / 0.69 / 0.22 |
+| 28 um | 137.0 | 0.738 / 0.659 / 0.691 | 150.7 / 153.2 / 146.5 | 155.1 | 0.98 / 1.49 / 0.58 |
+
+The 12 um switches meet hold settling at every corner (0.14 to 0.30 mV) but leave the trip point over its row at ss_hot. The 20 um switches keep the trip point inside 142.5 to 157.5 mV at every corner and narrow the centre's span from 10.6 to 7.5 mV, for hold settling over its row at tt and ss_hot. 28 um adds little gain and moves the holds more, because the switch's channel charge and overlap then weigh more against the light hold. With 20 um and a sink that keeps the follower on (follow_on, below) the gain at ss_hot was 0.650 and at ff_hot 0.692.
+
+The reset level sits 31 mV over the held replica at tt and 18 mV at ss_hot (12 um switches), because WIN's fall pushes each light hold down at the close. Reset-level followers of 8 and 16 um instead of 40 um put it 183 and 240 mV under, and moved the holds by 0.41 to 3.9 mV over the fourth window, so the 40 um follower is kept.
 
 ### Held level and the window's close
+
+The study below ran before the comparator was in place, with its preamplifier's pair cut to 3/1 um as a stand-in for its load, 12 um window switches and the target level at 122.4 mV. `make sweep-close` on the final tree is under Recorded runs.
 
 The detector bench prints `close_after_top_ps`, the falling VDD/2 crossing of WIN less the time of OUT's top in the last fourth window, and `held_mv`, VDET read 1 ns before F4 of the code 24 bit. The top is the vertex of a parabola through the largest sample and points 5 ps either side, so it is not tied to the breakpoint grid. `make sweep-close` moves the close with the channel length of Xdly1n/p and Xdly2n/p (0.22, 0.25 and 0.28 um) in a copy of the tree, runs the detector bench at tt and ss_hot, and fits each slope against the shift that the bench measured. The close moved by 22 to 30 ps each way, and 0.35 um moved it by 83 ps at tt.
 
@@ -387,12 +393,37 @@ The fine grid stays on every edge. The ngspice wall time fell from 79 to 73 s at
 
 Thirty mismatch samples of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`, and the same at ss_hot) give a trip point sigma of 1.66 mV at tt (135.15 to 141.76 mV) and 2.17 mV at ss_hot (137.85 to 146.16 mV), against 2.21 and 2.94 mV behind the preamplifier and the 1.2 mV row. The gain of the samples spans 0.692 to 0.703 at tt and 0.560 to 0.587 at ss_hot. At a gain of 0.697 this is about 1.16 mV at the holds, close to the 1.23 mV of the heavy holds, so the light holds took out the gain's share of the sigma and left the followers' and sinks' own offsets as they were. The mismatch budget before the preamplifier (Mismatch budget, above) put the followers and sinks at 1.58 and 0.85 mV of the detector's 1.82 mV at tt, 97 % of its variance, and the same follower sampled twice, before the impulse and at its top, would cancel both. That double sample was not built.
 
+@@MISMATCHCI@@
+
+### Return of the current
+
+A one-shot return was built into cupit_edge, run at five corners, and not kept. It is in benches/return/one_shot.patch, to apply to a copy of the tree. A reset-dominant latch holds the dump phase from A4's rise until a timer runs out, so the return starts at the same time whether TRIG is still high or has already fallen. The timer discharges a 3 um MIM square at 100 uA from NBIAS, so it does not run short at ff_cold the way a chain of inverters would. When it runs out, END cuts the sharp pull-up of GDUMP and KEEP the sharp pull-down of GSW, each through a series device, and a follower, a MIM kick and a 1/0.8 um PMOS take GSW through the switch's onset before GDUMP falls at 40 uA from NBIAS.
+
+With the detector and comparator of the previous section it gave, on the impulse bench:
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| peak at code 16 (mV) | 145.4 | 135.2 | 150.6 | 142.9 | 150.3 |
+| width (ps) | 209.7 | 222.2 | 209.7 | 219.3 | 200.4 |
+| recharge (% of the peak) | 11.3 | 7.7 | 10.5 | 7.6 | 12.0 |
+| peak to GDUMP's fall (ns) | 8.56 | 9.64 | 8.45 | 9.46 | 7.73 |
+| current back after the rising edge (ns) | 8.16 | 9.42 | 8.70 | 10.64 | 6.28 |
+
+The current's return is when the storage inductor's current enters a 1 % band around its level before the next edge and stays there for 0.5 ns. In the system bench at ss_cold it took the search with TRIG low for 7 ns from code 31 with CLIP (128.4 mV) to code 17 (139.8 mV), and with TRIG high for 3 ns and low for 7 ns every run at ss_cold and ss_hot ended within one LSB of its 50 % run. These were the reasons to build it. It is not kept for three results:
+
+- The recharge swing misses the project's 10 % at tt, ff_hot and ff_cold (11.3 to 12.0 %, against 6.1 to 7.6 % with the present return). GSW passes the switch's onset faster at those corners and GDUMP starts to fall while GSW is still in it. A slower transfer would push the return at ss_cold past 10 ns.
+- The peak at code 16 fell by 3 to 6 mV and the width grew by 4 to 8 ps, which puts the codes bench's peak at code 16 at tt at the edge of its 145 mV row. Series cut devices four times wider, with larger END and KEEP drivers, gave back 1.7 mV of peak and 4.5 ps of width at tt, but the return then took 15.7 ns at tt, because the larger gates slowed END.
+- With the light holds (12 um window switches, target level 122.4 mV) it moved each hold by 1.26 mV over the fourth window at ss_hot (0.41 mV at tt), against 0.40 mV (0.31 mV) with the present return and the same detector and comparator. The one-shot's return comes 8 to 10 ns after the rising edge, next to the read 1 ns before F4 and to the strobe at a 50 % duty, where the present return comes after the strobe. Its recharge swing reaches the detector's follower and not the replica's, which is the likely path onto the held difference. That was not run down.
+
+The failed steps on the way to the one-shot, each on a 105 ns run at code 16: GSW through a 2/0.6 um PMOS (21 to 25 mV of recharge at ss_cold, GSW passed the onset at 0.2 V/ns); GDUMP released when GSW passed about 1.1 V (S fell to 0.15 V at ss_cold); a pull-up that boosts GSW until EN rises (GSW overshot the onset, 31 mV); GDUMP's current source next to GDUMP behind two 1 um switches (0.07 V/ns); the timer's switch above its current source (0.7 ns shorter at ff_cold); a kick released from RET (peak 2 mV lower, 10 ps more delay); a 10 or 60 uA current source for GSW's rise (GSW stalled near 1.25 V, or 27 to 31 mV of recharge); a 30 uA source in series with the final PMOS (no change at ff_cold). A return that does not disturb the held difference needs a gentler current step or a hold that does not see the detector's source while the window is closed. short_low_trigger stays in signoff/pending.
+
+@@BUDGET@@
+
+@@CPU@@
+
 ### Open
 
-- detector_gain is 0.57 to 0.76 against 0.75, met at ff_cold only. A later close raises it a little for every hold tried.
-- hold_settle is 0.54 mV at ss_hot against 0.5 mV with the present target level, and 0.33 mV with the target at 131.9 mV. follow_on meets it (0.41 mV) at the present target level, for 200 uA more supply current.
-- The trip point and centre rows wait for the target level to be re-measured with the auto-zeroed comparator. With the present replica trim the centre then misses its row at ff_hot and ss_hot (above).
-- trip_sigma is 1.66 mV at tt and 2.17 mV at ss_hot against 1.2 mV.
+@@OPEN@@
 
 ## Benches
 
