@@ -74,3 +74,16 @@ def test_shape_table_missing_run_fails(tmp_path):
     nominal = shape_runs(tmp_path, "nominal", 200.0, 150.0)
     with pytest.raises(sensitivities.SweepError):
         shape_sweep.table([nominal, ("wide", tmp_path / "absent")])
+
+
+def test_figure_of_a_post_script_is_read(tmp_path):
+    folder = tmp_path / "impulse" / "tt_vdd_1.81"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Circuit: impulse\n")
+    (folder / "post.log").write_text("peak_mv = 151.5\n")
+    assert sensitivities.figure(folder, "peak_mv") == pytest.approx(151.5)
+
+
+def test_plain_number_is_found_as_a_float(tmp_path):
+    run(tmp_path, "detector", "tt_pad_0.0", "trip_mv = 149.0\n")
+    assert sensitivities.run_folder(tmp_path, "detector", "tt", "pad", "0").name == "tt_pad_0.0"

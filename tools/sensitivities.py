@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LOGS = ("run.log", "post.log")
 
 
 class SweepError(Exception):
@@ -14,26 +15,34 @@ class SweepError(Exception):
 
 
 def figure(folder, name):
-    """The last value printed under a name in a run folder's log."""
-    log = Path(folder) / "run.log"
-    try:
+    """The last value printed under a name in a run folder's logs, the deck's and its post script's."""
+    logs = [Path(folder) / log for log in LOGS if (Path(folder) / log).is_file()]
+    if not logs:
+        raise SweepError(f"no log of the run in {folder}")
+    values = []
+    for log in logs:
         text = log.read_text(errors="replace")
-    except OSError as error:
-        raise SweepError(f"no log of the run: {error}") from None
-    values = [match[2] for match in map(FIGURE.match, text.splitlines()) if match and match[1] == name]
+        values += [(log, match[2]) for match in map(FIGURE.match, text.splitlines()) if match and match[1] == name]
     if not values:
-        raise SweepError(f"{log}: no figure {name}")
+        raise SweepError(f"{folder}: no figure {name}")
+    log, value = values[-1]
     try:
-        return float(values[-1])
+        return float(value)
     except ValueError:
-        raise SweepError(f"{log}: {name} = {values[-1]!r} is not a number") from None
+        raise SweepError(f"{log}: {name} = {value!r} is not a number") from None
 
 
 def run_folder(spec, bench, corner, parameter, value):
-    folder = Path(spec) / bench / f"{corner}_{parameter}_{value}"
-    if not folder.is_dir():
-        raise SweepError(f"no run folder {folder}")
-    return folder
+    """The run at one setting; signoff writes a plain number as a float, so 0 is found as 0.0."""
+    names = {f"{corner}_{parameter}_{value}"}
+    try:
+        names.add(f"{corner}_{parameter}_{float(value)!r}")
+    except ValueError:
+        pass
+    folders = [Path(spec) / bench / name for name in sorted(names) if (Path(spec) / bench / name).is_dir()]
+    if len(folders) != 1:
+        raise SweepError(f"{len(folders)} run folders of {bench} at {corner}, {parameter} = {value} in {spec}")
+    return folders[0]
 
 
 def slope(spec, bench, corner, parameter, low, high, name):
