@@ -1,13 +1,13 @@
 # CUPIT
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and a comparator (a preamplifier ahead of a StrongARM latch) sets the DAC code, so the calibrated peak lies near 150 mV at every corner.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. Its datasheet, with every row at every corner, the plots and the jitter estimate, is doc/datasheet.md. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder, and each rising trigger edge cuts off a cascode current switch, so the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. The edge times the impulse and the stored current sets its height. At every power-up a successive-approximation loop with a gated peak detector and an auto-zeroed comparator (two gain stages whose offsets are stored at each bit's detector reset, ahead of a StrongARM latch) sets the DAC code, so the calibrated peak lies near 150 mV at every corner.
 
 ```
             IREF                                     VCM  VTGT
              |                                        |    |
 TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
            |   |                      | S                 |
-           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> preamp + latch
+           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> auto-zero + latch
            CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                     |  ^ STROBE
            +--> calibration logic ---------------------+-----------------+-----------------------------+  |
                      |         <------------------------------------- CMP -------------------------------+
@@ -100,11 +100,11 @@ Two commands do all of it, from the repository root (`make sim` and `make test` 
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: installs the Python packages, builds the logic, runs the whole circuit at tt from reset release through calibration, prints the calibrated code and peak, and writes `doc/impulse_tt.png` |
+| `make sim` | the main job: installs the Python packages, builds the logic, runs the whole circuit at tt from reset release through calibration, writes `doc/impulse_tt.png` and prints the run's rows with each missed one named; it fails only where the run left no waveform or no figure |
 | `make layout` | draws the switch, the DAC and the ladder capacitors into `build/gds/`; `make pictures` redraws their plots in `doc/` |
 | `make test` | the tests: installs the Python packages, builds the logic, runs the measurement tests under pytest, then `signoff run` on every configuration in `signoff/`; `.ci/run` calls it |
 
-`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, `make logic-slips` runs the bench against five deliberate slips of the logic, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up, the detector at both supply ends, TRIG high for 3 ns and low for 7 ns), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold, thirty detector samples at ss_cold, ff_hot and ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives, and the system at fs_hot and sf_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make sweep-close` (the detector's held level against WIN's close at tt and ss_hot, for the kept hold and the holds under benches/close/), `make yield` (the model's search over 10,000 offset and noise draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
+`make impulse`, `make codes`, `make system`, `make detector`, `make offset` and `make model` run one bench at one corner (`CORNER=ss_cold`, for example). `make logic` runs the logic bench and the reset test in Icarus, `make logic-slips` runs the bench against five deliberate slips of the logic, and `make flow` takes the logic through the OpenROAD flow on sky130hd into `build/flow/`. Runs that are too long for CI are make targets whose results are recorded in the design notes: `make sweeps` (supply, 20 % trigger duty, a 5 us trigger gap inside a bit, IREF at 80 and 120 %, power-up, the detector at both supply ends, TRIG high for 3 ns and low for 7 ns), `make mismatch-corners` (eight system samples at ss_hot and at ff_cold, thirty detector samples at ss_cold, ff_hot and ff_cold), `make crossed-corners` (each block's short bench at ten crossings of process, supply, temperature and passives, and the system at fs_hot and sf_cold), `make detector-budget` (the trip point's mismatch by device group, and the holds' noise), `make sweep-shape` (the trip point against the impulse's width through the port's load), `make sweep-references` (the calibrated peak's sensitivity to VTGT - VCM and IREF, and the held code's peak against VDD), `make sweep-close` (the detector's held level against WIN's close at tt and ss_hot, for the kept hold and the holds under benches/close/), `make yield` (the model's search over 10,000 offset and noise draws at each corner), `make jitter` (the jitter estimate) and `make datasheet-plots RUNS=FOLDER`.
 
 The project needs these tools on the machine:
 
@@ -124,7 +124,7 @@ The project needs these tools on the machine:
 | OUT | output | antenna port, 50 ohm to VSS outside the block |
 | IREF | input | 125 uA reference current sunk into the block |
 | VCM | input | detector bias level, 1.5 V |
-| VTGT | input | replica gate level; VTGT - VCM is the target level, 122.4 mV |
+| VTGT | input | replica gate level; VTGT - VCM is the target level, 134.7 mV |
 | DONE | output | the search has finished and the code is held |
 | CLIP | output | the search ended at code 0 or 31, so the target may lie outside the DAC's range |
 | CODE[4:0] | output | DAC code |

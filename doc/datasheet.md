@@ -1,13 +1,13 @@
 # CUPIT datasheet
 
-CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder. Each rising trigger edge cuts off a cascode current switch, and the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. At every power-up a successive-approximation loop with a gated peak detector and a comparator (a preamplifier ahead of a StrongARM latch) sets the DAC code, so the calibrated peak sits near 150 mV at every corner.
+CUPIT is the impulse transmitter of an industrial ultra-wideband radar chip, a SKY130 hard IP block. A DC current from a 5-bit DAC is stored in the storage inductor of an LC ladder. Each rising trigger edge cuts off a cascode current switch, and the stored current leaves as one positive impulse of about 150 mV and 200 ps at half maximum into the 50 ohm antenna port. There is no oscillator. At every power-up a successive-approximation loop with a gated peak detector and an auto-zeroed comparator (two gain stages whose offsets are stored at each bit's detector reset, ahead of a StrongARM latch) sets the DAC code, so the calibrated peak sits near 150 mV at every corner.
 
 ```
             IREF                                     VCM  VTGT
              |                                        |    |
 TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
            |   |                      | S                 |
-           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> preamp + latch
+           |   +--WIN---------------+ |                   +--> detector + replica --VDET/VREP--> auto-zero + latch
            CLK                      | DAC <--B[4:0]--+                 ^ DET_RST                     |  ^ STROBE
            +--> calibration logic ---------------------+-----------------+-----------------------------+  |
                      |         <------------------------------------- CMP -------------------------------+
@@ -41,7 +41,7 @@ TRIG must run without a gap from the release of RST_N until DONE rises. A gap le
 | load | 50 ohm to VSS with a 150 fF pad |
 | IREF | 125 uA |
 | VCM | 1.5 V |
-| target level (VTGT - VCM) | 122.4 mV |
+| target level (VTGT - VCM) | 134.7 mV |
 
 The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 125 C), ss_hot (1.7 V, 125 C) and ff_cold (1.9 V, -40 C), with the kit's resistors and capacitors at their high end in the slow corners and their low end in the fast ones.
 
