@@ -407,3 +407,79 @@ Once the whole specification stood at five corners, the tree was run again in a 
      - named cuts, and a run-time table per bench
      - run-time table
      - open: three cuts tried, each moved a figure that a row reads (pending row ci_time)
+
+Review of the preamplifier's front end and of plan revision 5
+-------------------------------------------------------------
+
+One reading of the preamplifier's front end as built gave findings 41 to 45, and one reading of plan revision 5, with hand arithmetic and a short numerical model of the follower, the window switch and the hold, gave findings 46 to 50. The status of each comes from the CI run of the front end with light holds (light holds behind an auto-zeroed comparator, 20 um window switches, target level 134.7 mV, drawn blocks extracted, the rest schematic), or from the make target named, run on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 24 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 41
+     - every corner: the preamplifier's 325 fF on each 80 fF hold behind about 800 ohm makes the hold read the window's average, gain 0.42 to 0.62, and the trip point moves with whatever moves the gain alone
+     - the calibration's accuracy at every condition that the trim did not see
+     - light holds (120 fF MIM, about 150 fF in all) behind an auto-zeroed comparator that loads each with 17 to 21 fF; 20 um window switches
+     - rows detector_gain and centre; `make sweep-shape`; `make crossed-corners`
+     - open: gain 0.632 to 0.763, centre 145.7 to 153.3 mV (both pending); a 10 % wider impulse moves the trip point by 1.0 and 2.5 mV at tt and ss_hot, a 10 % narrower one by 3.2 and 4.2 mV against the 3 mV aimed at; crossed corners not run on this front end
+   * - 42
+     - every bit: each window removes about half of the remaining error, so the fourth window moves the held difference by 1.3 to 1.7 mV
+     - the decision depends on how far the holds got
+     - holds of about 150 fF
+     - rows hold_settle and difference_settle
+     - open: hold settling 0.14 to 0.69 mV (missed at tt and ss_hot, met at every corner with 12 um switches), difference settling 0.29 to 0.55 mV against 0.2 mV (both pending)
+   * - 43
+     - tt and ss_hot with mismatch: the 20 um2 followers and their sinks give 1.23 mV at the holds, 2.21 and 2.94 mV at the port
+     - trip_sigma and the 3 sigma band
+     - the same follower sampled before the impulse and at its top, or followers four times larger once the hold no longer sets the time constant
+     - row trip_sigma (30 samples); `make mismatch-corners`; `make yield`
+     - open: 1.63 mV at tt and 2.04 mV at ss_hot over a gain of 0.72 and 0.63 (pending); the double sample was not built; `make mismatch-corners` not run on this front end
+   * - 44
+     - TRIG low for 7 ns at ss_cold: the current returns 7 to 9 ns after TRIG's fall, the impulse at code 16 is 99 mV, and the search ends at code 31 with CLIP
+     - the calibration fails its purpose at an allowed trigger
+     - the dump phase ended by a one-shot a fixed time after the rising edge
+     - `make sweep-short-low` and `make sweep-short-high` at ss_cold and ss_hot; impulse bench's recharge row
+     - open: the one-shot was built (benches/return/one_shot.patch) and ended the CLIP (139.8 mV at code 17 at ss_cold), but it raised the recharge to 11.3 to 12.0 % at three corners, lowered the peak at code 16 by 3 to 6 mV and moved the light holds by 1.26 mV at ss_hot, so it is not kept; with the present return TRIG low for 7 ns ends at code 31 with CLIP at ss_cold (129.1 mV), TRIG high for 3 ns within one code (short_low_trigger pending)
+   * - 45
+     - the references: a millivolt of VTGT - VCM moves the calibrated peak by 1.6 to 2.4 mV, and the datasheet gives neither this nor IREF's effect; trip_sigma reads the holds only
+     - an integrator cannot budget the references
+     - the datasheet states both sensitivities and the supply's; the yield table names each sigma that it joins
+     - `make sweep-references`; `make yield`
+     - met: 1.41 mV per mV of VTGT - VCM, -0.30 mV per % of IREF and 0.38 mV per 10 mV of VDD at tt, in the datasheet; the yield table prints the source of each sigma and each term at 3 sigma
+   * - 46
+     - a sink cut to 30 uA on a 150 fF hold with the close 0.3 ns after the top: the held level loses the sink's droop and the gate's fall through the follower's gate-to-body capacitance, linear in the close's timing
+     - the revision's gain, centre and shape aims
+     - the held-level equation stated; candidate holds compared on a close-timing sweep
+     - `make sweep-close` at tt and ss_hot
+     - met for the kept hold (six 25 uA sinks, body on the source): -0.003 and -0.014 mV/ps of held level, -0.09 and -0.05 mV/ps of trip point; body_vss droops at 0.24 to 0.29 mV/ps; follow_on moves as little with 0.007 to 0.018 more gain
+   * - 47
+     - followers four times larger: their well diode and gate-to-body capacitance join the hold during the window, and the gain falls to about 0.52
+     - trip_sigma and the 7 % aim
+     - the option dropped; the double sample, or trip_sigma stays open
+     - detector bench with both follower sizes
+     - not run on this front end: the larger followers were run behind the preamplifier (gain 0.39 to 0.56, design notes) and not again; trip_sigma pending
+   * - 48
+     - a reset level at the follower's quiescent source, about 110 mV under the held level, leaves 0.32 mV moving in the fourth window
+     - difference_settle
+     - the reset level stays a DC copy of the replica
+     - rows hold_settle and difference_settle at ss_hot and ss_cold
+     - kept: the reset level sits 31 mV over the held replica at tt and 18 mV at ss_hot (12 um switches), because WIN's fall pushes the light holds down at the close; followers of 8 and 16 um that put it 183 and 240 mV under moved the holds by up to 3.9 mV; difference_settle pending
+   * - 49
+     - a one-shot of inverters runs about 30 % short at ff_cold and ends the dump inside the lobe window
+     - lobe, a locked row
+     - the dump ends 2.3 ns or more after the peak; the current back within 10 ns at ss_cold
+     - impulse bench's lobe row at ff_cold, with the time from the peak to GDUMP's fall printed
+     - the one-shot that was built is timed from NBIAS into a MIM, and its dump ended 7.73 ns after the peak at ff_cold, with the current back 9.42 ns after the edge at ss_cold; it is not kept (44), and the present return starts at TRIG's fall, so the impulse bench prints no dump time; lobe 8.3 to 11.7 % (system bench)
+   * - 50
+     - the budget left out its own fourth-window term, and the supply's parts exceeded its total
+     - the 7 % claim and the supply figure
+     - every term summed; the supply from the CI run
+     - `make yield` prints each term; system bench's supply row
+     - measured budget 13.5 mV (9.0 %) at ss_hot against the 9.8 mV aimed at (design notes, Error budget with light holds); supply 8.62 mA at tt

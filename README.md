@@ -16,43 +16,45 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 23 min 36 s, 154 CPU minutes on 8 cores), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: every row that misses its limit is listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS. The table is written from that run's folder by `python3 doc/results.py build/signoff/cupit --into README.md --into doc/datasheet.md`.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 51 min on five cores of an 8-core machine whose other three cores ran other simulations, 13,210 s in the run-time table), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: every row that misses its limit is listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS. The table is written from that run's folder by `python3 doc/results.py build/signoff/cupit --into README.md --into doc/datasheet.md`.
 
 <!-- results table, written by doc/results.py -->
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 151.0 | 143.3 | 147.0 | 151.7 | 148.9 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
-| final code | system | 16 | 17 | 14 | 17 | 15 |  |
-| calibrated peak, 8 mismatch samples (mV) | system | 144.4 to 155.6 |  |  |  |  | 127.5 to 172.5 |
-| width at half maximum (ps) | system | 203.2 | 215.7 | 202.0 | 210.5 | 196.3 | 600 (stretch 400) |
-| largest lobe within 2 ns (%) | system | 9.6 | 7.7 | 11.2 | 9.9 | 10.1 | 20 |
+| calibrated peak (mV) | system | 151.1 | 148.0 | 146.8 | 151.7 | 149.0 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 16 | 18 | 14 | 17 | 15 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 146.5 to 151.2 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 201.2 | 213.3 | 200.2 | 209.5 | 196.0 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 10.1 | 8.3 | 11.7 | 10.2 | 10.3 | 20 |
 | calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
 | missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current once calibrated (mA) | system | 8.56 |  |  |  |  | 12 at tt |
-| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 423 | 286 |  |
-| hold shift at the strobe (mV) | system | 0.003 | 0.001 | 0.006 | 0.013 | 0.010 | 0.5 (project) |
-| held difference over the fourth window (mV) | system | 1.590 | 1.354 | 1.401 | 1.285 | 1.656 | 0.2 (project) |
-| peak at code 16 before calibration (mV) | impulse | 151.0 | 139.3 | 156.1 | 147.6 | 153.4 | 127.5 to 172.5 (stretch) |
-| step error after a code step (% of an LSB) | impulse | 6.8 | 16.2 | 9.6 | 17.1 | 11.6 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.43 | 0.93 | 0.06 | 1.10 | 25 (project) |
-| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 6.1 | 6.0 | 7.6 | 10 (project) |
-| delay spread over 32 codes (ps) | codes | 7.3 | 11.2 | 3.6 | 6.4 | 4.9 | 25 |
-| peak at code 0 (mV) | codes | 80.2 | 74.3 | 80.7 | 79.5 | 81.6 | 110 (project) |
-| peak at code 16 (mV) | codes | 150.2 |  |  |  |  | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 214.5 | 194.6 | 222.4 | 199.9 | 219.1 | 190 (project) |
-| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.7 | 482.5 | 50 (project) |
-| smallest code step (mV) | codes | 3.70 | 3.10 | 4.00 | 2.87 | 3.69 | 0 (project) |
-| comparator offset, sigma of 30 (mV) | offset | 0.90 |  |  |  |  | 2 |
-| comparator decision for 2 mV (ns) | offset |  | 1.30 |  |  |  | 5 at ss_cold (project) |
-| detector trip point (mV) | detector | 152.1 | 146.5 | 149.6 | 152.6 | 151.5 | 142.5 to 157.5 (project) |
-| trip point less half an LSB (mV) | detector | 149.9 | 144.6 | 147.4 | 150.7 | 149.3 | 147.5 to 152.5 (project) |
-| trip point, sigma of 30 (mV) | detector | 2.21 |  |  | 2.94 |  | 1.2 (project) |
-| detector gain | detector | 0.556 | 0.568 | 0.512 | 0.423 | 0.620 | 0.75 (project) |
-| hold settling, fourth window (mV) | detector | 0.98 | 1.00 | 1.39 | 1.37 | 1.13 | 0.5 (project) |
-| window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
-| model against transistors, worst of 32 codes (%) | model | 0.91 | 1.25 | 0.82 | 2.64 | 1.17 | 10 |
-| model's own search, final code | model | 16 | 18 | 14 | 17 | 15 |  |
-| model's own search, calibrated peak (mV) | model | 149.9 | 145.7 | 146.1 | 149.6 | 149.3 |  |
+| supply current once calibrated (mA) | system | 8.62 |  |  |  |  | 12 at tt |
+| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 422 | 285 |  |
+| hold shift at the strobe (mV) | system | 0.001 | 0.001 | 0.002 | 0.004 | 0.000 | 0.5 (project) |
+| held difference over the fourth window (mV) | system | 0.291 | 0.395 | 0.351 | 0.553 | 0.288 | 0.2 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.2 | 140.0 | 155.9 | 147.7 | 153.5 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.7 | 16.5 | 9.5 | 16.9 | 11.5 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.39 | 0.98 | 0.05 | 1.13 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.8 | 5.8 | 6.0 | 7.6 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 6.8 | 10.2 | 3.0 | 6.0 | 4.7 | 25 |
+| peak at code 0 (mV) | codes | 80.2 | 75.0 | 80.4 | 79.5 | 81.5 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.3 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.7 | 195.3 | 222.4 | 199.9 | 219.4 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.6 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.72 | 3.09 | 4.02 | 2.87 | 3.71 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 0.17 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 1.04 |  |  |  | 5 at ss_cold (project) |
+| comparator load on VDET (fF) | offset |  | 18.0 |  |  |  |  |
+| detector trip point (mV) | detector | 152.2 | 149.9 | 148.0 | 155.2 | 151.9 | 142.5 to 157.5 (project) |
+| trip point less half an LSB (mV) | detector | 150.1 | 147.9 | 145.7 | 153.3 | 149.7 | 147.5 to 152.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 1.63 |  |  | 2.04 |  | 1.2 (project) |
+| detector gain | detector | 0.723 | 0.759 | 0.685 | 0.632 | 0.763 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 0.52 | 0.47 | 0.22 | 0.69 | 0.14 | 0.5 (project) |
+| window's close after the impulse's top (ps) | detector | 109 | 148 | 90 | 166 | 67 |  |
+| window switch overdrive (V) | detector |  | 0.18 |  | 0.28 |  | 0.15 (project) |
+| model against transistors, worst of 32 codes (%) | model | 1.25 | 1.27 | 1.15 | 2.57 | 0.85 | 10 |
+| model's own search, final code | model | 16 | 18 | 14 | 18 | 15 |  |
+| model's own search, calibrated peak (mV) | model | 149.6 | 146.3 | 145.5 | 153.6 | 148.8 |  |
 | failed checks of the logic bench and the reset test | logic | 0 |  |  |  |  | 0 |
 | unknown outputs after reset | logic | 0 |  |  |  |  | 0 |
 | routing, antenna and design-rule violations | flow | 0 |  |  |  |  | 0 |
@@ -60,7 +62,7 @@ Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.
 | worst hold slack, same corners (ns) | flow | 0.108 |  |  |  |  | 0 |
 <!-- end of results table -->
 
-The loop calibrates to 143.3 to 151.7 mV at the five corners, inside the specification's 15 % and the stretch 7 %. The comparator's preamplifier took the latch's kick and creep off the holds (hold shift under 0.02 mV), but its 80 um2 gates slow the holds' settling, so the detector's gain, hold settling, the held difference's settling, the centre and the trip point's sigma miss their project rows. The trials are in the design notes, under Front end with a preamplifier.
+The loop calibrates to 146.8 to 151.7 mV at the five corners, inside the specification's 15 % and the stretch 7 %, and eight mismatch samples at tt span 146.5 to 151.2 mV. The comparator stores its offset at each bit's detector reset (0.17 mV sigma left at the holds) and loads each hold with about 18 fF, so the holds keep more of the impulse's top (gain 0.63 to 0.76 against 0.42 to 0.62 behind the preamplifier). The detector's gain, hold settling, the held difference's settling, the centre and the trip point's sigma still miss their project rows, and the comparator's input pair alone has 4.2 mV of offset sigma against the specification's 2 mV. These, and the short low phase of the trigger, are in `signoff/pending` and the design notes, under Front end with light holds.
 
 The 3 sigma band of the calibrated peak over 10,000 draws of the detector's and the comparator's offsets and the holds' noise comes from the model (`make yield`, with the CI run's model parameters and sigmas), not from the transistors:
 

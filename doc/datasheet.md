@@ -47,43 +47,45 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 12
 
 ## Performance
 
-The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 23 min 36 s on 8 cores) on the design with VCM at 1.5 V and a target level of 122.4 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics, a mixed netlist that signoff labels "schematic". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches. The model rows come from the model bench of the same run, which takes its parameters from block runs and compares the model's 32 peaks with the codes bench's. The logic and flow rows come from the logic bench and the flow of the same run, which have no corner. The table is written from the run's folder by doc/results.py.
+The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 51 min on five cores) on the design with VCM at 1.5 V and a target level of 134.7 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics, a mixed netlist that signoff labels "schematic". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches. The model rows come from the model bench of the same run, which takes its parameters from block runs and compares the model's 32 peaks with the codes bench's. The logic and flow rows come from the logic bench and the flow of the same run, which have no corner. The table is written from the run's folder by doc/results.py.
 
 <!-- results table, written by doc/results.py -->
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|---|
-| calibrated peak (mV) | system | 151.0 | 143.3 | 147.0 | 151.7 | 148.9 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
-| final code | system | 16 | 17 | 14 | 17 | 15 |  |
-| calibrated peak, 8 mismatch samples (mV) | system | 144.4 to 155.6 |  |  |  |  | 127.5 to 172.5 |
-| width at half maximum (ps) | system | 203.2 | 215.7 | 202.0 | 210.5 | 196.3 | 600 (stretch 400) |
-| largest lobe within 2 ns (%) | system | 9.6 | 7.7 | 11.2 | 9.9 | 10.1 | 20 |
+| calibrated peak (mV) | system | 151.1 | 148.0 | 146.8 | 151.7 | 149.0 | 127.5 to 172.5 (stretch 139.5 to 160.5) |
+| final code | system | 16 | 18 | 14 | 17 | 15 |  |
+| calibrated peak, 8 mismatch samples (mV) | system | 146.5 to 151.2 |  |  |  |  | 127.5 to 172.5 |
+| width at half maximum (ps) | system | 201.2 | 213.3 | 200.2 | 209.5 | 196.0 | 600 (stretch 400) |
+| largest lobe within 2 ns (%) | system | 10.1 | 8.3 | 11.7 | 10.2 | 10.3 | 20 |
 | calibration (trigger periods) | system | 28 | 28 | 28 | 28 | 28 | 32 |
 | missed impulses after calibration | system | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current once calibrated (mA) | system | 8.56 |  |  |  |  | 12 at tt |
-| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 423 | 286 |  |
-| hold shift at the strobe (mV) | system | 0.003 | 0.001 | 0.006 | 0.013 | 0.010 | 0.5 (project) |
-| held difference over the fourth window (mV) | system | 1.590 | 1.354 | 1.401 | 1.285 | 1.656 | 0.2 (project) |
-| peak at code 16 before calibration (mV) | impulse | 151.0 | 139.3 | 156.1 | 147.6 | 153.4 | 127.5 to 172.5 (stretch) |
-| step error after a code step (% of an LSB) | impulse | 6.8 | 16.2 | 9.6 | 17.1 | 11.6 | 25 (project) |
-| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.43 | 0.93 | 0.06 | 1.10 | 25 (project) |
-| recharge swing (% of the peak) | impulse | 6.4 | 5.9 | 6.1 | 6.0 | 7.6 | 10 (project) |
-| delay spread over 32 codes (ps) | codes | 7.3 | 11.2 | 3.6 | 6.4 | 4.9 | 25 |
-| peak at code 0 (mV) | codes | 80.2 | 74.3 | 80.7 | 79.5 | 81.6 | 110 (project) |
-| peak at code 16 (mV) | codes | 150.2 |  |  |  |  | 145 to 155 at tt (project) |
-| peak at code 31 (mV) | codes | 214.5 | 194.6 | 222.4 | 199.9 | 219.1 | 190 (project) |
-| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.7 | 482.5 | 50 (project) |
-| smallest code step (mV) | codes | 3.70 | 3.10 | 4.00 | 2.87 | 3.69 | 0 (project) |
-| comparator offset, sigma of 30 (mV) | offset | 0.90 |  |  |  |  | 2 |
-| comparator decision for 2 mV (ns) | offset |  | 1.30 |  |  |  | 5 at ss_cold (project) |
-| detector trip point (mV) | detector | 152.1 | 146.5 | 149.6 | 152.6 | 151.5 | 142.5 to 157.5 (project) |
-| trip point less half an LSB (mV) | detector | 149.9 | 144.6 | 147.4 | 150.7 | 149.3 | 147.5 to 152.5 (project) |
-| trip point, sigma of 30 (mV) | detector | 2.21 |  |  | 2.94 |  | 1.2 (project) |
-| detector gain | detector | 0.556 | 0.568 | 0.512 | 0.423 | 0.620 | 0.75 (project) |
-| hold settling, fourth window (mV) | detector | 0.98 | 1.00 | 1.39 | 1.37 | 1.13 | 0.5 (project) |
-| window switch overdrive (V) | detector |  | 0.19 |  | 0.28 |  | 0.15 (project) |
-| model against transistors, worst of 32 codes (%) | model | 0.91 | 1.25 | 0.82 | 2.64 | 1.17 | 10 |
-| model's own search, final code | model | 16 | 18 | 14 | 17 | 15 |  |
-| model's own search, calibrated peak (mV) | model | 149.9 | 145.7 | 146.1 | 149.6 | 149.3 |  |
+| supply current once calibrated (mA) | system | 8.62 |  |  |  |  | 12 at tt |
+| trigger-to-peak delay (ps) | system | 348 | 402 | 319 | 422 | 285 |  |
+| hold shift at the strobe (mV) | system | 0.001 | 0.001 | 0.002 | 0.004 | 0.000 | 0.5 (project) |
+| held difference over the fourth window (mV) | system | 0.291 | 0.395 | 0.351 | 0.553 | 0.288 | 0.2 (project) |
+| peak at code 16 before calibration (mV) | impulse | 151.2 | 140.0 | 155.9 | 147.7 | 153.5 | 127.5 to 172.5 (stretch) |
+| step error after a code step (% of an LSB) | impulse | 6.7 | 16.5 | 9.5 | 16.9 | 11.5 | 25 (project) |
+| drift over 30 periods (% of an LSB) | impulse | 1.37 | 1.39 | 0.98 | 0.05 | 1.13 | 25 (project) |
+| recharge swing (% of the peak) | impulse | 6.4 | 5.8 | 5.8 | 6.0 | 7.6 | 10 (project) |
+| delay spread over 32 codes (ps) | codes | 6.8 | 10.2 | 3.0 | 6.0 | 4.7 | 25 |
+| peak at code 0 (mV) | codes | 80.2 | 75.0 | 80.4 | 79.5 | 81.5 | 110 (project) |
+| peak at code 16 (mV) | codes | 150.3 |  |  |  |  | 145 to 155 at tt (project) |
+| peak at code 31 (mV) | codes | 214.7 | 195.3 | 222.4 | 199.9 | 219.4 | 190 (project) |
+| DAC headroom at code 31 (mV) | codes | 273.8 | 174.7 | 307.6 | 66.6 | 482.5 | 50 (project) |
+| smallest code step (mV) | codes | 3.72 | 3.09 | 4.02 | 2.87 | 3.71 | 0 (project) |
+| comparator offset, sigma of 30 (mV) | offset | 0.17 |  |  |  |  | 2 |
+| comparator decision for 2 mV (ns) | offset |  | 1.04 |  |  |  | 5 at ss_cold (project) |
+| comparator load on VDET (fF) | offset |  | 18.0 |  |  |  |  |
+| detector trip point (mV) | detector | 152.2 | 149.9 | 148.0 | 155.2 | 151.9 | 142.5 to 157.5 (project) |
+| trip point less half an LSB (mV) | detector | 150.1 | 147.9 | 145.7 | 153.3 | 149.7 | 147.5 to 152.5 (project) |
+| trip point, sigma of 30 (mV) | detector | 1.63 |  |  | 2.04 |  | 1.2 (project) |
+| detector gain | detector | 0.723 | 0.759 | 0.685 | 0.632 | 0.763 | 0.75 (project) |
+| hold settling, fourth window (mV) | detector | 0.52 | 0.47 | 0.22 | 0.69 | 0.14 | 0.5 (project) |
+| window's close after the impulse's top (ps) | detector | 109 | 148 | 90 | 166 | 67 |  |
+| window switch overdrive (V) | detector |  | 0.18 |  | 0.28 |  | 0.15 (project) |
+| model against transistors, worst of 32 codes (%) | model | 1.25 | 1.27 | 1.15 | 2.57 | 0.85 | 10 |
+| model's own search, final code | model | 16 | 18 | 14 | 18 | 15 |  |
+| model's own search, calibrated peak (mV) | model | 149.6 | 146.3 | 145.5 | 153.6 | 148.8 |  |
 | failed checks of the logic bench and the reset test | logic | 0 |  |  |  |  | 0 |
 | unknown outputs after reset | logic | 0 |  |  |  |  | 0 |
 | routing, antenna and design-rule violations | flow | 0 |  |  |  |  | 0 |
@@ -145,6 +147,18 @@ The switch, the DAC and the ladder capacitors are drawn. The inductors are outsi
 
 ![cupit_ladder_caps](layout_cupit_ladder_caps.png)
 
+## Sensitivity to the references and the supply
+
+The loop calibrates to the detector's trip point, so an error of VTGT - VCM or of IREF moves the calibrated peak by the trip point's change. After DONE the code is held, and the supply then moves the impulse directly. These are schematic figures at tt from `make sweep-references` (the detector bench with the target level 1 mV and IREF 5 % off, the impulse bench with VDD 10 mV off), written by tools/sensitivities.py:
+
+| sensitivity | settings | figure | low (mV) | high (mV) | slope | unit |
+|---|---|---|---|---|---|---|
+| calibrated peak against VTGT - VCM | 133.7 and 135.7 mV | detector trip point | 150.84 | 153.66 | +1.410 | mV per mV |
+| calibrated peak against IREF | 118.75uA and 131.25uA | detector trip point | 153.79 | 150.81 | -0.299 | mV per % |
+| held code's peak against VDD | 1.79 and 1.81 V | impulse bench's peak at code 16 | 150.82 | 151.57 | +0.375 | mV per 10 mV |
+
+A reference budget of 1 mV on VTGT - VCM and 2 % on IREF therefore costs about 1.4 and 0.6 mV of calibrated peak, and 100 mV of supply change after calibration about 3.8 mV.
+
 ## Trigger-to-peak jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from .noise. It matters because several transmitters are to be combined coherently by a delay line with picosecond steps. `make jitter` runs benches/jitter_noise.sp on the mixed netlist at code 16 through benches/jitter.toml, and measure/jitter.py computes the figure.
@@ -168,18 +182,20 @@ Both runs are `make jitter` (about 75 s of ngspice CPU a corner), made on the fr
 
 These are copied from signoff/pending, the list that CI prints:
 
-- **Detector gain**, 0.42 at ss_hot (0.56 tt, 0.57 ss_cold, 0.51 ff_hot, 0.62 ff_cold) against 0.75. The preamplifier's 80 um2 gates load each hold with about 325 fF, so the holds average the impulse's fall. A complementary window, larger followers, wider window switches, no MIM hold, a weak-inversion preamplifier pair and an earlier window close were tried (9 attempts).
-- **Hold settling**, 1.39 mV at ff_hot (0.98 to 1.37 mV elsewhere) against 0.5 mV. The preamplifier removed the comparator's drag (4.3 to 6.9 mV before), and the holds now settle slowly behind its gate load.
-- **Held difference over the fourth window**, 1.66 mV at ff_cold (1.29 to 1.59 mV elsewhere, system bench) against 0.2 mV, for the same reason.
-- **Centre of the trip point**, 144.6 mV at ss_cold and 147.4 mV at ff_hot against 147.5 to 152.5 mV. The trip point spans 6.1 mV over the five corners, and at the cold corners it rises 7 to 9 mV from 1.7 to 1.9 V.
-- **Trip point sigma**, 2.94 mV at ss_hot and 2.21 mV at tt against 1.2 mV. The followers are still 20 um2, and a gain of 0.42 to 0.56 scales their offsets up at the port.
-- **CI time.** The run-time table of .ci/run totals 8,961 s against three quarters of the starting tree's 10,228 s, and the drop comes from the machine's speed, not a cut (3 attempts).
-- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 138.4 mV at sf_hot and 163.7 and 165.1 mV at fs_hot and fs_cold against 142.5 to 157.5 mV, and the DAC headroom 49.5 mV at fs_hot against 50 mV. The whole loop calibrates to 159.7 mV at fs_hot and 144.2 mV at sf_cold.
-- **TRIG low for 7 ns**, which the port table allows. The impulse is short (99.0 mV at code 16 at ss_cold against 139.3 mV at 50 % duty), because the current's make-before-break return takes several ns, and the search ends at code 31 with CLIP (128.4 mV at ss_cold, 151.5 mV at ss_hot).
+- **Detector gain**, 0.632 at ss_hot (0.723 tt, 0.685 ff_hot; met at ss_cold and ff_cold) against 0.75. The light holds lag the follower's source through the window switch. Window switches of 12, 20 and 28 um, a sink that keeps the follower on and a follower with its body on VSS were tried.
+- **Hold settling**, 0.69 mV at ss_hot and 0.52 mV at tt against 0.5 mV. The 20 um window switches move the light holds more in the fourth window, and the 12 um ones met the row at every corner but left the trip point over its row at ss_hot.
+- **Held difference over the fourth window**, 0.29 to 0.55 mV (system bench) against 0.2 mV, down from 1.29 to 1.66 mV.
+- **Centre of the trip point**, 145.7 mV at ff_hot and 153.3 mV at ss_hot against 147.5 to 152.5 mV. The trip point is the target level over the gain, and the gain still spans 0.63 to 0.76.
+- **Trip point sigma**, 2.04 mV at ss_hot and 1.63 mV at tt against 1.2 mV. The followers' and sinks' own offsets remain, and the same follower sampled twice, which would cancel them, is not built.
+- **Comparator input pair**, 4.2 mV of offset sigma for the pair alone against the specification's 2 mV. The stored offset brings the comparator to 0.17 mV, and a pair that meets 2 mV on its own loads each hold with about 83 fF and slows the holds' settling.
+- **CI time.** The run-time table totals 13,210 s against 15,424 s for the tree before these changes on the same machine, but not three quarters of the tree before the preamplifier.
+- **Crossed corners** (`make crossed-corners`, not locked corners), not run on this front end. On the preamplifier's front end the trip point read 138.4 to 165.1 mV against 142.5 to 157.5 mV.
+- **TRIG low for 7 ns**, which the port table allows. The current is not back at the next rising edge, and the search ends at code 31 with CLIP (129.1 mV at ss_cold). A one-shot return mended this but raised the recharge swing over 10 % at three corners and disturbed the holds, and is not kept.
 
 The calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners without mismatch, and 15 % in every mismatch sample.
 
 Not built or not run in the figures above:
 
 - The detector, the comparator and the edge chain are not drawn, so no figure here is from a fully extracted core.
-- The mismatch samples of the system bench run at tt in CI. Eight samples each at ss_hot and ff_cold give 141.6 to 159.9 mV and 142.3 to 153.5 mV (`make mismatch-corners`, design notes, section Recorded runs).
+- The mismatch samples of the system bench run at tt in CI. `make mismatch-corners` was not run on this front end; on the preamplifier's front end eight samples each at ss_hot and ff_cold gave 141.6 to 159.9 mV and 142.3 to 153.5 mV (design notes, section Recorded runs).
+- The jitter estimate above was made on the front end before the preamplifier and not repeated.

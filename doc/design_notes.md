@@ -325,11 +325,15 @@ Two larger pairs were run in the whole front end, with the MIM holds cut so that
 
 ### Detector with light holds
 
-The detector bench at five corners with the kept design:
+The detector bench at five corners with the kept design, from the CI run of this front end (the difference settling here is the detector bench's, and the row reads the system bench's):
 
 | corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | difference settling (mV) | window overdrive (V) | close after the top (ps) |
 |---|---|---|---|---|---|---|---|
-@@DETTABLE@@
+| tt | 152.2 | 150.1 | 0.723 | 0.52 | 0.32 | 0.357 | 109 |
+| ss_cold | 149.9 | 147.9 | 0.759 | 0.47 | 0.39 | 0.182 | 148 |
+| ff_hot | 148.0 | 145.7 | 0.685 | 0.22 | 0.31 | 0.569 | 90 |
+| ss_hot | 155.2 | 153.3 | 0.632 | 0.69 | 0.55 | 0.283 | 166 |
+| ff_cold | 151.9 | 149.7 | 0.763 | 0.14 | 0.25 | 0.459 | 67 |
 | limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.2 (system bench) | 0.15 at ss_cold and ss_hot | |
 
 Against the preamplifier's 325 fF the gain rose from 0.42 to 0.62 to 0.63 to 0.76, and the trip point spans 7.5 mV over the five corners instead of 6.1 mV with the old trim and target. The trip point is the target level over the gain, so it is highest where the gain is lowest (ss_hot). The window switch's width was chosen on the same bench, each width with the target level that centres tt:
@@ -393,7 +397,7 @@ The fine grid stays on every edge. The ngspice wall time fell from 79 to 73 s at
 
 Thirty mismatch samples of the detector bench (`signoff sim signoff/cupit.toml detector --corner tt --samples 30 -j 2`, and the same at ss_hot) give a trip point sigma of 1.66 mV at tt (135.15 to 141.76 mV) and 2.17 mV at ss_hot (137.85 to 146.16 mV), against 2.21 and 2.94 mV behind the preamplifier and the 1.2 mV row. The gain of the samples spans 0.692 to 0.703 at tt and 0.560 to 0.587 at ss_hot. At a gain of 0.697 this is about 1.16 mV at the holds, close to the 1.23 mV of the heavy holds, so the light holds took out the gain's share of the sigma and left the followers' and sinks' own offsets as they were. The mismatch budget before the preamplifier (Mismatch budget, above) put the followers and sinks at 1.58 and 0.85 mV of the detector's 1.82 mV at tt, 97 % of its variance, and the same follower sampled twice, before the impulse and at its top, would cancel both. That double sample was not built.
 
-@@MISMATCHCI@@
+With the kept 20 um window switches and the target level at 134.7 mV, the CI run gives 1.63 mV at tt and 2.04 mV at ss_hot over 30 samples, against the 1.2 mV row (trip_sigma stays in signoff/pending). The calibrated peak of eight system samples at tt spans 146.5 to 151.2 mV, against 144.4 to 155.6 mV behind the preamplifier.
 
 ### Return of the current
 
@@ -417,13 +421,54 @@ The current's return is when the storage inductor's current enters a 1 % band ar
 
 The failed steps on the way to the one-shot, each on a 105 ns run at code 16: GSW through a 2/0.6 um PMOS (21 to 25 mV of recharge at ss_cold, GSW passed the onset at 0.2 V/ns); GDUMP released when GSW passed about 1.1 V (S fell to 0.15 V at ss_cold); a pull-up that boosts GSW until EN rises (GSW overshot the onset, 31 mV); GDUMP's current source next to GDUMP behind two 1 um switches (0.07 V/ns); the timer's switch above its current source (0.7 ns shorter at ff_cold); a kick released from RET (peak 2 mV lower, 10 ps more delay); a 10 or 60 uA current source for GSW's rise (GSW stalled near 1.25 V, or 27 to 31 mV of recharge); a 30 uA source in series with the final PMOS (no change at ff_cold). A return that does not disturb the held difference needs a gentler current step or a hold that does not see the detector's source while the window is closed. short_low_trigger stays in signoff/pending.
 
-@@BUDGET@@
+### Error budget with light holds
 
-@@CPU@@
+The architecture's budget of the calibrated peak at 3 sigma in mV at the port, at the worst corner, with the measured terms of the preamplifier's front end and of this one. The figures come from the CI run of each unless a make target is named.
+
+| term | aim of revision 5 | front end with the preamplifier | front end with light holds | from |
+|---|---|---|---|---|
+| quantisation | +-2.3 | +-2.26 | +-2.26 (LSB 3.8 to 4.5 mV, centre 150.1 mV at tt) | detector bench, lsb_mv and centre_mv |
+| held difference still moving in the fourth window | 0.27 | 1.29 to 1.66 mV at the holds, not counted apart | 0.87 (0.55 mV at the holds over 0.632 at ss_hot) | system bench, difference_settle_mv |
+| trip point over five corners | +-2.5 | -5.4 to +0.7 | -4.3 to +3.3 (centre 145.7 to 153.3 mV) | detector bench, centre_mv |
+| DAC drift and step error | 0.7 | 0.7 | 0.7 (step error 16.9 % of a 3.8 mV LSB at ss_hot) | impulse bench |
+| mismatch, 3 sigma: detector and comparator over the gain | 3.7 | 8.2 at tt, 10.9 at ss_hot | 4.9 at tt, 6.2 at ss_hot (1.63 and 2.04 mV, and 0.17 mV over 0.723 and 0.632) | detector and offset benches, 30 samples |
+| sampled noise of the holds and the comparator, 3 sigma, estimate | 1.5 | 1.3 to 1.9 | 1.5 at tt, 1.8 at ss_hot (0.351 and 0.379 mV rms over the gain) | hold_noise bench, `make detector-budget` |
+| systematic terms added, random terms in quadrature | 9.8 (6.5 %) | 19.5 (13 %) | 13.5 at ss_hot (9.0 %) | |
+
+The light holds and the stored offset took the mismatch term from 10.9 to 6.2 mV and the fourth window's term from about 2.5 to 0.9 mV. The terms that stay over the aim are the trip point's spread over the corners, which follows the gain (0.63 to 0.76), and the followers' own mismatch, which only the double sample would cancel. The lighter holds carry more sampled noise (0.35 to 0.38 mV rms against 0.25 mV), an estimate from .noise. `make yield` joins the random terms through the model at each corner (Recorded runs).
+
+### CPU time with light holds
+
+The run-time table of `.ci/run` (tools/run_times.py), the starting tree of this front end against the final tree, both in a clean clone with ../shared beside it and an empty HOME, on the same 8-core machine with the run held to five cores (`taskset -c 3-7`) while three other simulations ran on the other three cores:
+
+| configuration | bench | runs | starting tree (s) | this tree (s) |
+|---|---|---|---|---|
+| cupit | codes | 5 | 1424.4 | 1099.1 |
+| cupit | detector | 65 | 4832.1 | 4583.4 |
+| cupit | fault cal_keep_inverted | 1 | 1.8 | 2.0 |
+| cupit | fault replica_follower_half_width | 1 | 220.1 | 208.7 |
+| cupit | flow (two threads, wall time) | 1 | 200.9 | 244.9 |
+| cupit | impulse | 5 | 1124.8 | 747.4 |
+| cupit | logic | 1 | 0.7 | 0.7 |
+| cupit | model | 5 | 1892.4 | 1995.5 |
+| cupit | offset | 31 | 560.8 | 407.5 |
+| cupit | system | 13 | 5059.2 | 3794.1 |
+| cupit_dac | dac, and its two faults | 7 | 101.1 | 119.5 |
+| cupit_ladder_caps | caps | 5 | 2.2 | 3.1 |
+| cupit_switch | switch | 5 | 3.8 | 3.8 |
+| total | | 145 | 15,424 | 13,210 |
+
+The final tree's total is 85.6 % of the starting tree's (56 and 51 minutes of wall time). The codes and impulse benches, whose decks and impulse path did not change, ran 23 % and 34 % faster. The comparator in every analog bench changed, and the other simulations on the machine differed between the two runs, so the comparison says no more than that the total did not grow. The detector bench's cut (18 % less simulated time), the shorter offset bench and the light holds' faster settling are the changes that can lower it. The ci_time item, three quarters of the tree before the preamplifier, stays in signoff/pending.
 
 ### Open
 
-@@OPEN@@
+- detector_gain 0.632 to 0.763 against 0.75, met at ss_cold and ff_cold.
+- hold_settle 0.69 mV at ss_hot and 0.52 mV at tt against 0.5 mV, with the 20 um window switches; the 12 um switches met it at every corner.
+- difference_settle 0.29 to 0.55 mV against 0.2 mV (system bench).
+- centre 145.7 (ff_hot) to 153.3 mV (ss_hot) against 147.5 to 152.5 mV.
+- trip_sigma 1.63 mV at tt and 2.04 mV at ss_hot against 1.2 mV. The same-follower double sample was not built.
+- The comparator's input pair alone has 4.2 mV of offset sigma against the specification's 2 mV (comparator_pair).
+- With TRIG low for 7 ns the search still ends at code 31 with CLIP at ss_cold (short_low_trigger).
 
 ## Benches
 
@@ -438,7 +483,61 @@ The failed steps on the way to the one-shot, each on a 105 ns run at code 16: GS
 
 ## Recorded runs
 
-These runs are longer than CI allows and are make targets. They run with the switch, the DAC and the ladder capacitors from their extraction, as CI does. The first subsection holds the runs of the present front end. The runs after it were made on the front end before the preamplifier (VCM at 1.5 V, a target level of 119.8 mV) and were not repeated on this one, except the crossed corners.
+These runs are longer than CI allows and are make targets. They run with the switch, the DAC and the ladder capacitors from their extraction, as CI does. The first subsection holds the runs of the present front end. The runs after it were made on earlier front ends and were not repeated on this one.
+
+### Front end with light holds
+
+These ran on the final tree (light holds, 20 um window switches, the auto-zeroed comparator, target level 134.7 mV, the return that starts at TRIG's fall).
+
+`make sweep-close`, the detector bench at tt and ss_hot with WIN's close moved by the channel length of its two delay stages, for the kept hold and the two losing ones under benches/close/ (their patches set the sinks and the body, on the 20 um switches). The table is the target's own, from measure/close_sweep.py:
+
+| candidate | corner | close after top, early / nominal / late (ps) | held level (mV/ps) | trip point (mV/ps) | detector_gain, early / nominal / late | trip_mv |
+|---|---|---|---|---|---|---|
+| kept | tt | 85.9 / 108.6 / 133.3 | -0.003 | -0.087 | 0.694 / 0.723 / 0.733 | 152.24 |
+| kept | ss_hot | 137.0 / 165.6 / 199.0 | -0.014 | -0.053 | 0.599 / 0.632 / 0.645 | 155.19 |
+| body_vss | tt | 86.9 / 109.9 / 134.0 | -0.286 | 0.168 | 0.581 / 0.591 / 0.588 | 155.62 |
+| body_vss | ss_hot | 138.0 / 166.6 / 200.3 | -0.243 | 0.202 | 0.537 / 0.548 / 0.532 | 160.12 |
+| follow_on | tt | 86.4 / 109.5 / 133.8 | 0.014 | -0.091 | 0.701 / 0.730 / 0.740 | 146.74 |
+| follow_on | ss_hot | 138.0 / 166.5 / 200.1 | -0.012 | -0.039 | 0.618 / 0.650 / 0.658 | 147.12 |
+
+The kept hold is now close to insensitive to the close: its held level moves by -0.003 mV/ps at tt and -0.014 mV/ps at ss_hot, so a 15 ps error of the close costs under 0.2 mV at the holds, and the trip point moves by -0.09 and -0.05 mV/ps at the port. With the 12 um switches the same hold moved by +0.10 and +0.06 mV/ps, because it was still rising at the close. The close sits 67 to 166 ps after OUT's top over the five corners (CI run), where the hold has reached its level. follow_on gains 0.007 to 0.018 and moves the trip point 5.5 to 8 mV down, for 200 uA more supply current. body_vss droops at 0.24 to 0.29 mV/ps and loses gain.
+
+`make sweep-shape`, the detector and impulse benches at tt and ss_hot with the impulse narrowed by the port's load (no pad and 60 ohm) and widened by it (a 430 fF pad), from tools/shape_sweep.py:
+
+| corner | shape | width (ps) | width change (%) | trip point (mV) | trip point change (mV) |
+|---|---|---|---|---|---|
+| tt | nominal | 201.2 | +0.0 | 152.24 | +0.00 |
+| tt | narrow | 180.8 | -10.1 | 155.48 | +3.24 |
+| tt | wide | 222.9 | +10.8 | 151.28 | -0.96 |
+| ss_hot | nominal | 210.1 | +0.0 | 155.19 | +0.00 |
+| ss_hot | narrow | 188.3 | -10.4 | 159.38 | +4.19 |
+| ss_hot | wide | 230.5 | +9.7 | 152.70 | -2.49 |
+
+A 10 % wider impulse moves the trip point by 1.0 mV at tt and 2.5 mV at ss_hot, inside the 3 mV aimed at. A 10 % narrower one moves it by 3.2 and 4.2 mV, over it: the held level follows the impulse's width where the hold lags the source, and the narrow case also has 60 ohm in place of 50 ohm at the port. Against about 1.5 mV for each percent of width behind the preamplifier, this is 0.1 to 0.4 mV a percent.
+
+`make sweep-references`, the detector bench at tt with VTGT - VCM 1 mV off and IREF 5 % off, and the impulse bench's peak at code 16 with VDD 10 mV off, from tools/sensitivities.py:
+
+| sensitivity | settings | figure | low (mV) | high (mV) | slope | unit |
+|---|---|---|---|---|---|---|
+| calibrated peak against VTGT - VCM | 133.7 and 135.7 mV | detector trip point | 150.84 | 153.66 | +1.410 | mV per mV |
+| calibrated peak against IREF | 118.75uA and 131.25uA | detector trip point | 153.79 | 150.81 | -0.299 | mV per % |
+| held code's peak against VDD | 1.79 and 1.81 V | impulse bench's peak at code 16 | 150.82 | 151.57 | +0.375 | mV per 10 mV |
+
+The calibrated peak follows the trip point, so a millivolt of VTGT - VCM moves it by 1.41 mV (the inverse of the gain of 0.72) and a percent of IREF by -0.30 mV. How IREF reaches the trip point, through the sinks, the DAC's current or the comparator, was not separated. The code is held after DONE, so a 10 mV change of VDD moves the impulse by 0.38 mV.
+
+The shortest trigger phases, system bench runs made by hand with the settings of `make sweep-short-high` and `make sweep-short-low` (the targets' detector bench runs and the low-phase run at ss_hot were not made):
+
+| run | corner | calibrated peak (mV) | final code | at 50 % duty, CI run |
+|---|---|---|---|---|
+| high 3 ns | ss_cold | 147.25 | 18 | 148.0 mV, code 18 |
+| high 3 ns | ss_hot | 155.47 | 18 | 151.7 mV, code 17 |
+| low 7 ns | ss_cold | 129.13 | 31 (CLIP) | 148.0 mV, code 18 |
+
+With TRIG high for 3 ns the offset is stored in 3 ns and the search ends within one code of the 50 % run. With TRIG low for 7 ns the current is not back at the next rising edge, as before (Return of the current).
+
+@@YIELD@@
+
+Not run on this front end: `make mismatch-corners`, `make crossed-corners`, `make sweep-detector-supply` and `make jitter`. Their figures under the next subsections belong to earlier front ends. The crossed corners stay in signoff/pending with the earlier figures.
 
 ### Front end with the preamplifier
 
