@@ -78,7 +78,7 @@ The sigmas are the detector bench's thirty-sample trip point (2.21 mV at tt and 
 
 ![Calibrated impulse at tt](doc/impulse_tt.png)
 
-The plot is the last impulse of the CI run's system bench at tt, the whole circuit after calibration with the drawn blocks from their extraction (151.0 mV at code 16). `make sim` makes the same run and redraws it.
+The plot is the last impulse of the CI run's system bench at tt, the whole circuit after calibration with the drawn blocks from their extraction (151.1 mV at code 16). `make sim` makes the same run and redraws it.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
