@@ -2,9 +2,8 @@ comparator offset, decision time and load with the offset stored from R0 to F0, 
 .include $ROOT/benches/conditions.inc
 
 * DETECTOR FOR THE HOLD LEVEL
-* The holds are driven at the detector's reset level, which lies within 3 mV of VREP at the strobe in the
-* system bench. The replica's own level with WIN held open is 13 to 19 mV higher, because a gated hold
-* settles below its follower's DC level.
+* The holds are driven at the detector's reset level, where the offset is stored. At the strobe the light
+* holds sit 18 to 31 mV under it in the detector bench, which level_shift can set.
 Xbias IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.3 as=9.3 pd=74 ps=74 $ the DAC's diode unit
 Cbias IREF VSS 2p
 Vwindow WIN 0 {vdd}
@@ -39,8 +38,8 @@ Vsample sample 0 pwl(0 1 1n 1)
 Ssample_det source_det hold_det sample 0 sampler
 Ssample_rep source_rep hold_rep sample 0 sampler
 .model sampler sw vt=0.5 vh=0.1 ron=100 roff=1e12
-Xhold_det hold_det VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xhold_rep hold_rep VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xhold_det hold_det VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ the detector's hold
+Xhold_rep hold_rep VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * The comparator's pins draw through these, so its load on each hold is read apart from the MIM
 Vsense_det hold_det pin_det 0

@@ -293,7 +293,7 @@ The settling times are for the output to come within 0.5 % of a 2 mV step, so a 
 
 At ss_cold with `--at thigh=2.9n` (a 3 ns storage phase) the decision takes 1.03 ns and offset_mv reads 0.039 mV, the memory of the preset. A bench variant that bisected with a fixed preset of each sign found the threshold at +41 and -41 uV at ss_cold with the 3 ns phase, so a previous held difference of 10 mV leaves about 0.4 % of itself.
 
-Thirty samples at tt give a residual offset of 0.166 mV sigma (-0.26 to 0.38 mV), with the first stage's own offset at 4.21 mV sigma in the same runs (`signoff sim signoff/cupit.toml offset --corner tt --samples 30 -j 2`). At ss_cold with the 3 ns phase (`--at thigh=2.9n`) 30 samples give 0.100 mV sigma (-0.16 to 0.26 mV).
+Thirty samples at tt give a residual offset of 0.166 mV sigma (-0.26 to 0.38 mV), with the first stage's own offset at 4.21 mV sigma in the same runs (`signoff sim signoff/cupit.toml offset --corner tt --samples 30 -j 2`). The CI run of this front end gave 0.165 mV with the bench's holds still at 6 by 6 um. They are now the detector's 7.6 by 7.6 um MIMs, and the same 30 samples give 0.166 mV, with a decision in 1.05 ns at ss_cold with the holds 25 mV under the storage level (`--at level_shift=-0.025`). At ss_cold with the 3 ns phase (`--at thigh=2.9n`) 30 samples give 0.100 mV sigma (-0.16 to 0.26 mV).
 
 ### Input pair and hold load
 
