@@ -101,13 +101,13 @@ The rows that miss their limits are the detector's gain, its hold settling, the 
 
 | corner | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | min to max of 10,000 (mV) | inside 127.5 to 172.5 mV |
 |---|---|---|---|---|---|---|
-| tt | 149.94 | 3.06 | 140.75 | 159.13 | 137.30 to 162.53 | 100 % |
-| ss_cold | 144.68 | 3.16 | 135.19 | 154.18 | 134.08 to 157.22 | 100 % |
-| ff_hot | 147.31 | 3.15 | 137.86 | 156.76 | 137.04 to 159.69 | 100 % |
-| ss_hot | 150.49 | 3.88 | 138.86 | 162.12 | 137.59 to 165.53 | 100 % |
-| ff_cold | 149.34 | 2.65 | 141.39 | 157.30 | 140.58 to 157.90 | 100 % |
+| tt | 150.07 | 2.04 | 143.96 | 156.18 | 145.36 to 157.93 | 100 % |
+| ss_cold | 147.92 | 2.43 | 140.63 | 155.21 | 138.62 to 153.96 | 100 % |
+| ff_hot | 145.70 | 2.47 | 138.28 | 153.12 | 136.38 to 154.50 | 100 % |
+| ss_hot | 153.16 | 2.43 | 145.87 | 160.46 | 145.66 to 161.55 | 100 % |
+| ff_cold | 149.70 | 2.47 | 142.30 | 157.10 | 140.16 to 157.46 | 100 % |
 
-The sigmas are the detector bench's thirty-sample trip point (2.21 mV at tt and 2.94 mV at ss_hot from the CI run, 2.44, 2.17 and 1.78 mV at ss_cold, ff_hot and ff_cold from `make mismatch-corners`), the offset bench's 0.90 mV at the holds from the CI run, and 0.25 mV rms of hold noise from .noise, an estimate. Every draw meets the specification's 15 %. The 7 % stretch (139.5 to 160.5 mV) holds at 3 sigma at tt and ff_cold only: the band reaches 135.2 mV at ss_cold and 162.1 mV at ss_hot. The model's own search without mismatch ends on the system bench's code at four corners and one code higher at ss_cold (18 against 17), shown in the table above.
+The sigmas are the detector bench's thirty-sample trip point (1.63 mV at tt and 2.04 mV at ss_hot from the CI run; ss_cold, ff_hot and ff_cold were not sampled on this front end and take the ss_hot figure), the offset bench's residual of 0.17 mV at the holds from the CI run, and 0.35 to 0.38 mV rms of hold noise from .noise, an estimate. Every draw meets the specification's 15 %. The 7 % stretch (139.5 to 160.5 mV) holds at 3 sigma at four corners, and the band reaches 138.3 mV at ff_hot, where the centre of the trip point sits lowest. `make yield` prints each sigma's source and each term of the budget at 3 sigma. The model's own search without mismatch ends on the system bench's code at four corners and one code higher at ss_hot (18 against 17), shown in the table above.
 
 ### Drawn blocks (each block's own configuration, extracted)
 

@@ -469,6 +469,7 @@ The final tree's total is 85.6 % of the starting tree's (56 and 51 minutes of wa
 - trip_sigma 1.63 mV at tt and 2.04 mV at ss_hot against 1.2 mV. The same-follower double sample was not built.
 - The comparator's input pair alone has 4.2 mV of offset sigma against the specification's 2 mV (comparator_pair).
 - With TRIG low for 7 ns the search still ends at code 31 with CLIP at ss_cold (short_low_trigger).
+- `make yield` puts the 3 sigma band at 138.3 mV at ff_hot, under the 139.5 mV aimed at (yield_band).
 
 ## Benches
 
@@ -535,7 +536,25 @@ The shortest trigger phases, system bench runs made by hand with the settings of
 
 With TRIG high for 3 ns the offset is stored in 3 ns and the search ends within one code of the 50 % run. With TRIG low for 7 ns the current is not back at the next rising edge, as before (Return of the current).
 
-@@YIELD@@
+`make yield` (the model bench at each corner, then the model's search over 10,000 draws with seed 1; the model benches ran on the final tree before the offset bench's holds were set to 120 fF, and the search was run by hand with the target's command). The sigmas are those of measure/yield_sigmas.toml, and the table below is the script's own:
+
+| corner | detector sigma (mV) | comparator sigma (mV) | hold noise (mV rms) | mean (mV) | sigma (mV) | min (mV) | max (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | inside 127.5 to 172.5 mV (%) | codes moved by noise | searches without DONE |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.63 | 0.17 | 0.35 | 150.07 | 2.04 | 145.36 | 157.93 | 143.96 | 156.18 | 100.00 | 927 | 0 |
+| ss_cold | 2.04 | 0.17 | 0.38 | 147.92 | 2.43 | 138.62 | 153.96 | 140.63 | 155.21 | 100.00 | 1044 | 0 |
+| ff_hot | 2.04 | 0.17 | 0.38 | 145.70 | 2.47 | 136.38 | 154.50 | 138.28 | 153.12 | 100.00 | 946 | 0 |
+| ss_hot | 2.04 | 0.17 | 0.38 | 153.16 | 2.43 | 145.66 | 161.55 | 145.87 | 160.46 | 100.00 | 1187 | 0 |
+| ff_cold | 2.04 | 0.17 | 0.38 | 149.70 | 2.47 | 140.16 | 157.46 | 142.30 | 157.10 | 100.00 | 922 | 0 |
+
+| corner | detector gain | detector | comparator | hold noise | random in quadrature | systematic | worst, systematic and random |
+|---|---|---|---|---|---|---|---|
+| tt | 0.723 | 4.89 | 0.71 | 1.46 | 5.15 | +0.07 | 5.22 |
+| ss_cold | 0.759 | 6.12 | 0.67 | 1.50 | 6.34 | -2.08 | 8.42 |
+| ff_hot | 0.685 | 6.12 | 0.74 | 1.66 | 6.38 | -4.30 | 10.69 |
+| ss_hot | 0.632 | 6.12 | 0.81 | 1.80 | 6.43 | +3.16 | 9.59 |
+| ff_cold | 0.763 | 6.12 | 0.67 | 1.49 | 6.33 | -0.30 | 6.63 |
+
+The 3 sigma band lies inside the 7 % stretch (139.5 to 160.5 mV) at tt, ss_cold, ss_hot and ff_cold, and reaches 138.3 mV at ff_hot, where the centre sits lowest (145.7 mV). Every draw meets the specification's 15 %. Behind the preamplifier the band was 135.2 to 162.1 mV. The detector's sigma at ss_cold, ff_hot and ff_cold is the ss_hot figure, since those corners were not sampled on this front end.
 
 Not run on this front end: `make mismatch-corners`, `make crossed-corners`, `make sweep-detector-supply` and `make jitter`. Their figures under the next subsections belong to earlier front ends. The crossed corners stay in signoff/pending with the earlier figures.
 
