@@ -428,7 +428,7 @@ One reading of the preamplifier's front end as built gave findings 41 to 45, and
      - the calibration's accuracy at every condition that the trim did not see
      - light holds (120 fF MIM, about 150 fF in all) behind an auto-zeroed comparator that loads each with 17 to 21 fF; 20 um window switches
      - rows detector_gain and centre; `make sweep-shape`; `make crossed-corners`
-     - open: gain 0.632 to 0.763, centre 145.7 to 153.3 mV (both pending); a 10 % wider impulse moves the trip point by 1.0 and 2.5 mV at tt and ss_hot, a 10 % narrower one by 3.2 and 4.2 mV against the 3 mV aimed at; crossed corners not run on this front end
+     - open: gain 0.632 to 0.763, centre 145.7 to 153.3 mV (both pending); a 10 % wider impulse moves the trip point by 1.0 and 2.5 mV at tt and ss_hot, a 10 % narrower one by 3.2 and 4.2 mV against the 3 mV aimed at; at the ten crossings of `make crossed-corners` the trip point spans 141.4 to 162.7 mV (138.4 to 165.1 mV before) and the loop calibrates to 159.6 mV at fs_hot and 144.4 mV at sf_cold (crossed_corners pending)
    * - 42
      - every bit: each window removes about half of the remaining error, so the fourth window moves the held difference by 1.3 to 1.7 mV
      - the decision depends on how far the holds got

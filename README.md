@@ -16,7 +16,7 @@ TRIG --> edge chain --GSW/GDUMP--> switch pair --D--> ladder --OUT--> 50 ohm
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 51 min on five cores of an 8-core machine whose other three cores ran other simulations, 13,210 s in the run-time table), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: every row that misses its limit is listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS. The table is written from that run's folder by `python3 doc/results.py build/signoff/cupit --into README.md --into doc/datasheet.md`.
+Every figure below comes from the CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 55 min on five cores of an 8-core machine whose other three cores ran other simulations, 13,383 s in the run-time table; an earlier run of the same circuits gave the same table), with the switch, the DAC and the ladder capacitors simulated from their extraction and the edge chain, the detector and the comparator from their schematics. The limits are the specification's unless a row is marked as the project's own. The mismatch figures are eight samples at tt for the system bench and thirty for the offset and detector benches. The signoff verdict of that run is SIGNOFF OPEN: every row that misses its limit is listed in `signoff/pending`. The drawn blocks' own configurations end SIGNOFF PASS. The table is written from that run's folder by `python3 doc/results.py build/signoff/cupit --into README.md --into doc/datasheet.md`.
 
 <!-- results table, written by doc/results.py -->
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |

@@ -47,7 +47,7 @@ The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ff_hot (1.9 V, 12
 
 ## Performance
 
-The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 51 min on five cores) on the design with VCM at 1.5 V and a target level of 134.7 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics, a mixed netlist that signoff labels "schematic". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches. The model rows come from the model bench of the same run, which takes its parameters from block runs and compares the model's 32 peaks with the codes bench's. The logic and flow rows come from the logic bench and the flow of the same run, which have no corner. The table is written from the run's folder by doc/results.py.
+The figures below come from one CI run of `signoff run signoff/cupit.toml` (`.ci/run` in a clean clone, 55 min on five cores) on the design with VCM at 1.5 V and a target level of 134.7 mV. In that run the switch, the DAC and the ladder capacitors are simulated from their extraction and the edge chain, the detector and the comparator from their schematics, a mixed netlist that signoff labels "schematic". Limits are the specification's unless a row is marked as the project's own. Mismatch rows are eight samples at tt for the system bench and thirty for the offset and detector benches. The model rows come from the model bench of the same run, which takes its parameters from block runs and compares the model's 32 peaks with the codes bench's. The logic and flow rows come from the logic bench and the flow of the same run, which have no corner. The table is written from the run's folder by doc/results.py.
 
 <!-- results table, written by doc/results.py -->
 | figure | bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | limit |
@@ -189,7 +189,7 @@ These are copied from signoff/pending, the list that CI prints:
 - **Trip point sigma**, 2.04 mV at ss_hot and 1.63 mV at tt against 1.2 mV. The followers' and sinks' own offsets remain, and the same follower sampled twice, which would cancel them, is not built.
 - **Comparator input pair**, 4.2 mV of offset sigma for the pair alone against the specification's 2 mV. The stored offset brings the comparator to 0.17 mV, and a pair that meets 2 mV on its own loads each hold with about 83 fF and slows the holds' settling.
 - **CI time.** The run-time table totals 13,210 s against 15,424 s for the tree before these changes on the same machine, but not three quarters of the tree before the preamplifier.
-- **Crossed corners** (`make crossed-corners`, not locked corners), not run on this front end. On the preamplifier's front end the trip point read 138.4 to 165.1 mV against 142.5 to 157.5 mV.
+- **Crossed corners** (`make crossed-corners`, not locked corners). The trip point reads 141.4 mV at sf_hot and 161.9 and 162.7 mV at fs_hot and fs_cold against 142.5 to 157.5 mV, and the DAC headroom 49.4 mV at fs_hot against 50 mV. The whole loop calibrates to 159.6 mV at fs_hot and 144.4 mV at sf_cold.
 - **TRIG low for 7 ns**, which the port table allows. The current is not back at the next rising edge, and the search ends at code 31 with CLIP (129.1 mV at ss_cold). A one-shot return mended this but raised the recharge swing over 10 % at three corners and disturbed the holds, and is not kept.
 
 The calibrated peak meets the specification's 15 % and the stretch 7 % at all five corners without mismatch, and 15 % in every mismatch sample.

@@ -556,7 +556,25 @@ With TRIG high for 3 ns the offset is stored in 3 ns and the search ends within 
 
 The 3 sigma band lies inside the 7 % stretch (139.5 to 160.5 mV) at tt, ss_cold, ss_hot and ff_cold, and reaches 138.3 mV at ff_hot, where the centre sits lowest (145.7 mV). Every draw meets the specification's 15 %. Behind the preamplifier the band was 135.2 to 162.1 mV. The detector's sigma at ss_cold, ff_hot and ff_cold is the ss_hot figure, since those corners were not sampled on this front end.
 
-Not run on this front end: `make mismatch-corners`, `make crossed-corners`, `make sweep-detector-supply` and `make jitter`. Their figures under the next subsections belong to earlier front ends. The crossed corners stay in signoff/pending with the earlier figures.
+`make crossed-corners`, each block's short bench at the ten crossings of benches/crossed/corners.toml (run by hand with the target's commands, at -j 3 and then -j 7), detector bench:
+
+| corner | trip point (mV) | centre (mV) | gain | hold settling (mV) | window overdrive (V) |
+|---|---|---|---|---|---|
+| ss_cold_1v9 | 156.0 | 153.9 | 0.75 | 0.18 | 0.38 |
+| ff_hot_1v7 | 147.6 | 145.5 | 0.68 | 0.58 | 0.37 |
+| ss_cold_rc_low | 150.8 | 148.7 | 0.77 | 0.38 | 0.20 |
+| ss_hot_rc_low | 155.3 | 153.3 | 0.65 | 0.60 | 0.30 |
+| ff_hot_rc_high | 147.8 | 145.5 | 0.68 | 0.42 | 0.55 |
+| ff_cold_rc_high | 151.3 | 149.1 | 0.76 | 0.27 | 0.44 |
+| sf_hot | 141.4 | 139.2 | 0.70 | 1.07 | 0.33 |
+| sf_cold | 146.8 | 144.5 | 0.79 | 0.45 | 0.42 |
+| fs_hot | 161.9 | 160.0 | 0.61 | 0.97 | 0.31 |
+| fs_cold | 162.7 | 160.6 | 0.73 | 0.43 | 0.41 |
+| limit (project) | 142.5 to 157.5 | 147.5 to 152.5 | 0.75 | 0.5 | 0.15 |
+
+The trip point spans 141.4 to 162.7 mV over the crossings, against 138.4 to 165.1 mV behind the preamplifier, and still leaves 142.5 to 157.5 mV at sf_hot, fs_hot and fs_cold. The window's width still moves with the NMOS-to-PMOS balance. At the same crossings the comparator decides within 1.08 ns (ss_hot_rc_low), the switch's drop reaches 1499 mV at fs_hot against 1500 mV, the DAC's code-31 current is 5.29 to 5.87 mA, and the impulse bench's rows hold (peak at code 16 140.9 to 157.4 mV, step error up to 13.1 % and recharge up to 8.6 %). The codes bench keeps a delay spread of 2.8 to 11.9 ps and a code-31 peak of 199 mV or more, with the DAC's headroom at 49.4 mV at fs_hot against 50 mV, as before. The whole loop calibrates to 159.6 mV at fs_hot (code 18) and 144.4 mV at sf_cold (code 15), against 159.7 and 144.2 mV behind the preamplifier, inside the stretch's 7 %.
+
+Not run on this front end: `make mismatch-corners`, `make sweep-detector-supply` and `make jitter`. Their figures under the next subsections belong to earlier front ends.
 
 ### Front end with the preamplifier
 
