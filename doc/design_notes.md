@@ -458,7 +458,7 @@ The run-time table of `.ci/run` (tools/run_times.py), the starting tree of this 
 | cupit_switch | switch | 5 | 3.8 | 3.8 |
 | total | | 145 | 15,424 | 13,210 |
 
-The final tree's total is 85.6 % of the starting tree's (56 and 51 minutes of wall time). The codes and impulse benches, whose decks and impulse path did not change, ran 23 % and 34 % faster. The comparator in every analog bench changed, and the other simulations on the machine differed between the two runs, so the comparison says no more than that the total did not grow. The detector bench's cut (18 % less simulated time), the shorter offset bench and the light holds' faster settling are the changes that can lower it. The ci_time item, three quarters of the tree before the preamplifier, stays in signoff/pending.
+The final tree's total is 85.6 % of the starting tree's (56 and 51 minutes of wall time). The last CI run, after the offset bench's holds were set to the detector's 120 fF, totals 13,383 s in 55 minutes, with three simulations of the crossed corners on the other cores. The codes and impulse benches, whose decks and impulse path did not change, ran 23 % and 34 % faster. The comparator in every analog bench changed, and the other simulations on the machine differed between the two runs, so the comparison says no more than that the total did not grow. The detector bench's cut (18 % less simulated time), the shorter offset bench and the light holds' faster settling are the changes that can lower it. The ci_time item, three quarters of the tree before the preamplifier, stays in signoff/pending.
 
 ### Open
 
